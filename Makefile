@@ -1,0 +1,83 @@
+# persistcells: build the library into build/, test it, and sign it off.
+#   make          layout (parts, cells), LEF, extraction            -> build/
+#   make check    pytest, then `signoff run` on every configuration; prints signoff/pending
+#   make views    (developer) copy build/lef into the committed lef/
+# Every build step writes only under build/ (review R3).
+
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+VENV     := .venv
+PY       := $(VENV)/bin/python
+STAMP    := $(VENV)/.installed
+export PYTHONHASHSEED := 1
+export PDK_ROOT ?= /opt/pdk
+
+# Cells drawn so far (the locked list in signoff/persistcells.limits.toml has the rest; see
+# signoff/pending) and the lclayout parts they are assembled from.
+CELLS    := hx_dlxp_1
+PARTS    := hx_half hx_inputs hx_outbuf
+DIRS_hx_dlxp_1 := D=INPUT GATE=INPUT Q=OUTPUT Q_N=OUTPUT
+
+PART_GDS := $(PARTS:%=build/parts/%.gds)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all venv rules gds lef extract views check test signoff pending clean
+all: rules gds lef extract
+
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+venv: $(STAMP)
+
+# The rule table is committed; rebuilding it from the kit must give the same file.
+rules: $(STAMP)
+	mkdir -p build/tech
+	$(PY) -m persistcells.rules --out build/tech/rules.toml
+	diff -u tech/rules.toml build/tech/rules.toml || { echo "rules: tech/rules.toml differs from the kit's deck; run python -m persistcells.rules and commit" >&2; exit 1; }
+	$(PY) -m persistcells.template
+
+build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py tech/rules.toml tech/template.toml layout/run_lclayout.py | $(STAMP)
+	@start=$$(date +%s)
+	$(PY) layout/run_lclayout.py $* --out build/parts
+	echo "time: lclayout $* $$(( $$(date +%s) - start )) s"
+
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml layout/assemble.py layout/fixup.py $(PART_GDS)
+	$(PY) layout/assemble.py $* --parts build/parts --out build/gds
+
+build/lef/%.lef: build/gds/%.gds persistcells/lef.py
+	mkdir -p build/lef
+	$(PY) -m persistcells.lef build/gds/$*.gds $* $@ $(foreach d,$(DIRS_$*),--dir $(d))
+
+gds: $(CELL_GDS)
+lef: $(CELL_LEF)
+
+# signoff's extraction (the netlist that characterisation and the benches simulate).
+extract: $(CELL_GDS)
+	signoff extract signoff/persistcells.toml $(CELLS)
+
+views: lef
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/persistcells.toml
+
+pending:
+	@echo "signoff/pending (open items):"; cat signoff/pending
+
+check: test
+	status=0
+	$(MAKE) --no-print-directory signoff || status=$$?
+	$(MAKE) --no-print-directory pending
+	exit $$status
+
+clean:
+	rm -rf build

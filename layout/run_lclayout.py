@@ -1,0 +1,139 @@
+"""Lay out one part with lclayout 0.0.18, through a fixed list of tries; its own LVS stays off.
+
+    python layout/run_lclayout.py PART [--out build/parts]
+
+The part's netlist is cells/parts/PART.spice, written with the kit's device names; lclayout
+picks n or p from a model name's first letter, so a copy with nmos/pmos goes to lclayout.
+Each try is a separate process with PYTHONHASHSEED fixed (lclayout's placer and router iterate
+over sets), so a build is repeatable; a router assertion moves on to the next try. signoff's
+LVS judges the result, so lclayout's own LVS (which can crash) is not run.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+TECH = os.path.join(ROOT, "tech", "sg13g2_lclayout.py")
+HASH_SEED = "1"
+
+# Tries in order: (placer, placement candidates, signal router). Counted, never timed.
+TRIES = [
+    ("meta", 1, "dijkstra"),
+    ("meta", 4, "dijkstra"),
+    ("meta", 4, "steiner"),
+]
+
+KIT_TO_LCLAYOUT = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+class LayoutError(Exception):
+    """lclayout could not lay out a part."""
+
+
+def part_netlist(part):
+    return os.path.join(ROOT, "cells", "parts", f"{part}.spice")
+
+
+def lclayout_netlist(text):
+    """The part's netlist with lclayout's model names; any other model is refused."""
+    out = []
+    for line in text.splitlines():
+        if line[:1].upper() == "M":
+            words = line.split()
+            if len(words) < 6 or words[5] not in KIT_TO_LCLAYOUT:
+                raise LayoutError(f"device line with no kit MOS model: {line}")
+            words[5] = KIT_TO_LCLAYOUT[words[5]]
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def write_input(part, out_dir):
+    src = part_netlist(part)
+    try:
+        with open(src, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as e:
+        raise LayoutError(f"part {part}: cannot read {src}: {e.strerror}") from e
+    if not re.search(rf"^\.subckt\s+{re.escape(part)}\s", text, re.M | re.I):
+        raise LayoutError(f"part {part}: {src} has no .subckt {part}")
+    path = os.path.join(out_dir, f"{part}.lclayout.spice")
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(lclayout_netlist(text))
+    return path
+
+
+def one_try(part, netlist, out_dir, placer, candidates, signal_router):
+    """Run in a child process: place, route and write the GDS, without lclayout's LVS."""
+    import klayout.db as db
+    from lclayout import standalone as s
+    from lclayout import tech_util
+    from lclayout.graphrouter.hv_router import HVGraphRouter
+    from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
+    from lclayout.graphrouter.signal_router import ApproxSteinerTreeRouter, DijkstraRouter
+
+    tech = tech_util.load_tech_file(TECH)
+    placers = {"meta": s.meta_placer.MetaTransistorPlacer, "flat": s.EulerPlacer}
+    routers = {"dijkstra": DijkstraRouter, "steiner": ApproxSteinerTreeRouter}
+    router = HVGraphRouter(PathFinderGraphRouter(routers[signal_router](), max_iterations=1000),
+                           orientation_change_penalty=tech.orientation_change_penalty)
+    layout = db.Layout()
+    lc = s.LcLayout(tech=tech, layout=layout, placer=placers[placer](), router=router,
+                    debug_routing_graph=False, debug_smt_solver=False)
+    lc._place_max_candidates = candidates
+    cell, pins, debug_cell = lc.create_cell_layout(part, netlist, None)
+    if debug_cell is not None:
+        layout.delete_cell(debug_cell.cell_index())
+    for writer in tech.output_writers:
+        writer.write_layout(layout=layout, pin_geometries=pins, top_cell=cell, output_dir=out_dir)
+
+
+def run_part(part, out_dir):
+    os.makedirs(out_dir, exist_ok=True)
+    netlist = write_input(part, out_dir)
+    gds = os.path.join(out_dir, f"{part}.gds")
+    log = os.path.join(out_dir, f"{part}.lclayout.log")
+    env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
+    start = time.time()
+    with open(log, "w", encoding="utf-8") as logf:
+        for n, (placer, candidates, signal_router) in enumerate(TRIES, 1):
+            if os.path.exists(gds):
+                os.remove(gds)
+            cmd = [sys.executable, os.path.abspath(__file__), part, "--out", out_dir, "--one-try",
+                   placer, str(candidates), signal_router, "--tech", TECH]
+            logf.write(f"# try {n}/{len(TRIES)}: {' '.join(cmd)}\n")
+            logf.flush()
+            rc = subprocess.run(cmd, env=env, stdout=logf, stderr=subprocess.STDOUT).returncode
+            if rc == 0 and os.path.exists(gds):
+                print(f"lclayout: {part}: try {n}/{len(TRIES)} passed, {time.time() - start:.1f} s -> {gds}")
+                return gds
+            print(f"lclayout: {part}: try {n}/{len(TRIES)} failed (exit {rc}); see {log}")
+    raise LayoutError(f"part {part}: lclayout failed on all {len(TRIES)} tries; see {log}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("part")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "parts"))
+    ap.add_argument("--one-try", nargs=3, metavar=("PLACER", "CANDIDATES", "ROUTER"))
+    ap.add_argument("--tech", default=TECH, help=argparse.SUPPRESS)  # read by the tech file
+    args = ap.parse_args(argv)
+    if args.one_try:
+        placer, candidates, signal_router = args.one_try
+        netlist = os.path.join(args.out, f"{args.part}.lclayout.spice")
+        one_try(args.part, netlist, args.out, placer, int(candidates), signal_router)
+        return 0
+    try:
+        run_part(args.part, args.out)
+    except LayoutError as e:
+        print(f"lclayout: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

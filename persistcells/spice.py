@@ -1,0 +1,98 @@
+"""A small SPICE reader for the project's own netlists: subcircuits, their ports, devices and
+instances, with .include followed relative to the including file. Names keep their case; SPICE
+compares them without it, so lookups go through `key()`."""
+import os
+
+
+class SpiceError(Exception):
+    """A netlist that cannot be read."""
+
+
+def key(name):
+    return name.lower()
+
+
+class Subckt:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.devices = []    # (name, [d, g, s, b], model, {param: value})
+        self.instances = []  # (name, [nets], subckt name)
+
+
+def logical_lines(path):
+    """Lines with comments dropped and '+' continuations joined; .include read in place."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            raw = f.read().splitlines()
+    except OSError as e:
+        raise SpiceError(f"cannot read {path}: {e.strerror}") from e
+    lines = []
+    for line in raw:
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise SpiceError(f"{path}: continuation with nothing before it")
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.lower().startswith(".include"):
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            lines += logical_lines(os.path.join(os.path.dirname(path), target))
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read(path):
+    """{key(name): Subckt} of every subcircuit in the file and its includes."""
+    subckts, current = {}, None
+    for line in logical_lines(path):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise SpiceError(f"{path}: .subckt {words[1]} inside {current.name}")
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+        elif head == ".ends":
+            if current is None:
+                raise SpiceError(f"{path}: .ends with no .subckt")
+            subckts[key(current.name)] = current
+            current = None
+        elif current is None:
+            continue
+        elif head[0] == "m":
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            if len(words) < 6:
+                raise SpiceError(f"{path}: short device line: {line}")
+            current.devices.append((words[0], words[1:5], words[5], params))
+        elif head[0] == "x":
+            nets = [w for w in words[1:] if "=" not in w]
+            current.instances.append((words[0], nets[:-1], nets[-1]))
+        else:
+            raise SpiceError(f"{path}: unread line in {current.name}: {line}")
+    if current is not None:
+        raise SpiceError(f"{path}: .subckt {current.name} has no .ends")
+    return subckts
+
+
+def connections(subckts, top, path):
+    """(part name, {part port key: top net}) of the instance at `path` ("xsec.xa") under `top`."""
+    cell = subckts.get(key(top))
+    if cell is None:
+        raise SpiceError(f"no subcircuit {top}")
+    net_of = {key(p): p for p in cell.ports}
+    for inst in path.split("."):
+        found = [i for i in cell.instances if key(i[0]) == key(inst)]
+        if not found:
+            raise SpiceError(f"{top}: no instance {path}")
+        name, nets, sub = found[0]
+        part = subckts.get(key(sub))
+        if part is None:
+            raise SpiceError(f"{top}: instance {path} of unknown subcircuit {sub}")
+        if len(part.ports) != len(nets):
+            raise SpiceError(f"{top}: instance {path} has {len(nets)} nets for {len(part.ports)} ports")
+        # A net inside the parent is either one of its ports (mapped up) or its own local net.
+        net_of = {key(p): net_of.get(key(n), n) for p, n in zip(part.ports, nets)}
+        cell = part
+    return cell.name, net_of
