@@ -64,11 +64,14 @@ views: lef
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-test: $(STAMP)
+# The tests read build/ (labels, pins, a second build to compare), so they build first.
+test: $(STAMP) $(CELL_GDS) $(CELL_LEF)
 	$(PY) -m pytest -q tests
 
 signoff:
+	@start=$$(date +%s)
 	signoff run signoff/persistcells.toml
+	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 pending:
 	@echo "signoff/pending (open items):"; cat signoff/pending

@@ -349,19 +349,14 @@ def storage_nodes(storage):
         raise AssemblyError(f"storage.toml: no [[section]] with prefix and nodes ({e})") from e
 
 
-def assemble(cell, parts_dir, out_dir):
-    cell_dir = os.path.join(ROOT, "cells", cell)
-    spec = read_toml(os.path.join(cell_dir, "layout.toml"))
-    storage = read_toml(os.path.join(cell_dir, "storage.toml"))
-    subckts = spice.read(os.path.join(cell_dir, f"{cell}.spice"))
-    if spice.key(cell) not in subckts:
-        raise AssemblyError(f"cell {cell}: {cell}.spice has no .subckt {cell}")
-    rules = rules_mod.load(os.path.join(ROOT, "tech", "rules.toml"))
+def build(cell, arrangement, subckts, storage, rules, parts_dir):
+    """Place one arrangement, join its parts and fix it up; returns (layout, width, joins)."""
     parts = []
-    for inst in spec["parts"]:
+    for inst in arrangement["parts"]:
         name, conn = spice.connections(subckts, cell, inst)
-        parts.append(Part(inst, name, os.path.join(parts_dir, f"{name}.gds"), conn))
-        parts[-1].mirror = inst in spec.get("mirror", [])
+        part = Part(inst, name, os.path.join(parts_dir, f"{name}.gds"), conn)
+        part.mirror = inst in arrangement.get("mirror", [])
+        parts.append(part)
     width = place(parts)
 
     ly = db.Layout()
@@ -398,12 +393,35 @@ def assemble(cell, parts_dir, out_dir):
             raise AssemblyError(f"cell {cell}: storage node {name} reaches no part pin")
         nodes[name] = fixup.label_point(next(pins[0].each_merged()))
     fixup.fixup(ly, top, width, ports, nodes)
-    os.makedirs(out_dir, exist_ok=True)
-    path = os.path.join(out_dir, f"{cell}.gds")
-    ly.write(path)
-    print(f"assemble: {cell}: {width / 480:g} sites, {width / 1000:g} x 3.78 um, "
-          f"{len(joins)} joins -> {path}")
-    return path
+    return ly, width, joins
+
+
+def assemble(cell, parts_dir, out_dir):
+    cell_dir = os.path.join(ROOT, "cells", cell)
+    spec = read_toml(os.path.join(cell_dir, "layout.toml"))
+    storage = read_toml(os.path.join(cell_dir, "storage.toml"))
+    subckts = spice.read(os.path.join(cell_dir, f"{cell}.spice"))
+    if spice.key(cell) not in subckts:
+        raise AssemblyError(f"cell {cell}: {cell}.spice has no .subckt {cell}")
+    rules = rules_mod.load(os.path.join(ROOT, "tech", "rules.toml"))
+    arrangements = spec.get("arrangement")
+    if not arrangements:
+        raise AssemblyError(f"cell {cell}: layout.toml has no [[arrangement]]")
+    misses = []
+    for n, arrangement in enumerate(arrangements, 1):
+        try:
+            ly, width, joins = build(cell, arrangement, subckts, storage, rules, parts_dir)
+        except AssemblyError as e:
+            misses.append(f"arrangement {n}: {e}")
+            print(f"assemble: {cell}: arrangement {n}/{len(arrangements)} does not fit: {e}")
+            continue
+        os.makedirs(out_dir, exist_ok=True)
+        path = os.path.join(out_dir, f"{cell}.gds")
+        ly.write(path)
+        print(f"assemble: {cell}: arrangement {n}/{len(arrangements)}, {width / 480:g} sites, "
+              f"{width / 1000:g} x 3.78 um, {len(joins)} joins -> {path}")
+        return path
+    raise AssemblyError("; ".join(misses))
 
 
 def main(argv=None):

@@ -4,13 +4,17 @@
 
 The part's netlist is cells/parts/PART.spice, written with the kit's device names; lclayout
 picks n or p from a model name's first letter, so a copy with nmos/pmos goes to lclayout.
-Each try is a separate process with PYTHONHASHSEED fixed (lclayout's placer and router iterate
-over sets), so a build is repeatable; a router assertion moves on to the next try. signoff's
+Each try is a separate process with PYTHONHASHSEED fixed and address-space randomisation off
+(`setarch -R`): lclayout's placer and router iterate over sets of strings and of objects hashed
+by address, and with both fixed two builds give equal GDS. A router assertion moves on to the
+next try. signoff's
 LVS judges the result, so lclayout's own LVS (which can crash) is not run.
 """
 import argparse
 import os
+import platform
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -39,13 +43,16 @@ def part_netlist(part):
 
 
 def lclayout_netlist(text):
-    """The part's netlist with lclayout's model names; any other model is refused."""
+    """The part's netlist as lclayout reads it: each kit MOS (XM... sg13_lv_nmos, a subcircuit
+    in the kit's models) as an M device of model nmos or pmos; any other device is refused."""
     out = []
     for line in text.splitlines():
-        if line[:1].upper() == "M":
+        if line[:1].upper() in "MX":
             words = line.split()
             if len(words) < 6 or words[5] not in KIT_TO_LCLAYOUT:
                 raise LayoutError(f"device line with no kit MOS model: {line}")
+            name = words[0][1:] if words[0][:1].upper() == "X" else words[0]
+            words[0] = name if name[:1].upper() == "M" else "M" + name
             words[5] = KIT_TO_LCLAYOUT[words[5]]
             line = " ".join(words)
         out.append(line)
@@ -98,12 +105,15 @@ def run_part(part, out_dir):
     gds = os.path.join(out_dir, f"{part}.gds")
     log = os.path.join(out_dir, f"{part}.lclayout.log")
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
+    if shutil.which("setarch") is None:
+        raise LayoutError(f"part {part}: setarch (util-linux) is missing; without it lclayout's output varies")
     start = time.time()
     with open(log, "w", encoding="utf-8") as logf:
         for n, (placer, candidates, signal_router) in enumerate(TRIES, 1):
             if os.path.exists(gds):
                 os.remove(gds)
-            cmd = [sys.executable, os.path.abspath(__file__), part, "--out", out_dir, "--one-try",
+            cmd = ["setarch", platform.machine(), "-R",
+                   sys.executable, os.path.abspath(__file__), part, "--out", out_dir, "--one-try",
                    placer, str(candidates), signal_router, "--tech", TECH]
             logf.write(f"# try {n}/{len(TRIES)}: {' '.join(cmd)}\n")
             logf.flush()

@@ -8,6 +8,9 @@ class SpiceError(Exception):
     """A netlist that cannot be read."""
 
 
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
 def key(name):
     return name.lower()
 
@@ -61,11 +64,13 @@ def read(path):
             current = None
         elif current is None:
             continue
-        elif head[0] == "m":
+        elif head[0] in "mx" and len(words) >= 6 and words[5] in KIT_DEVICES:
+            # A kit MOS, written as the kit's own netlists write it (X..., a subcircuit in its
+            # ngspice models) or as a plain M device.
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-            if len(words) < 6:
-                raise SpiceError(f"{path}: short device line: {line}")
             current.devices.append((words[0], words[1:5], words[5], params))
+        elif head[0] == "m":
+            raise SpiceError(f"{path}: device with no kit MOS model: {line}")
         elif head[0] == "x":
             nets = [w for w in words[1:] if "=" not in w]
             current.instances.append((words[0], nets[:-1], nets[-1]))

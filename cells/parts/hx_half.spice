@@ -10,12 +10,12 @@
 * A section is two halves, one holding n1 and p1, the other n2 and p2, so that the vulnerable
 * pairs (n1 with p2, n2 with p1) lie in different halves. Laid out once per build by lclayout.
 .subckt hx_half D CK CKN na pa nb pb VDD VSS
-Mstrong_n na nb VSS VSS sg13_lv_nmos w=0.84u l=0.13u
-Mweak_n1 VDD pa wn VSS sg13_lv_nmos w=0.15u l=0.13u
-Mweak_n2 wn pa na VSS sg13_lv_nmos w=0.15u l=0.13u
-Mstrong_p pa pb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-Mweak_p1 pa na wp VDD sg13_lv_pmos w=0.15u l=0.13u
-Mweak_p2 wp na VSS VDD sg13_lv_pmos w=0.15u l=0.13u
-Mpass_n D CK na VSS sg13_lv_nmos w=0.30u l=0.13u
-Mpass_p D CKN pa VDD sg13_lv_pmos w=0.42u l=0.13u
+XMstrong_n na nb VSS VSS sg13_lv_nmos w=0.84u l=0.13u
+XMweak_n1 VDD pa wn VSS sg13_lv_nmos w=0.15u l=0.13u
+XMweak_n2 wn pa na VSS sg13_lv_nmos w=0.15u l=0.13u
+XMstrong_p pa pb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMweak_p1 pa na wp VDD sg13_lv_pmos w=0.15u l=0.13u
+XMweak_p2 wp na VSS VDD sg13_lv_pmos w=0.15u l=0.13u
+XMpass_n D CK na VSS sg13_lv_nmos w=0.30u l=0.13u
+XMpass_p D CKN pa VDD sg13_lv_pmos w=0.42u l=0.13u
 .ends hx_half

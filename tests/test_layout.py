@@ -1,0 +1,214 @@
+"""Layout flow: the lclayout wrapper, the netlist reader, the assembly, the fix-up and the
+repeatability of a build. Tests that read build/ run after `make` (make check builds first)."""
+
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "layout"))
+
+import assemble  # noqa: E402
+import fixup  # noqa: E402
+import run_lclayout  # noqa: E402
+from persistcells import spice  # noqa: E402
+
+CELL = "hx_dlxp_1"
+BUILT = REPO / "build" / "gds" / f"{CELL}.gds"
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
+
+
+def texts(cell, ly, name):
+    li = ly.find_layer(*fixup.LAYERS[name])
+    return [s.text for s in cell.shapes(li).each() if s.is_text()] if li is not None else []
+
+
+def built():
+    assert BUILT.exists(), f"{BUILT} is missing: run make first"
+    ly = db.Layout()
+    ly.read(str(BUILT))
+    return ly, ly.cell(CELL)
+
+
+def test_storage_node_labels_match_storage_toml():
+    ly, top = built()
+    storage = tomllib.loads((REPO / "cells" / CELL / "storage.toml").read_text())
+    pins = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1.pin"])))
+    m1 = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1"])))
+    labels = {}
+    for t in texts(top, ly, "Metal1.text"):
+        at = db.Region(db.Box(t.trans.disp, t.trans.disp).enlarged(1, 1))
+        if pins.interacting(at).is_empty():
+            labels[t.string] = at
+    assert sorted(labels) == sorted(assemble.storage_nodes(storage))
+    for name, at in labels.items():
+        assert not m1.interacting(at).is_empty(), f"label {name} is not on Metal1"
+
+
+def test_every_port_has_one_labelled_pin():
+    ly, top = built()
+    pins = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1.pin"])))
+    ports = spice.read(REPO / "cells" / CELL / f"{CELL}.spice")[CELL].ports
+    on_pins = [t.string for t in texts(top, ly, "Metal1.text")
+               if not pins.interacting(db.Region(db.Box(t.trans.disp, t.trans.disp).enlarged(1, 1))).is_empty()]
+    assert sorted(on_pins) == sorted(ports)
+
+
+def test_no_text_left_from_lclayout():
+    ly, top = built()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) == fixup.LAYERS["Metal1.text"]:
+            continue
+        assert not [s for s in top.shapes(li).each() if s.is_text()], f"text on {info}"
+
+
+def small_cell():
+    """A cell with one Metal1 box, as a fix-up input."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("c")
+    top.shapes(fixup.layer(ly, "Metal1")).insert(db.Box(500, 1000, 800, 1300))
+    return ly, top
+
+
+def test_fixup_labels_a_node_without_a_pin_shape():
+    ly, top = small_cell()
+    fixup.fixup(ly, top, 1440, {"VDD": db.Region(), "VSS": db.Region()}, {"n1": db.Point(650, 1150)})
+    assert [t.string for t in texts(top, ly, "Metal1.text")].count("n1") == 1
+    pin = db.Region(top.shapes(fixup.layer(ly, "Metal1.pin")))
+    assert pin.interacting(db.Region(db.Box(649, 1149, 651, 1151))).is_empty()
+
+
+def test_fixup_fails_on_a_storage_node_missing_from_the_layout():
+    ly, top = small_cell()
+    with pytest.raises(fixup.FixupError, match="n2"):
+        fixup.fixup(ly, top, 1440, {"VDD": db.Region(), "VSS": db.Region()}, {"n2": db.Point(100, 3000)})
+
+
+def test_fixup_fails_on_a_port_with_no_metal():
+    ly, top = small_cell()
+    with pytest.raises(fixup.FixupError, match="port D"):
+        fixup.fixup(ly, top, 1440, {"D": db.Region(), "VDD": db.Region(), "VSS": db.Region()}, {})
+
+
+def test_fixup_draws_the_template():
+    ly, top = small_cell()
+    tpl = fixup.load_template()
+    fixup.fixup(ly, top, 1440, {"VDD": db.Region(), "VSS": db.Region()}, {})
+    nwell = db.Region(top.shapes(fixup.layer(ly, "NWell"))).bbox()
+    assert nwell.bottom == round(tpl["nwell"]["bottom"] * 1000)
+    assert nwell.left == -round(tpl["nwell"]["overhang_x"] * 1000)
+    conts = db.Region(top.shapes(fixup.layer(ly, "Cont")))
+    assert conts.count() == 2 * 3   # one per site on each rail, 1.44 um = 3 sites
+
+
+def test_netlist_reader_maps_a_nested_instance():
+    subckts = spice.read(REPO / "cells" / CELL / f"{CELL}.spice")
+    name, conn = spice.connections(subckts, CELL, "xsec.xb")
+    assert name == "hx_half"
+    assert (conn["d"], conn["na"], conn["pa"], conn["nb"], conn["pb"]) == ("dn", "n2", "p2", "n1", "p1")
+
+
+def test_netlist_reader_fails_on_unknown_instance_and_missing_file(tmp_path):
+    subckts = spice.read(REPO / "cells" / CELL / f"{CELL}.spice")
+    with pytest.raises(spice.SpiceError, match="xnone"):
+        spice.connections(subckts, CELL, "xnone")
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.read(tmp_path / "nokit.spice")
+
+
+def test_netlist_reader_fails_on_a_device_of_another_model(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt c A Y VDD VSS\nM1 Y A VSS VSS nfet_unknown w=1u l=0.13u\n.ends c\n")
+    with pytest.raises(spice.SpiceError, match="no kit MOS model"):
+        spice.read(bad)
+
+
+def test_lclayout_input_takes_lclayout_model_names():
+    text = "XM1 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u\nXM2 Y A VDD VDD sg13_lv_pmos w=0.96u l=0.13u\n"
+    assert run_lclayout.lclayout_netlist(text).split("\n")[:2] == [
+        "M1 Y A VSS VSS nmos w=0.64u l=0.13u", "M2 Y A VDD VDD pmos w=0.96u l=0.13u"]
+    with pytest.raises(run_lclayout.LayoutError, match="no kit MOS"):
+        run_lclayout.lclayout_netlist("XR1 a b rppd w=1u l=1u\n")
+
+
+def test_unknown_part_fails_naming_it(tmp_path):
+    with pytest.raises(run_lclayout.LayoutError, match="hx_nopart"):
+        run_lclayout.run_part("hx_nopart", str(tmp_path))
+
+
+def test_lclayout_failing_every_try_fails_naming_the_part(tmp_path, monkeypatch):
+    # A part lclayout cannot lay out: no supply net. Every try fails, and the error names it.
+    parts = tmp_path / "cells" / "parts"
+    parts.mkdir(parents=True)
+    (parts / "hx_broken.spice").write_text(
+        ".subckt hx_broken A Y\nXM1 Y A A A sg13_lv_nmos w=0.64u l=0.13u\n.ends hx_broken\n")
+    monkeypatch.setattr(run_lclayout, "ROOT", str(tmp_path))
+    monkeypatch.setattr(run_lclayout, "TRIES", run_lclayout.TRIES[:1])
+    with pytest.raises(run_lclayout.LayoutError, match="hx_broken: lclayout failed on all 1 tries"):
+        run_lclayout.run_part("hx_broken", str(tmp_path / "out"))
+
+
+def test_assembly_of_an_unknown_cell_fails_naming_it(tmp_path):
+    with pytest.raises(assemble.AssemblyError, match="hx_nosuch"):
+        assemble.assemble("hx_nosuch", str(tmp_path), str(tmp_path))
+
+
+def same_geometry(a, b, cell):
+    la, lb = db.Layout(), db.Layout()
+    la.read(str(a))
+    lb.read(str(b))
+    ca, cb = la.cell(cell), lb.cell(cell)
+    infos = {(la.get_info(i).layer, la.get_info(i).datatype) for i in la.layer_indexes()}
+    infos |= {(lb.get_info(i).layer, lb.get_info(i).datatype) for i in lb.layer_indexes()}
+    for layer, datatype in sorted(infos):
+        ia, ib = la.find_layer(layer, datatype), lb.find_layer(layer, datatype)
+        ra = db.Region(ca.begin_shapes_rec(ia)) if ia is not None else db.Region()
+        rb = db.Region(cb.begin_shapes_rec(ib)) if ib is not None else db.Region()
+        if not (ra ^ rb).is_empty():
+            return f"{layer}/{datatype} differs"
+        ta = sorted(str(s.text) for s in ca.shapes(ia).each() if s.is_text()) if ia is not None else []
+        tb = sorted(str(s.text) for s in cb.shapes(ib).each() if s.is_text()) if ib is not None else []
+        if ta != tb:
+            return f"texts on {layer}/{datatype} differ"
+    return None
+
+
+def test_two_builds_give_equal_gds_geometry_and_lef(tmp_path):
+    """A second build from source into tmp_path equals build/: parts, cell GDS and LEF."""
+    built()
+    env = dict(os.environ, PYTHONHASHSEED="1")
+    py = sys.executable
+    parts = tmp_path / "parts"
+    for part in ("hx_half", "hx_inputs", "hx_outbuf"):
+        subprocess.run([py, str(REPO / "layout" / "run_lclayout.py"), part, "--out", str(parts)],
+                       check=True, env=env, cwd=REPO)
+        assert same_geometry(parts / f"{part}.gds", REPO / "build" / "parts" / f"{part}.gds", part) is None
+    subprocess.run([py, str(REPO / "layout" / "assemble.py"), CELL, "--parts", str(parts), "--out", str(tmp_path)],
+                   check=True, env=env, cwd=REPO)
+    assert same_geometry(tmp_path / f"{CELL}.gds", BUILT, CELL) is None
+    lef = tmp_path / f"{CELL}.lef"
+    dirs = ["--dir", "D=INPUT", "--dir", "GATE=INPUT", "--dir", "Q=OUTPUT", "--dir", "Q_N=OUTPUT"]
+    subprocess.run([py, "-m", "persistcells.lef", str(tmp_path / f"{CELL}.gds"), CELL, str(lef), *dirs],
+                   check=True, env=env, cwd=REPO)
+    body = [l for l in lef.read_text().splitlines() if not l.startswith("#")]
+    committed = [l for l in (REPO / "lef" / f"{CELL}.lef").read_text().splitlines() if not l.startswith("#")]
+    assert body == committed
+
+
+def test_a_moved_shape_is_seen_as_a_difference(tmp_path):
+    """The geometry comparison itself: one box one grid step off is a difference."""
+    for name, x in (("a", 0), ("b", 5)):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell("c")
+        c.shapes(ly.layer(8, 0)).insert(db.Box(x, 0, x + 300, 300))
+        ly.write(str(tmp_path / f"{name}.gds"))
+    assert same_geometry(tmp_path / "a.gds", tmp_path / "b.gds", "c") == "8/0 differs"
+    assert same_geometry(tmp_path / "a.gds", tmp_path / "a.gds", "c") is None

@@ -1,0 +1,22 @@
+# persistcells: review table
+
+Each finding of the shared design review (R1 to R10) and the findings since, with the test or
+run that answers it, or "open" with the step of the plan that will. Runs named here are of
+2026-12-20 unless the row says otherwise.
+
+| id | finding (short) | answer | state |
+|---|---|---|---|
+| R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the stack depth is the step 5 sizing study |
+| R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
+| R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. A stale committed LEF has not been planted as a run yet. | answered for LEF; the stale-view run is open (step 2, with Liberty) |
+| R4 | the toggle ratio already fails on the schematic; area near 2x | The toggle bench and flop are step 3. Area: hx_dlxp_1 is 72.58 um2, 2.35 x sg13g2_dlhq_1 (signoff/pending project:stretch:hx_dlxp_1_area). | open: step 3 |
+| R5 | run counts of the critical-charge search and characterisation | Not built yet (steps 2 and 4). | open: steps 2, 4 |
+| R6 | the toggle rate sits on the failure edge; hardness at speed | Not built yet; issue cases 1 and 3 (doc/design_review.rst) add rules to the toggle and qcrit benches. | open: steps 3, 4 |
+| R7 | a hit judged at a fixed time reads a slow recovery as a flip | The schematic study (cells/hx_dlxp_1/README.md) found 7 of 52 hits undecided by the 50 mV rule at 1 us: the weak nodes recover over microseconds. The bench must settle these without easing the rule. | open: step 4 (signoff/pending project:review:decision-rule-undecided) |
+| R8 | storage nodes vanish from the top cell under a layout fault | The fix-up labels n1 n2 p1 p2 on their Metal1 in the top cell with no pin shape; tests/test_layout.py checks the labels against storage.toml and fails on a node missing from the layout. `signoff run`: lvs matches 6 ports (D GATE Q Q_N VDD VSS), so the labels are not taken as ports. | answered |
+| R9 | layout time of three section variants | One half-section part is laid out once per build (3.6 to 4.1 s) and placed twice; input stage and buffers are separate parts; tries are counted (three). | answered for hx_dlxp_1 |
+| R10 | steps too large | This step ends with `signoff run` in CI and signoff/pending rows. | answered |
+| L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
+| L2 | lclayout's spacing model misses a contact pad next to another pad (0.30 um pads on 0.42 um tracks: M1.b, Gat.b) | The tech file routes rows at pad + space (0.48 um) and widens each cut's conflict margin; parts pass the kit's DRC. | answered for the three parts |
+| L3 | one metal layer cannot join the two halves of a section (their nets cross) | Joins use Metal2 stubs and Metal3 trunks; the cell's LEF carries them as OBS. A block's router then finds Metal2 and Metal3 blocked over parts of the cell. | open: routability is shown in step 7 (shreg16) |
+| L4 | the kit's transistors are subcircuits in its ngspice models, so an M-line netlist does not simulate | Netlists write XM... sg13_lv_nmos, as the kit's spice does; lvs still matches. | answered |
