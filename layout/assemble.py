@@ -373,9 +373,9 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
     joins = {n: pins for n, pins in by_net.items() if len(pins) > 1}
     m1 = db.Region(top.shapes(fixup.layer(ly, "Metal1")))
     row = fixup.load_template()["row"]
-    join_nets(ly, top, joins, Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"])))
+    chosen = join_nets(ly, top, joins, Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"])))
 
-    ports = {}
+    ports, ports2 = {}, {}
     for port in subckts[spice.key(cell)].ports:
         if port.upper() in ("VDD", "VSS"):
             ports[port] = db.Region()
@@ -384,15 +384,20 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
         if not pins:
             raise AssemblyError(f"cell {cell}: port {port} reaches no part pin")
         # The pin is the port's Metal1 in the first part that has it; the rest of the net
-        # is inside the cell, joined through Metal2 and Metal3.
+        # is inside the cell, joined through Metal2 and Metal3. Where the join drops onto that
+        # Metal1, its Metal2 stub is pin too: the router lands there, not on the covered pad.
         ports[port] = pins[0]
+        if spice.key(port) in chosen:
+            pick, stubs = chosen[spice.key(port)][:2]
+            x, y = pick[0]
+            ports2[port] = region_of(stubs).merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
     nodes = {}
     for name in storage_nodes(storage):
         pins = by_net.get(spice.key(name))
         if not pins:
             raise AssemblyError(f"cell {cell}: storage node {name} reaches no part pin")
         nodes[name] = fixup.label_point(next(pins[0].each_merged()))
-    fixup.fixup(ly, top, width, ports, nodes)
+    fixup.fixup(ly, top, width, ports, nodes, ports2=ports2)
     return ly, width, joins
 
 

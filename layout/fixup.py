@@ -92,16 +92,16 @@ def rail_boxes(ly, width, tpl):
             "VDD": db.Box(0, um(ly, r["vdd_y"]) - half, width, um(ly, r["vdd_y"]) + half)}
 
 
-def add_pin(ly, cell, name, region):
-    """Pin shapes on Metal1 pin with one label at the centre of the largest piece."""
+def add_pin(ly, cell, name, region, metal="Metal1"):
+    """Pin shapes on the metal's pin layer, with one label inside the largest piece."""
     if region.is_empty():
-        raise FixupError(f"{cell.name}: port {name} has no Metal1 shape")
-    pin = cell.shapes(layer(ly, "Metal1.pin"))
+        raise FixupError(f"{cell.name}: port {name} has no {metal} shape")
+    pin = cell.shapes(layer(ly, f"{metal}.pin"))
     pieces = sorted(region.each_merged(), key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
     for p in pieces:
         pin.insert(p)
     c = label_point(pieces[0])
-    cell.shapes(layer(ly, "Metal1.text")).insert(db.Text(name, db.Trans(c)))
+    cell.shapes(layer(ly, f"{metal}.text")).insert(db.Text(name, db.Trans(c)))
 
 
 def label_point(polygon):
@@ -119,11 +119,12 @@ def add_node_label(ly, cell, name, point):
     cell.shapes(layer(ly, "Metal1.text")).insert(db.Text(name, db.Trans(point)))
 
 
-def fixup(ly, cell, width, ports, nodes, tpl=None):
-    """Finish `cell` of `width` dbu: ports {name: Region on Metal1}, nodes {name: Point on its Metal1}."""
+def fixup(ly, cell, width, ports, nodes, tpl=None, ports2=None):
+    """Finish `cell` of `width` dbu: ports {name: Region on Metal1}, nodes {name: Point on its
+    Metal1}; ports2 {name: Region on Metal2} adds Metal2 pin shapes to a port."""
     tpl = tpl or load_template()
     strip_texts(ly, cell)
-    for li in (layer(ly, "Metal1.pin"),):
+    for li in (layer(ly, "Metal1.pin"), layer(ly, "Metal2.pin")):
         cell.shapes(li).clear()
     draw_boundary(ly, cell, width, tpl)
     draw_wells(ly, cell, width, tpl)
@@ -132,6 +133,10 @@ def fixup(ly, cell, width, ports, nodes, tpl=None):
     for name in sorted(ports):
         region = ports[name] if name not in rails else db.Region(rails[name])
         add_pin(ly, cell, name, region)
+    for name in sorted(ports2 or {}):
+        if name not in ports:
+            raise FixupError(f"{cell.name}: Metal2 pin {name} is no port")
+        add_pin(ly, cell, name, ports2[name], "Metal2")
     m1 = db.Region(cell.begin_shapes_rec(layer(ly, "Metal1")))
     for name in sorted(nodes):
         point = nodes[name]

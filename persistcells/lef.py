@@ -1,7 +1,8 @@
 """Write a cell's LEF abstract from its fixed-up GDS (klayout.db).
 
-Pins come from Metal1 pin shapes (8/2) labelled on Metal1 text (8/25); every other
-Metal1, Via1, Metal2, Via2 and Metal3 shape goes in OBS. Antenna gate and diffusion areas are
+Pins come from Metal1 pin shapes (8/2) labelled on Metal1 text (8/25); a port may add Metal2
+pin shapes (10/2) labelled on 10/25 (the cell's own wire over its Metal1 pin, where a router
+lands instead). Every other Metal1, Via1, Metal2, Via2 and Metal3 shape goes in OBS. Antenna gate and diffusion areas are
 measured on the pin's net with klayout.db's LayoutToNetlist.
 
     python -m persistcells.lef build/gds/CELL.gds CELL build/lef/CELL.lef --dir D=INPUT --dir Q=OUTPUT
@@ -22,6 +23,8 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 PRBOUNDARY = (189, 4)
@@ -134,6 +137,23 @@ def pin_shapes(layout, top, gds_path, cell, ports):
     return pins
 
 
+def metal2_pins(layout, top, gds_path, cell, pins):
+    """Map port name -> Metal2 pin polygons (10/2 labelled on 10/25); a port with Metal2 pins
+    must have its Metal1 pin too."""
+    texts = [(s.text_string, kdb.Point(s.text.x, s.text.y))
+             for s in top.shapes(layout.layer(*METAL2_TEXT)).each() if s.is_text()]
+    out = {}
+    for poly in region(layout, top, METAL2_PIN).merged().each():
+        names = sorted({name for name, p in texts if poly.inside(p)})
+        if len(names) != 1:
+            raise LefError(f"{gds_path}: cell {cell}: Metal2 pin shape {box_text(poly.bbox())} on 10/2 "
+                           f"needs one label on 10/25 inside it, has {len(names)}")
+        if names[0] not in pins:
+            raise LefError(f"{gds_path}: cell {cell}: Metal2 pin {names[0]} has no Metal1 pin")
+        out.setdefault(names[0], []).append(poly)
+    return out
+
+
 def check_ports(pins, directions, gds_path, cell):
     """Full port -> direction map; every pin has a direction and every port a pin."""
     dirs = {name: "INOUT" for name in RAILS}
@@ -207,7 +227,7 @@ def rect_lines(boxes, indent):
     return [f"{indent}RECT {' '.join(um(v) for v in b)} ;" for b in boxes]
 
 
-def pin_block(name, direction, boxes, gate_area, diff_area):
+def pin_block(name, direction, boxes, gate_area, diff_area, boxes2=()):
     use = {"VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
     lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
     if use != "SIGNAL":
@@ -219,8 +239,10 @@ def pin_block(name, direction, boxes, gate_area, diff_area):
         if gate_area and direction != "OUTPUT":
             lines.append("    ANTENNAMODEL OXIDE1 ;")
             lines.append(f"      ANTENNAGATEAREA {um2(gate_area)} LAYER Metal1 ;")
-    lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(boxes, "        "), "    END",
-              f"  END {name}"]
+    lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(boxes, "        ")]
+    if boxes2:
+        lines += ["      LAYER Metal2 ;", *rect_lines(boxes2, "        ")]
+    lines += ["    END", f"  END {name}"]
     return lines
 
 
@@ -258,6 +280,8 @@ def lef_text(gds_path, cell, directions, cell_class="CORE", lef_path=None):
     dirs = check_ports(pins, directions, gds_path, cell)
     l2n, layers = extract(layout, top)
     pin_region = region(layout, top, METAL1_PIN)
+    pins2 = metal2_pins(layout, top, gds_path, cell, pins)
+    pin2_region = region(layout, top, METAL2_PIN)
     out = header(gds_path, cell, dirs, lef_path or f"build/lef/{cell}.lef", cell_class)
     out += [f"MACRO {cell}", f"  CLASS {cell_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
             f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;",
@@ -265,11 +289,12 @@ def lef_text(gds_path, cell, directions, cell_class="CORE", lef_path=None):
     for name in sorted(pins):
         gate_area, diff_area = antenna_areas(l2n, layers, pins[name], gds_path, cell, name)
         boxes = rects(kdb.Region(pins[name]), gds_path, cell, "Metal1 pin")
-        out += pin_block(name, dirs[name], boxes, gate_area, diff_area)
+        boxes2 = rects(kdb.Region(pins2[name]), gds_path, cell, "Metal2 pin") if name in pins2 else []
+        out += pin_block(name, dirs[name], boxes, gate_area, diff_area, boxes2)
     out += obs_block([
         ("Metal1", rects(region(layout, top, METAL1) - pin_region, gds_path, cell, "Metal1")),
         ("Via1", rects(region(layout, top, VIA1), gds_path, cell, "Via1")),
-        ("Metal2", rects(region(layout, top, METAL2), gds_path, cell, "Metal2")),
+        ("Metal2", rects(region(layout, top, METAL2) - pin2_region, gds_path, cell, "Metal2")),
         ("Via2", rects(region(layout, top, VIA2), gds_path, cell, "Via2")),
         ("Metal3", rects(region(layout, top, METAL3), gds_path, cell, "Metal3")),
     ])

@@ -63,7 +63,7 @@ def test_no_text_left_from_lclayout():
     ly, top = built()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        if (info.layer, info.datatype) == fixup.LAYERS["Metal1.text"]:
+        if (info.layer, info.datatype) in (fixup.LAYERS["Metal1.text"], fixup.LAYERS["Metal2.text"]):
             continue
         assert not [s for s in top.shapes(li).each() if s.is_text()], f"text on {info}"
 
@@ -89,6 +89,13 @@ def test_fixup_fails_on_a_storage_node_missing_from_the_layout():
     ly, top = small_cell()
     with pytest.raises(fixup.FixupError, match="n2"):
         fixup.fixup(ly, top, 1440, {"VDD": db.Region(), "VSS": db.Region()}, {"n2": db.Point(100, 3000)})
+
+
+def test_metal2_pin_labels_name_ports_only():
+    ly, top = built()
+    ports = spice.read(REPO / "cells" / CELL / f"{CELL}.spice")[CELL].ports
+    names = [t.string for t in texts(top, ly, "Metal2.text")]
+    assert names and set(names) <= set(ports)
 
 
 def test_fixup_fails_on_a_port_with_no_metal():

@@ -154,3 +154,26 @@ def test_cli_fails_with_message_and_writes_nothing(tmp_path, capsys):
     assert code == 1 and "prBoundary" in capsys.readouterr().err and not out.exists()
     assert lef.main([draw_cell(tmp_path), "tst", str(out), "--dir", "A=INPUT",
                      "--dir", "Y=OUTPUT"]) == 0 and out.exists()
+
+
+
+def m2_pin(name):
+    """Metal2 over pin A, drawn as a Metal2 pin of port `name` (10/2 labelled 10/25)."""
+    def draw(top, ly):
+        box(top, ly, lef.METAL2, 0.45, 2.35, 0.75, 3.3)
+        box(top, ly, lef.METAL2_PIN, 0.45, 2.35, 0.75, 3.3)
+        top.shapes(ly.layer(*lef.METAL2_TEXT)).insert(kdb.DText(name, 0.6, 3.0))
+    return draw
+
+
+def test_metal2_pin_shape_joins_its_port(tmp_path):
+    out = lef.lef_text(draw_cell(tmp_path, m2_pin("A")), "tst", DIRS)
+    pin_a = block(out, "PIN A", "END A")
+    assert "LAYER Metal2 ;" in pin_a and "RECT 0.45 2.35 0.75 3.3 ;" in pin_a
+    obs = block(out, "  OBS", "  END\n")
+    assert "0.45 2.35 0.75 3.3" not in obs
+
+
+def test_metal2_pin_of_no_metal1_pin_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="Metal2 pin B has no Metal1 pin"):
+        lef.lef_text(draw_cell(tmp_path, m2_pin("B")), "tst", DIRS)

@@ -1,7 +1,8 @@
 hx_dlxp_1 hold_write: writes 0 and 1 through D, holds both with D toggling, output levels
 * Schematic bench. The working folder must hold corner.inc (the kit's .lib section, .param vdd,
-* .temp) and dut.inc (the .include of the netlist under test); run.py writes both and runs
-* `ngspice -b` there with the kit's .spiceinit, so the same deck runs any corner and netlist.
+* .temp), dut.inc (the .include of the netlist under test) and case.inc (.param tstep, the step
+* cap); run.py writes all three and runs `ngspice -b` there with the kit's .spiceinit, so the
+* same deck runs any corner, netlist and step cap.
 * Timeline (GATE high = transparent); both holds start 20 ns after the last write through D:
 *   0      GATE = 1, D = 1 (the operating point is a settled write of 1)
 *   5n     GATE falls; D falls at 10n
@@ -16,6 +17,7 @@ hx_dlxp_1 hold_write: writes 0 and 1 through D, holds both with D toggling, outp
 * still creep then (see *_100n, read 100 ns earlier), and hold_dc.sp gives the settled point.
 .include corner.inc
 .include dut.inc
+.include case.inc
 
 .param tr=50p
 vdd VDD 0 {vdd}
@@ -95,9 +97,11 @@ x1 D GATE Q Q_N VDD VSS hx_dlxp_1
 .meas tran h1eq_idd AVG par('-i(vdd)') FROM=1070n TO=1075n
 .meas tran h1op_idd AVG par('-i(vdd)') FROM=1370n TO=1375n
 
+* tstep (run.py's default 20p) caps the step (ngspice: tmax = min(tstep, tstop/50)) so edges
+* are resolved
+.tran {tstep} 1380n
 .control
 set num_threads=1
-* tstep 20p caps the step (ngspice: tmax = min(tstep, tstop/50)) so edges are resolved
-tran 20p 1380n
+run
 .endc
 .end

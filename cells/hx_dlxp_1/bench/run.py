@@ -1,21 +1,20 @@
 #!/usr/bin/env python3
 """Run the hx_dlxp_1 schematic benches in ngspice and collect their `name = value` lines.
 
-    python3 cells/hx_dlxp_1/bench/run.py [--x-prefix] hold_write --corners tt ss
+    python3 cells/hx_dlxp_1/bench/run.py hold_write --corners tt ss [--tstep 20e-12]
         hold_write.sp (transient: writes, holds, delays, levels) and hold_dc.sp (DC hold point)
-    python3 cells/hx_dlxp_1/bench/run.py [--x-prefix] hit_d_side [--t-hit 10e-9]
+    python3 cells/hx_dlxp_1/bench/run.py hit_d_side [--t-hit 10e-9]
         hit_d_side.sp: critical charge of each storage node after a write of 1, D equal or
         opposite during the hold, tt by default
 
 Each ngspice run gets its own folder under --run-dir (default /tmp/run_sim) holding the kit's
 .spiceinit and the small include files the deck reads (corner.inc, dut.inc, case.inc), and runs
 `ngspice -b DECK` there with PDK=ihp-sg13g2 and one thread, at most 3 runs at once. A run fails
-on a non-zero exit, on any ngspice error line, on a failed measure and on a measure that the
-deck names but did not print. The first output line names ngspice, the date and the netlist's
-fingerprint; figures follow as `CORNER.NAME = VALUE` in SI units (qcrit in fC).
-
---x-prefix simulates a copy of the netlist whose M instances of sg13_lv_nmos/pmos are renamed
-X...: the kit defines those devices as subcircuits, and ngspice will not take them on an M line.
+on a non-zero exit, on any ngspice error line, on a failed measure, on a measure that the deck
+names but did not print or printed as no number, and before it starts if the run folder or
+bench/ holds a file that ngspice would read in place of one of the netlist's relative includes.
+The first output line names ngspice, the date and the netlist's fingerprint; figures follow as
+`CORNER.NAME = VALUE` in SI units (qcrit in fC).
 """
 
 import argparse
@@ -51,7 +50,7 @@ ERROR_RE = re.compile(r"error|failed|timestep too small|singular matrix|no such 
                       r"could not find|unknown subckt|fatal", re.IGNORECASE)
 MEAS_LINE_RE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
 ECHO_NAME_RE = re.compile(r"^\s*echo\s+\"?(\w+)\s+=", re.IGNORECASE | re.MULTILINE)
-VALUE_RE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+NAME_EQ_RE = re.compile(r"^(\w+)\s*=(.*)$")
 
 
 class BenchError(RuntimeError):
@@ -59,6 +58,16 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- netlist and run folders
+
+def includes(src: Path) -> list[str]:
+    """The file names SRC .includes, as written."""
+    out = []
+    for line in src.read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".include":
+            out.append(tok[1].strip("'\""))
+    return out
+
 
 def netlist_files(netlist: Path) -> list[Path]:
     """NETLIST and every file it .includes, recursively (paths relative to the including file)."""
@@ -68,11 +77,21 @@ def netlist_files(netlist: Path) -> list[Path]:
         if src in done:
             continue
         done.append(src)
-        for line in src.read_text().splitlines():
-            tok = line.split()
-            if len(tok) >= 2 and tok[0].lower() == ".include":
-                todo.append((src.parent / tok[1].strip("'\"")).resolve())
+        todo.extend((src.parent / name).resolve() for name in includes(src))
     return done
+
+
+def shadows(netlist: Path, folders: list[Path]) -> list[Path]:
+    """Files in FOLDERS that ngspice would read in place of one of the netlist's relative
+    .includes. ngspice 45 looks a relative name up in the working folder and in the top deck's
+    folder before the including file's folder (a decoy hx_half.spice in either was read
+    instead of cells/parts/hx_half.spice), so such a file would change the circuit unseen."""
+    found = []
+    for src in netlist_files(netlist):
+        for name in includes(src):
+            if not Path(name).is_absolute():
+                found += [f / name for f in folders if (f / name).exists()]
+    return found
 
 
 def fingerprint(netlist: Path) -> str:
@@ -83,30 +102,14 @@ def fingerprint(netlist: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def x_prefixed_copy(netlist: Path, dest_root: Path) -> Path:
-    """Copy NETLIST and the files it .includes (relative layout kept) under DEST_ROOT, with
-    M-prefixed instances of the kit's sg13_lv_nmos/pmos renamed X...: those device names are
-    subcircuits in the kit's models, which ngspice only instantiates from an X line."""
-    src_root = netlist.resolve().parent.parent
-    if dest_root.exists():
-        shutil.rmtree(dest_root)
-    for src in netlist_files(netlist):
-        out = []
-        for line in src.read_text().splitlines():
-            tok = line.split()
-            if len(tok) >= 6 and tok[0][0] in "Mm" and tok[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                line = "X" + line
-            out.append(line)
-        dst = dest_root / src.relative_to(src_root)
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        dst.write_text("\n".join(out) + "\n")
-    return dest_root / netlist.resolve().relative_to(src_root)
-
-
 def prepare(workdir: Path, corner: str, dut: Path, params: dict | None = None) -> None:
     """Write the kit's .spiceinit, corner.inc, dut.inc and (if PARAMS) case.inc into WORKDIR."""
     section, vdd, temp = CORNERS[corner]
     workdir.mkdir(parents=True, exist_ok=True)
+    shadowing = shadows(dut, [workdir, BENCH])
+    if shadowing:
+        raise BenchError(f"{workdir}: would be read in place of the netlist's includes: "
+                         + " ".join(map(str, shadowing)))
     shutil.copy(NGSPICE_DIR / ".spiceinit", workdir / ".spiceinit")
     (workdir / "corner.inc").write_text(
         f"* corner {corner}: written by run.py\n"
@@ -123,25 +126,30 @@ def expected_names(deck: Path) -> list[str]:
     return MEAS_LINE_RE.findall(text) + ECHO_NAME_RE.findall(text)
 
 
-def run_deck(deck: Path, workdir: Path) -> dict[str, float]:
-    """Run DECK in WORKDIR; return its measures; raise BenchError on any ngspice trouble."""
-    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (workdir / "ngspice.log").write_text(log)
-    where = f"{deck.name} in {workdir}"
+def check_log(log: str, returncode: int, where: str) -> None:
+    """Raise BenchError on a non-zero exit or any ngspice line that means trouble."""
     bad = [ln.strip() for ln in log.splitlines() if ERROR_RE.search(ln)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"{where}: ngspice exit {proc.returncode}: " + " | ".join(bad[:4]))
-    wanted = {n.lower() for n in expected_names(deck)}
+    if returncode != 0 or bad:
+        raise BenchError(f"{where}: ngspice exit {returncode}: " + " | ".join(bad[:4]))
+
+
+def parse_values(log: str, wanted: set[str], where: str) -> dict[str, float]:
+    """The `name = value` lines of LOG whose name is in WANTED (lower case). A wanted name whose
+    value is not a number fails, so a garbled line is never skipped; so does a wanted name that
+    is missing or printed twice with different values."""
     values: dict[str, float] = {}
     for ln in log.splitlines():
-        m = VALUE_RE.match(ln.strip())
+        m = NAME_EQ_RE.match(ln.strip())
         # ngspice's own statistics lines look alike ("Stack = 0 bytes"): keep the deck's names
         if not m or m.group(1).lower() not in wanted:
             continue
-        name, value = m.group(1).lower(), float(m.group(2))
+        name, rest = m.group(1).lower(), m.group(2).split()
+        try:
+            value = float(rest[0])
+        except (IndexError, ValueError):
+            raise BenchError(f"{where}: garbled line: {ln.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is not finite: {ln.strip()}")
         # batch mode prints the measure block twice; both copies must agree
         if name in values and values[name] != value:
             raise BenchError(f"{where}: {name} printed twice with different values")
@@ -152,16 +160,25 @@ def run_deck(deck: Path, workdir: Path) -> dict[str, float]:
     return values
 
 
+def run_deck(deck: Path, workdir: Path) -> dict[str, float]:
+    """Run DECK in WORKDIR; return its measures; raise BenchError on any ngspice trouble."""
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (workdir / "ngspice.log").write_text(log)
+    where = f"{deck.name} in {workdir}"
+    check_log(log, proc.returncode, where)
+    return parse_values(log, {n.lower() for n in expected_names(deck)}, where)
+
+
 def dut_for(args) -> Path:
     netlist = Path(args.netlist).resolve()
     files = " ".join(sorted(str(f.relative_to(netlist.parent.parent)) for f in netlist_files(netlist)))
     ngspice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     version = re.search(r"ngspice-\S+", ngspice)
     print(f"# {args.bench}: {version.group(0) if version else 'ngspice ?'},"
-          f" {datetime.date.today()}, netlist {files} sha256:{fingerprint(netlist)}"
-          f"{' (run as an X-prefixed copy)' if args.x_prefix else ''}", flush=True)
-    if args.x_prefix:
-        return x_prefixed_copy(netlist, Path(args.run_dir) / "netlist")
+          f" {datetime.date.today()}, netlist {files} sha256:{fingerprint(netlist)}", flush=True)
     return netlist
 
 
@@ -194,7 +211,7 @@ def cmd_hold_write(args) -> int:
         for corner in args.corners:
             for deck in decks:
                 wd = Path(args.run_dir) / "hold_write" / corner / deck.stem
-                prepare(wd, corner, dut)
+                prepare(wd, corner, dut, {"tstep": args.tstep} if deck.stem == "hold_write" else None)
                 jobs[(corner, deck.stem)] = pool.submit(run_deck, deck, wd)
     failed = False
     for corner in args.corners:
@@ -283,6 +300,36 @@ def decide(run: dict, keep: dict, flip: dict, tol: float, half: float) -> dict:
     return out
 
 
+def trial_verdict(v: dict) -> str:
+    """The verdict a trial counts as: strict where it decides, else logic (maybe undecided)."""
+    return v["strict"][0] if v["strict"][0] != "undecided" else v["logic"][0]
+
+
+def bisect_qcrit(trial, lo: float, hi: float, steps: int) -> tuple:
+    """Critical charge by log bisection of TRIAL (charge -> 'kept' / 'flipped' / 'undecided')
+    between LO and HI: both ends first, then STEPS midpoints. Returns ('=', middle, kept, flipped)
+    for a bracket, ('>', HI) if HI is kept, ('<', LO) if LO flips, and ('undecided', q) at the
+    first undecided trial, which stops the search."""
+    v_lo, v_hi = trial(lo), trial(hi)
+    if "undecided" in (v_lo, v_hi):
+        return ("undecided", lo if v_lo == "undecided" else hi)
+    if v_hi == "kept":
+        return (">", hi)
+    if v_lo == "flipped":
+        return ("<", lo)
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        v = trial(mid)
+        if v == "undecided":
+            return ("undecided", mid)
+        if v == "flipped":
+            hi = mid
+        else:
+            lo = mid
+    # lo kept, hi flipped: report the geometric middle and the bracket
+    return ("=", math.sqrt(lo * hi), lo, hi)
+
+
 def bisect_case(args, dut: Path, node: str, dcase: str, refs: dict) -> dict:
     """Critical charge of NODE with D = DCASE during the hold of a stored 1; log bisection on
     the strict verdict where it decides, else on the logic verdict (both are recorded)."""
@@ -294,35 +341,25 @@ def bisect_case(args, dut: Path, node: str, dcase: str, refs: dict) -> dict:
     def trial(q):
         run = hit_run(args, dut, f"{node}_{dcase}/q{q * 1e15:.4g}f", node, q, 1, dh)
         v = decide(run, keep, flip, args.tol, half)
-        verdict = v["strict"][0] if v["strict"][0] != "undecided" else v["logic"][0]
+        verdict = trial_verdict(v)
         trials.append((q, verdict, v, {k: run[k] for k in run if k.endswith(("_min", "_max", "_c5"))}))
         return verdict
 
-    lo, hi = args.q_lo, args.q_hi
-    v_lo, v_hi = trial(lo), trial(hi)
-    result = {"node": node, "d": dcase, "trials": trials}
-    if "undecided" in (v_lo, v_hi):
-        result["qcrit"] = ("undecided", lo if v_lo == "undecided" else hi)
-        return result
-    if v_hi == "kept":
-        result["qcrit"] = (">", hi)
-        return result
-    if v_lo == "flipped":
-        result["qcrit"] = ("<", lo)
-        return result
-    for _ in range(args.steps):
-        mid = math.sqrt(lo * hi)
-        v = trial(mid)
-        if v == "undecided":
-            result["qcrit"] = ("undecided", mid)
-            return result
-        if v == "flipped":
-            hi = mid
-        else:
-            lo = mid
-    # lo kept, hi flipped: report the geometric middle and the bracket
-    result["qcrit"] = ("=", math.sqrt(lo * hi), lo, hi)
-    return result
+    qcrit = bisect_qcrit(trial, args.q_lo, args.q_hi, args.steps)
+    return {"node": node, "d": dcase, "trials": trials, "qcrit": qcrit}
+
+
+def qcrit_line(prefix: str, qc: tuple) -> str:
+    """The output line of one case. An undecided case prints no number, so that it cannot be
+    read as a critical charge."""
+    if qc[0] == "undecided":
+        return f"{prefix}.qcrit_fc = undecided  # {fmt_q(qc)}"
+    return f"{prefix}.qcrit_fc = {qc[1] * 1e15:.6g}  # {fmt_q(qc)}"
+
+
+def undecided_cases(results: dict) -> list[str]:
+    """NODE/D of every case whose search ended undecided; any one fails the run."""
+    return [f"{k[0]}/{k[1]}" for k, r in results.items() if r["qcrit"][0] == "undecided"]
 
 
 def fmt_q(qc) -> str:
@@ -363,9 +400,7 @@ def cmd_hit_d_side(args) -> int:
                   f" {node}_extreme={ext[node + ('_min' if node[0] == 'n' else '_max')]:.3f}"
                   f" at_1us: " + " ".join(f"{n}={ext[n + '_c5']:.3f}" for n in STORAGE))
         runs += len(r["trials"])
-        qc = r["qcrit"]
-        value = qc[1]
-        print(f"{c}.{node}.d_{dcase}.qcrit_fc = {value * 1e15:.6g}  # {fmt_q(qc)}")
+        print(qcrit_line(f"{c}.{node}.d_{dcase}", r["qcrit"]))
     print(f"{c}.runs = {runs + len(refs)}")
     print()
     print(f"| node | direction | D equal (1) qcrit | D opposite (0) qcrit |")
@@ -377,7 +412,9 @@ def cmd_hit_d_side(args) -> int:
     strict_open = [f"{k[0]}/{k[1]}" for k, r in results.items()
                    if any(v["strict"][0] == "undecided" for _, _, v, _ in r["trials"])]
     print(f"\n{c}.strict_undecided_cases = {len(strict_open)}  # {' '.join(strict_open)}")
-    undecided = [k for k, r in results.items() if r["qcrit"][0] == "undecided"]
+    undecided = undecided_cases(results)
+    if undecided:
+        print(f"error = undecided cases: {' '.join(undecided)}", file=sys.stderr)
     return 1 if undecided else 0
 
 
@@ -387,11 +424,10 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run-dir", default="/tmp/run_sim", help="where the run folders go")
     ap.add_argument("--netlist", default=str(CELL_NETLIST), help="netlist under test")
-    ap.add_argument("--x-prefix", action="store_true",
-                    help="simulate a copy with M instances of sg13_lv_* renamed X (see README)")
     sub = ap.add_subparsers(dest="bench", required=True)
     hw = sub.add_parser("hold_write", help="write, hold, levels, delays, static current")
     hw.add_argument("--corners", nargs="+", default=["tt", "ss"], choices=sorted(CORNERS))
+    hw.add_argument("--tstep", type=float, default=20e-12, help="hold_write.sp's tran step cap, s")
     hd = sub.add_parser("hit_d_side", help="qcrit per storage node, D equal vs opposite")
     hd.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     hd.add_argument("--t-hit", type=float, default=10e-9, help="hit time, s (GATE falls at 5 ns)")

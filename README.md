@@ -52,9 +52,11 @@ klayout.db script of its own yet.
   a Metal3 trunk (one layer alone cannot cross the section's cross-coupled nets), then calls the
   fix-up. Parts route in poly and Metal1 only.
 - `layout/fixup.py`: NWell, pSD, tap strips and their Cont, prBoundary, pins (Metal1 pin 8/2 with
-  labels 8/25) and one label with no pin shape on each storage node of `storage.toml`.
-- `persistcells/lef.py`: LEF from the fixed-up GDS (SITE CoreSite referenced; OBS for all other
-  metal, Metal2 and Metal3 included; antenna areas through the whole net).
+  labels 8/25) and one label with no pin shape on each storage node of `storage.toml`. Where a
+  join drops onto a port's Metal1 pad (D of hx_dlxp_1), the join's Metal2 stub there is a
+  Metal2 pin too (10/2, 10/25), so that a router lands on it rather than on the covered pad.
+- `persistcells/lef.py`: LEF from the fixed-up GDS (SITE CoreSite referenced; pins on Metal1 and
+  Metal2; OBS for all other metal, Metal2 and Metal3 included; antenna areas through the whole net).
 
 ## Figures
 
