@@ -12,7 +12,9 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 export PYTHONHASHSEED := 1
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 
 # Cells drawn so far (the locked list in signoff/persistcells.limits.toml has the rest; see
 # signoff/pending) and the lclayout parts they are assembled from.
@@ -40,7 +42,7 @@ rules: $(STAMP)
 	diff -u tech/rules.toml build/tech/rules.toml || { echo "rules: tech/rules.toml differs from the kit's deck; run python -m persistcells.rules and commit" >&2; exit 1; }
 	$(PY) -m persistcells.template
 
-build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py tech/rules.toml tech/template.toml layout/run_lclayout.py | $(STAMP)
+build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py tech/rules.toml tech/template.toml persistcells/layers.py layout/run_lclayout.py | $(STAMP)
 	@start=$$(date +%s)
 	$(PY) layout/run_lclayout.py $* --out build/parts
 	echo "time: lclayout $* $$(( $$(date +%s) - start )) s"
@@ -56,9 +58,11 @@ build/lef/%.lef: build/gds/%.gds persistcells/lef.py
 gds: $(CELL_GDS)
 lef: $(CELL_LEF)
 
-# signoff's extraction (the netlist that characterisation and the benches simulate).
+# signoff's extraction (the netlist that characterisation and the benches simulate), for the
+# kit's flops too: they are the baselines of the toggle and clock-capacitance benches.
+KIT_BASELINES := sg13g2_dfrbp_1 sg13g2_dfrbp_2
 extract: $(CELL_GDS)
-	signoff extract signoff/persistcells.toml $(CELLS)
+	signoff extract signoff/persistcells.toml $(CELLS) $(KIT_BASELINES)
 
 views: lef
 	mkdir -p lef

@@ -13,13 +13,11 @@ import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
 
-# Kit GDS layers, by the kit's names.
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4),
-}
+from persistcells import layers as layers_mod  # noqa: E402
+
+LAYERS = layers_mod.LAYERS
 
 
 class FixupError(Exception):

@@ -14,20 +14,12 @@ import sys
 
 import klayout.db as kdb
 
-# IHP SG13G2 GDS layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PRBOUNDARY = (189, 4)
+from persistcells.layers import LAYERS
+
+ACTIV, GATPOLY, CONT = LAYERS["Activ"], LAYERS["GatPoly"], LAYERS["Cont"]
+METAL1, METAL1_PIN, METAL1_TEXT = LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]
+VIA1, METAL2, METAL2_PIN, METAL2_TEXT = LAYERS["Via1"], LAYERS["Metal2"], LAYERS["Metal2.pin"], LAYERS["Metal2.text"]
+VIA2, METAL3, PRBOUNDARY = LAYERS["Via2"], LAYERS["Metal3"], LAYERS["prBoundary"]
 
 DBU_UM = 0.001
 SITE_DBU = 480  # CoreSite width 0.48 um

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from persistcells.layers import LAYERS
+
 KIT = "ihp-sg13g2"
 GRID_NM = 5
 REPO = Path(__file__).resolve().parents[1]
@@ -26,7 +28,7 @@ CELLS = ("sg13g2_inv_1", "sg13g2_fill_2", "sg13g2_nand2_1", "sg13g2_buf_1")
 PSD_CELLS = ("sg13g2_inv_1", "sg13g2_fill_2", "sg13g2_nand2_1")
 
 # GDS layers (layer, datatype) of the kit.
-ACTIV, CONT, PSD, NWELL, PR_BOUNDARY = (1, 0), (6, 0), (14, 0), (31, 0), (189, 4)
+ACTIV, CONT, PSD, NWELL, PR_BOUNDARY = (LAYERS[n] for n in ("Activ", "Cont", "pSD", "NWell", "prBoundary"))
 
 LENGTH, INTEGER, TEXT = "length", "integer", "text"
 SCHEMA = {

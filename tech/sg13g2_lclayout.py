@@ -51,25 +51,25 @@ _AREAS = {"Act.d", "Gat.e", "M1.d", "M2.d", "pSD.k"}
 db_unit = 1e-9
 transistor_channel_width_sizing = 1
 
-# Kit GDS layers (layer/datatype) by the kit's names.
-Activ, GatPoly, Cont, Metal1, Metal1_pin, Metal1_text = (1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25)
-Via1, Metal2, Metal2_pin, Metal2_text, prBoundary = (19, 0), (10, 0), (10, 2), (10, 25), (189, 4)
+# Kit GDS layers from the project's one table (persistcells/layers.py).
+sys.path.insert(0, os.path.dirname(_here))
+from persistcells.layers import LAYERS as _L  # noqa: E402
 
 output_map = {
-    l_ndiffusion: Activ,
-    l_pdiffusion: Activ,
-    l_poly: GatPoly,
-    l_ndiff_contact: Cont,
-    l_pdiff_contact: Cont,
-    l_poly_contact: Cont,
-    l_metal1: Metal1,
-    l_metal1_label: Metal1_text,
-    l_metal1_pin: Metal1_pin,
-    l_via1: Via1,
-    l_metal2: Metal2,
-    l_metal2_label: Metal2_text,
-    l_metal2_pin: Metal2_pin,
-    l_abutment_box: prBoundary,
+    l_ndiffusion: _L["Activ"],
+    l_pdiffusion: _L["Activ"],
+    l_poly: _L["GatPoly"],
+    l_ndiff_contact: _L["Cont"],
+    l_pdiff_contact: _L["Cont"],
+    l_poly_contact: _L["Cont"],
+    l_metal1: _L["Metal1"],
+    l_metal1_label: _L["Metal1.text"],
+    l_metal1_pin: _L["Metal1.pin"],
+    l_via1: _L["Via1"],
+    l_metal2: _L["Metal2"],
+    l_metal2_label: _L["Metal2.text"],
+    l_metal2_pin: _L["Metal2.pin"],
+    l_abutment_box: _L["prBoundary"],
 }
 output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 

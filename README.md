@@ -7,7 +7,7 @@ decap, tie, antenna, spare) that a hardened block needs around them. The plan is
 
 ## Set-up and use
 
-On a machine with the kit in `$PDK_ROOT` (`/opt/pdk`) and the tools below:
+On a machine with the kit in `$PDK_ROOT` (the folder that holds `ihp-sg13g2`) and the tools below:
 
     make          # builds the library into build/: parts, cells, LEF, extraction (creates .venv first)
     make check    # tests (pytest), then `signoff run signoff/persistcells.toml`; prints signoff/pending
