@@ -7,13 +7,13 @@
         hit_d_side.sp: critical charge of each storage node after a write of 1, D equal or
         opposite during the hold, tt by default
 
-Each ngspice run gets its own folder under --run-dir (default /tmp/run_sim) holding the kit's
+Each ngspice run gets its own folder under --run-dir (default build/bench/hx_dlxp_1) holding the kit's
 .spiceinit and the small include files the deck reads (corner.inc, dut.inc, case.inc), and runs
-`ngspice -b DECK` there with PDK=ihp-sg13g2 and one thread, at most 3 runs at once. A run fails
-on a non-zero exit, on any ngspice error line, on a failed measure, on a measure that the deck
-names but did not print or printed as no number, and before it starts if the run folder or
-bench/ holds a file that ngspice would read in place of one of the netlist's relative includes.
-The first output line names ngspice, the date and the netlist's fingerprint; figures follow as
+`ngspice -b DECK` there with PDK=ihp-sg13g2 ($PDK_ROOT required) and one thread, at most 3 runs
+at once. A run fails on a non-zero exit, on any ngspice error line, on a failed measure, on a
+measure that the deck names but did not print or printed as no number, and before it starts if
+the run folder or bench/ holds a file that ngspice would read in place of one of the netlist's
+relative includes. The first output line names ngspice, the date and the netlist's fingerprint; figures follow as
 `CORNER.NAME = VALUE` in SI units (qcrit in fC).
 """
 
@@ -32,9 +32,6 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 CELL_NETLIST = BENCH.parent / "hx_dlxp_1.spice"
 PDK = "ihp-sg13g2"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-NGSPICE_DIR = PDK_ROOT / PDK / "libs.tech" / "ngspice"
-MOS_LIB = NGSPICE_DIR / "models" / "cornerMOSlv.lib"
 
 # name: (section of cornerMOSlv.lib, VDD in V, temperature in C), as the kit's Liberty corners
 CORNERS = {
@@ -102,6 +99,14 @@ def fingerprint(netlist: Path) -> str:
     return h.hexdigest()[:16]
 
 
+def pdk_root() -> Path:
+    """The folder that holds the kit, from $PDK_ROOT: required, as for the rest of the project."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit")
+    return Path(root)
+
+
 def prepare(workdir: Path, corner: str, dut: Path, params: dict | None = None) -> None:
     """Write the kit's .spiceinit, corner.inc, dut.inc and (if PARAMS) case.inc into WORKDIR."""
     section, vdd, temp = CORNERS[corner]
@@ -110,10 +115,11 @@ def prepare(workdir: Path, corner: str, dut: Path, params: dict | None = None) -
     if shadowing:
         raise BenchError(f"{workdir}: would be read in place of the netlist's includes: "
                          + " ".join(map(str, shadowing)))
-    shutil.copy(NGSPICE_DIR / ".spiceinit", workdir / ".spiceinit")
+    ngspice_dir = pdk_root() / PDK / "libs.tech" / "ngspice"
+    shutil.copy(ngspice_dir / ".spiceinit", workdir / ".spiceinit")
     (workdir / "corner.inc").write_text(
         f"* corner {corner}: written by run.py\n"
-        f".lib {MOS_LIB} {section}\n.param vdd={vdd}\n.temp {temp}\n")
+        f".lib {ngspice_dir / 'models' / 'cornerMOSlv.lib'} {section}\n.param vdd={vdd}\n.temp {temp}\n")
     (workdir / "dut.inc").write_text(f"* netlist under test: written by run.py\n.include {dut}\n")
     if params is not None:
         (workdir / "case.inc").write_text(
@@ -162,7 +168,7 @@ def parse_values(log: str, wanted: set[str], where: str) -> dict[str, float]:
 
 def run_deck(deck: Path, workdir: Path) -> dict[str, float]:
     """Run DECK in WORKDIR; return its measures; raise BenchError on any ngspice trouble."""
-    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
@@ -422,7 +428,8 @@ def cmd_hit_d_side(args) -> int:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--run-dir", default="/tmp/run_sim", help="where the run folders go")
+    ap.add_argument("--run-dir", default=str(BENCH.parents[2] / "build" / "bench" / "hx_dlxp_1"),
+                    help="where the run folders go (under build/, which is never committed)")
     ap.add_argument("--netlist", default=str(CELL_NETLIST), help="netlist under test")
     sub = ap.add_subparsers(dest="bench", required=True)
     hw = sub.add_parser("hold_write", help="write, hold, levels, delays, static current")

@@ -8,7 +8,7 @@ run that answers it, or "open" with the step of the plan that will. Runs named h
 |---|---|---|---|
 | R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the stack depth is the step 5 sizing study |
 | R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
-| R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. A stale committed LEF has not been planted as a run yet. | answered for LEF; the stale-view run is open (step 2, with Liberty) |
+| R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. Run: a copy of the project with one RECT of lef/hx_dlxp_1.lef moved by 0.05 um, `signoff run signoff/persistcells.toml --only rebuilt`: "FAIL rebuilt ... lef/hx_dlxp_1.lef: differs from build/lef/hx_dlxp_1.lef". | answered for LEF; Liberty and Verilog join [[rebuilt]] in step 2 |
 | R4 | the toggle ratio already fails on the schematic; area near 2x | The toggle bench and flop are step 3. Area: hx_dlxp_1 is 72.58 um2, 2.35 x sg13g2_dlhq_1 (signoff/pending project:stretch:hx_dlxp_1_area). | open: step 3 |
 | R5 | run counts of the critical-charge search and characterisation | Not built yet (steps 2 and 4). | open: steps 2, 4 |
 | R6 | the toggle rate sits on the failure edge; hardness at speed | Not built yet; issue cases 1 and 3 (doc/design_review.rst) add rules to the toggle and qcrit benches. | open: steps 3, 4 |

@@ -24,46 +24,73 @@ only p-channel devices.
 - `xout` (`hx_outbuf.spice`): the split-gate buffers, pMOS gated from the n-half, nMOS from the
   p-half.
 
-## First sizing (netlist sha256:4dbab3b115b70ed0, see "Runs")
+## Layout
 
-All devices L = 0.13 um, the kit's `sg13_lv_nmos` / `sg13_lv_pmos`. Weak devices are series stacks
-of k = 2 minimum devices. Names are the netlist's, with the Idaho paper's in brackets.
+Figures of the 2026-12-20 runs of `make gds lef` and then `signoff run
+signoff/persistcells.toml`; the simulations in this README do not use the layout.
+
+- Drawn from lclayout parts: hx_inputs (10 sites), hx_half twice (12 sites each, the second
+  mirrored) and hx_outbuf (6 sites), assembled by `layout/assemble.py` with 8 joins (Metal2 stubs,
+  Metal3 trunks).
+- 40 sites, 19.2 x 3.78 um = 72.58 um2, against 30.84 um2 for the kit's sg13g2_dlhq_1 (2.35x).
+  The stretch row for area asks at most 46.3 um2; this layout misses it.
+- signoff run: drc, abutment, lvs, pex, lef, original and rebuilt pass for hx_dlxp_1. lvs: 26
+  devices and 6 ports match (the storage-node labels n1 n2 p1 p2 are labels, not ports). pex:
+  24.5 fF of wiring.
+
+Wall times of these runs are in the project README ("Figures").
+
+## First sizing (netlist sha256:a90289f1b08d9c70, see "Runs")
+
+All devices L = 0.13 um, the kit's `sg13_lv_nmos` / `sg13_lv_pmos`, written as the kit writes
+them: X instances, because the kit's models define both as subcircuits. Weak devices are series
+stacks of k = 2 minimum devices. Names are the netlist's, with the Idaho paper's in brackets.
 
 | part | device | type | W/L (um) | role |
 |---|---|---|---|---|
-| hx_half (xa, xb) | Mstrong_n (M3, M5) | n | 0.84/0.13 | strong pull-down of na, gated by nb (cross-coupled) |
-| | Mweak_n1, Mweak_n2 (M2, M4) | n | 2 x 0.15/0.13 in series | weak pull-up of na, gated by pa |
-| | Mstrong_p (M12, M14) | p | 1.0/0.13 | strong pull-up of pa, gated by pb (cross-coupled) |
-| | Mweak_p1, Mweak_p2 (M13, M15) | p | 2 x 0.15/0.13 in series | weak pull-down of pa, gated by na |
-| | Mpass_n (M1, M6) | n | 0.30/0.13 | pass D (DN) to na while CK = 1 |
-| | Mpass_p (M11, M16) | p | 0.42/0.13 | pass D (DN) to pa while CKN = 0 |
-| hx_inputs | MDN_n / MDN_p | n / p | 0.64 / 0.96 | DN inverter |
-| | MCKN_n / MCKN_p | n / p | 0.64 / 0.96 | CKN = not GATE |
-| | MCK_n / MCK_p | n / p | 0.64 / 0.96 | CK = not CKN |
-| hx_outbuf | M17 / M7 | p / n | 1.0 / 0.64 | Q_N: pMOS gated by n1, nMOS gated by p1 |
-| | M18 / M8 | p / n | 1.0 / 0.64 | Q: pMOS gated by n2, nMOS gated by p2 |
+| hx_half (xa, xb) | XMstrong_n (M3, M5) | n | 0.84/0.13 | strong pull-down of na, gated by nb (cross-coupled) |
+| | XMweak_n1, XMweak_n2 (M2, M4) | n | 2 x 0.15/0.13 in series | weak pull-up of na, gated by pa |
+| | XMstrong_p (M12, M14) | p | 1.0/0.13 | strong pull-up of pa, gated by pb (cross-coupled) |
+| | XMweak_p1, XMweak_p2 (M13, M15) | p | 2 x 0.15/0.13 in series | weak pull-down of pa, gated by na |
+| | XMpass_n (M1, M6) | n | 0.30/0.13 | pass D (DN) to na while CK = 1 |
+| | XMpass_p (M11, M16) | p | 0.42/0.13 | pass D (DN) to pa while CKN = 0 |
+| hx_inputs | XMDN_n / XMDN_p | n / p | 0.64 / 0.96 | DN inverter |
+| | XMCKN_n / XMCKN_p | n / p | 0.64 / 0.96 | CKN = not GATE |
+| | XMCK_n / XMCK_p | n / p | 0.64 / 0.96 | CK = not CKN |
+| hx_outbuf | XM17 / XM7 | p / n | 1.0 / 0.64 | Q_N: pMOS gated by n1, nMOS gated by p1 |
+| | XM18 / XM8 | p / n | 1.0 / 0.64 | Q: pMOS gated by n2, nMOS gated by p2 |
 
 ## Runs
 
 Schematic only, ngspice 45 (PSP through the kit's OSDI models, one thread a run), 2026-12-20,
 netlist files `hx_dlxp_1.spice` and `parts/{hx_section,hx_half,hx_inputs,hx_outbuf}.spice` with
-sha256:4dbab3b115b70ed0 (run.py prints this fingerprint with every run). Run folder /tmp/run_sim.
+sha256:a90289f1b08d9c70 (run.py prints this fingerprint with every run). Run folders under build/bench/hx_dlxp_1 (the default; never committed).
 
-The netlist instantiates the kit's devices with an M prefix (`Mstrong_n ... sg13_lv_nmos`); in
-the kit's models `sg13_lv_nmos` and `sg13_lv_pmos` are subcircuits, and ngspice refuses the M line
-("could not find a valid modelname"). Every figure below was therefore run with `--x-prefix`,
-which simulates a copy in the run folder with those instance names prefixed by X and nothing else
-changed. Without the option run.py fails on that ngspice error.
+    python3 cells/hx_dlxp_1/bench/run.py hold_write --corners tt ss
+    python3 cells/hx_dlxp_1/bench/run.py hit_d_side
+    python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/settled hit_d_side --t-hit 305e-9
 
-    python3 cells/hx_dlxp_1/bench/run.py --x-prefix hold_write --corners tt ss
-    python3 cells/hx_dlxp_1/bench/run.py --x-prefix hit_d_side
-    python3 cells/hx_dlxp_1/bench/run.py --x-prefix --run-dir /tmp/run_sim/settled hit_d_side --t-hit 305e-9
+These runs print the same lines as the previous runs of these commands (2026-12-20, netlist
+sha256:4dbab3b115b70ed0): every `name = value` line and every hit trial line is equal, compared
+line by line; so do the 10 ps p2 rerun and the 5 ps hold_write rerun below. That netlist wrote
+the kit's devices with an M prefix, which ngspice refuses, so those runs simulated a copy with
+the instances renamed X; the netlist now carries those X names itself. The circuit is the same;
+only the fingerprint changed.
+
+hx_dlxp_1.spice includes `../parts/hx_section.spice`, which includes `hx_half.spice`. ngspice 45
+finds such a relative name in the including file's folder only when neither the working folder
+nor the top deck's folder holds a file of that name: a decoy `hx_half.spice` in either was read
+in place of `cells/parts/hx_half.spice` (Q = Q_N = 1.18 V), with no message. run.py therefore
+refuses to start a run whose folder, or bench/, holds such a file; none did in these runs.
 
 Decks in `bench/`: `hold_write.sp` (transient: writes, holds with D toggling, delays, levels and
 current 300 ns into each hold), `hold_dc.sp` (the DC hold point of both states, D equal and
 opposite: settled levels and static current), `hit_d_side.sp` (one storage-node hit after a
-write). `run.py` writes corner.inc / dut.inc / case.inc into each run's folder, runs
-`ngspice -b`, and fails on any ngspice error, failed or missing measure.
+write), `hit_charge_check.sp` (the hit source alone into 1 pF). `run.py` writes corner.inc /
+dut.inc / case.inc into each run's folder, runs `ngspice -b`, and fails on any ngspice error, a
+failed, missing or garbled measure (a `name = value` line whose value is not a number), and two
+printed copies of a measure that differ. `tests/test_latch_bench.py` tests these checks, the hit
+decision and the bisection on small inputs, without ngspice.
 
 ### Write, hold, levels, delays (hold_write.sp, hold_dc.sp)
 
@@ -90,28 +117,34 @@ edges 50 ps. "eq" / "op": D equal / opposite to the held value.
 | supply current 315 ns into the hold, eq (nA) | 583 | 505 |
 | supply current 615 ns into the hold, op (nA) | 371 | 397 |
 
-Both held states give the same figures to the digits shown (the cell is symmetric); the table
-gives one. The supply current is the whole cell's (inputs, section, buffers).
+Both held states give the same figures to the digits shown (the cell is symmetric), but for
+three ss entries that differ by one in the last digit; the table gives hold 0 (hold 1: 506 nA at
+315 ns, 396 nA at 615 ns, highest p-low 0.397 V). The supply current is the whole cell's
+(inputs, section, buffers).
 
 - The degraded levels creep: after a write, n-high starts near VDD - Vtn of the pass device and
   rises through the weak nMOS stack by subthreshold current (0.767 V at GATE falling, 0.860 V
   315 ns later, 0.947 V at the DC point, tt); p-low falls the same way. 315 ns into the hold the
   supply current is still 7 times (tt) and 2 times (ss) the DC figure, because the buffer pMOS
-  gated by n-high is not yet off. So figures
-  read "300 ns into the hold" depend on how long ago the write was; the DC figures are the
+  gated by n-high is not yet off. So figures read "300 ns into the hold" depend on how long ago the write was; the DC figures are the
   settled ones. The eq/op difference in the transient rows is mostly this creep (the op window is
   300 ns later), not D; the DC rows show the D effect alone (op: n-high 5 mV (tt) and 8 mV (ss)
   lower, p-low 9 and 8 mV higher, current 24% and 20% higher).
-- Step: the transient caps the step at 20 ps. Rerun at tt with a 5 ps cap (a copy of the deck with
-  `tran 5p 1380n`, run by hand in /tmp/run_sim/hw5p): delays and write times within 3.3% (2.6 ps),
-  levels and currents the same to 4 digits, glitch peaks of a few mV within 0.3 mV.
+- Step: the transient caps the step at 20 ps (run.py's `--tstep`, default 20e-12). Rerun at tt
+  with a 5 ps cap, `run.py --run-dir build/bench/hx_dlxp_1/hw5p hold_write --corners tt --tstep 5e-12`:
+  delays and write times within 3.3% (at most 2.5 ps, w0_p2), levels 300 ns into the hold and
+  currents the same to 4 digits, the lowest n-high and highest p-low in the hold within 0.44 mV,
+  glitch peaks of a few mV within 0.33 mV; the DC figures are identical. This equals the earlier
+  5 ps run (a hand copy of the deck with `tran 5p 1380n`) to the 6 digits printed.
 
 ### Hit, D equal or opposite (hit_d_side.sp), tt only
 
 The cell is written to 1 through D (GATE = 1, D rising at 1 ns from a settled 0), GATE falls at
 5 ns, D is set equal (1) or opposite (0) at 6 ns, and one storage node is hit at t_hit with
 I(t) = Q/(tau_d - tau_r) (exp(-t/tau_d) - exp(-t/tau_r)), tau_r = 200 ps, tau_d = 50 ps (ngspice's
-EXP source with both delays at t_hit is exactly this; checked: 100 fC into 1 pF gives 100.0 mV).
+EXP source with both delays at t_hit is exactly this; checked with `ngspice -b
+cells/hx_dlxp_1/bench/hit_charge_check.sp`: 100 fC into 1 pF leaves 100.0 mV, and the current
+peaks at 315.0 uA 92.43 ps after t_hit, where the formula gives 92.42 ps).
 n-half nodes are pulled down, p-half nodes up. Critical charge: log bisection between 1 fC and
 5 pC, endpoints then 8 steps (bracket ratio 1.034). A trial's node voltages are read 5 ns,
 20 ns, 100 ns, 300 ns and 1 us after the hit and compared with two no-hit runs, the stored state
@@ -151,13 +184,15 @@ node flips at 5 pC, so the settled hold shows no D difference at tt.
 
 Step: the hit deck caps the step at 100 ps and puts breakpoints through the hit (an idle PWL
 source; ngspice sets none for EXP, and without them a step straddled the hit's start). Reruns
-with a 10 ps cap gave the same brackets: p2, both D, this netlist
-(`run.py --x-prefix --run-dir /tmp/run_sim/t10p_p2 hit_d_side --nodes p2 --tstep 1e-11`), and
-n1, both D, on the netlist before the hx_half split (pass nMOS 0.42 um then).
+of p2 and n1, both D, with a 10 ps cap gave the same brackets as the table (24 runs each):
+
+    python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/t10p_p2 hit_d_side --nodes p2 --tstep 1e-11
+    python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/t10p_n1 hit_d_side --nodes n1 --tstep 1e-11
 
 ## Not run
 
 - ff corner (the decks take it: `--corners ff`), and any hit at ss or ff.
-- Anything extracted: all figures are schematic.
+- Anything extracted: every simulated figure is schematic; the layout's extracted netlist (see
+  Layout) has not been simulated.
 - Hits on a stored 0, pair hits, hits at speed (hard_fmax), Monte Carlo.
 - Liberty characterisation (setup, hold, pulse width, capacitances, energy).
