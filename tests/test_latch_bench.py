@@ -34,7 +34,7 @@ def test_missing_measure_fails():
 
 
 def test_failed_measure_log_fails_on_error_line_and_on_missing_value():
-    log = (CASES / "failed_measure.log").read_text()
+    log = (CASES / "failed_measure_ngspice.txt").read_text()
     with pytest.raises(run.BenchError, match="Error: measure  t_never"):
         run.check_log(log, 0, "t")
     wanted = set(run.expected_names(CASES / "failed_measure.sp"))
