@@ -68,10 +68,8 @@ Each from runs on 2026-12-20 on an 8-core machine of this kind; later runs may d
 | lclayout, hx_inputs / hx_outbuf | 2.0 to 2.4 s / 1.1 s | `make gds` |
 | assembly of hx_dlxp_1 | 2.6 s, arrangement 1 of 3, 8 joins | `make gds` |
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
-| `signoff run signoff/persistcells.toml` | 10 s, SIGNOFF OPEN; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt | `make check` |
-| `.ci/run` on a clean clone, empty HOME | see the CI line below | `CI=true bash .ci/run` |
-
-CI time: measured in the last section of this file's history (see the commit that records it).
+| `signoff run signoff/persistcells.toml` | 10 to 11 s on 8 cores, 22 s on 2; SIGNOFF OPEN; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt | `make check` |
+| `.ci/run` on a clean clone of commit 39f4768, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | 85 s: venv 39 s, build 13 s, tests 11 s, signoff 22 s | `CI=true bash .ci/run` |
 
 A section in one lclayout run was tried first and dropped: routed in poly and Metal1 only it did
 not finish (1,000 router iterations, 7 minutes); with Metal2 it routed in 11 s but left Metal2
