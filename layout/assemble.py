@@ -2,9 +2,10 @@
 
     python layout/assemble.py CELL [--parts build/parts] [--out build/gds]
 
-cells/CELL/layout.toml lists the cell's part instances (of cells/CELL/CELL.spice) from left to
-right. Each part's raw GDS (build/parts/PART.gds) is copied in flat at its place; every net that
-reaches two parts is joined by one Metal2 stubs and a Metal3 trunk on Via1 drops (Joiner); layout/fixup.py then draws the template, the pins
+cells/CELL/layout.toml lists arrangements of the cell's part instances (of cells/CELL/CELL.spice)
+from left to right, tried in order. Each part's raw GDS (build/parts/PART.gds) is copied in flat
+at its place, mirrored where asked; every net that reaches two parts is joined by Metal2 stubs
+on Via1 drops and one Metal3 trunk (Joiner); layout/fixup.py then draws the template, the pins
 and the storage-node labels. Numbers come from tech/rules.toml by rule name.
 """
 import argparse
