@@ -42,16 +42,17 @@ rules: $(STAMP)
 	diff -u tech/rules.toml build/tech/rules.toml || { echo "rules: tech/rules.toml differs from the kit's deck; run python -m persistcells.rules and commit" >&2; exit 1; }
 	$(PY) -m persistcells.template
 
-build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py tech/rules.toml tech/template.toml persistcells/layers.py layout/run_lclayout.py | $(STAMP)
+TECH_SRC := tech/rules.toml tech/template.toml persistcells/layers.py
+build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py $(TECH_SRC) persistcells/spice.py layout/run_lclayout.py | $(STAMP)
 	@start=$$(date +%s)
 	$(PY) layout/run_lclayout.py $* --out build/parts
 	echo "time: lclayout $* $$(( $$(date +%s) - start )) s"
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml layout/assemble.py layout/fixup.py $(PART_GDS)
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml layout/assemble.py layout/fixup.py $(TECH_SRC) persistcells/spice.py $(PART_GDS)
 	$(PY) layout/assemble.py $* --parts build/parts --out build/gds
 
-build/lef/%.lef: build/gds/%.gds persistcells/lef.py
+build/lef/%.lef: build/gds/%.gds persistcells/lef.py persistcells/layers.py
 	mkdir -p build/lef
 	$(PY) -m persistcells.lef build/gds/$*.gds $* $@ $(foreach d,$(DIRS_$*),--dir $(d))
 

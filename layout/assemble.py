@@ -232,7 +232,8 @@ class Joiner:
 
 
 def join_nets(ly, top, nets, joiner):
-    """Give each net {name: [pin regions]} its stubs and trunk; depth-first over trunk heights."""
+    """Give each net {name: [pin regions]} its stubs and trunk: every net's placements first,
+    then a counted search with forward checking, the net with the fewest placements first."""
     all_m1 = joiner.m1
     plans = []
     for name, pins in sorted(nets.items()):
@@ -424,8 +425,9 @@ def assemble(cell, parts_dir, out_dir):
         os.makedirs(out_dir, exist_ok=True)
         path = os.path.join(out_dir, f"{cell}.gds")
         ly.write(path)
-        print(f"assemble: {cell}: arrangement {n}/{len(arrangements)}, {width / 480:g} sites, "
-              f"{width / 1000:g} x 3.78 um, {len(joins)} joins -> {path}")
+        row = fixup.load_template()["row"]
+        print(f"assemble: {cell}: arrangement {n}/{len(arrangements)}, {width / nm(row['site_width']):g} sites, "
+              f"{width / 1000:g} x {row['height']:g} um, {len(joins)} joins -> {path}")
         return path
     raise AssemblyError("; ".join(misses))
 

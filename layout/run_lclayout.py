@@ -7,8 +7,7 @@ picks n or p from a model name's first letter, so a copy with nmos/pmos goes to 
 Each try is a separate process with PYTHONHASHSEED fixed and address-space randomisation off
 (`setarch -R`): lclayout's placer and router iterate over sets of strings and of objects hashed
 by address, and with both fixed two builds give equal GDS. A router assertion moves on to the
-next try. signoff's
-LVS judges the result, so lclayout's own LVS (which can crash) is not run.
+next try. signoff's LVS judges the result, so lclayout's own LVS (which can crash) is not run.
 """
 import argparse
 import os
@@ -21,6 +20,9 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+
+from persistcells import spice  # noqa: E402
 TECH = os.path.join(ROOT, "tech", "sg13g2_lclayout.py")
 HASH_SEED = "1"
 
@@ -31,7 +33,8 @@ TRIES = [
     ("meta", 4, "steiner"),
 ]
 
-KIT_TO_LCLAYOUT = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+# lclayout takes n or p from a model name's first letter.
+KIT_TO_LCLAYOUT = {model: f"{kind}mos" for model, kind in spice.KIT_DEVICES.items()}
 
 
 class LayoutError(Exception):

@@ -8,7 +8,8 @@ class SpiceError(Exception):
     """A netlist that cannot be read."""
 
 
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# The kit's MOS models the project draws, and their channel type.
+KIT_DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
 def key(name):

@@ -4,13 +4,13 @@
 # lclayout draws devices, Metal1 routing and pins; layout/fixup.py then draws NWell, pSD, the tap
 # strips under the rails and the final pins and labels, so lclayout's wells, implants and taps
 # are not written out (they are absent from output_map).
+import math
 import os
 import sys
 import tomllib
 
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
-
 
 
 def _tech_dir():
@@ -101,8 +101,10 @@ gate_extension = rule("Gat.c")
 # rows: pad + space (0.48 um) rather than the kit's 0.42 um track pitch.
 routing_grid_pitch_x = _site
 grid_offset_x = _site
-_grid = 5
-_m1_pad = -(-int(rule("M1.d") ** 0.5 + 0.999) // _grid) * _grid
+_grid = 5  # the kit's 0.005 um grid
+# The least square pad of area M1.d, its side rounded up to the grid.
+_m1_side = math.isqrt(rule("M1.d") - 1) + 1
+_m1_pad = -(-_m1_side // _grid) * _grid
 _poly_pad = rule("Cnt.a") + 2 * rule("Cnt.d")
 _half_rail = power_rail_width // 2
 _track = _nm(_tpl["row"]["track_pitch"])
