@@ -1,8 +1,8 @@
 # persistcells: build the library into build/, test it, and sign it off.
-#   make          layout (parts, cells), LEF, extraction            -> build/
+#   make          layout (parts, cells), LEF, extraction, characterisation, Liberty, Verilog -> build/
 #   make check    pytest, then `signoff run` on every configuration; prints signoff/pending
-#   make views    (developer) copy build/lef into the committed lef/
-# Every build step writes only under build/ (review R3).
+#   make views    (developer) copy build/lef, build/lib and build/verilog into lef/, lib/, verilog/
+# Every build step writes only under build/, so a stale committed view shows in [[rebuilt]].
 
 SHELL := /bin/bash
 .ONESHELL:
@@ -26,8 +26,17 @@ PART_GDS := $(PARTS:%=build/parts/%.gds)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv rules gds lef extract views check test signoff pending clean
-all: rules gds lef extract
+# Liberty corners: the locked file names, one library per corner.
+CORNERS  := tt ss ff
+LIB_tt   := persistcells_typ_1p20V_25C
+LIB_ss   := persistcells_slow_1p08V_125C
+LIB_ff   := persistcells_fast_1p32V_m40C
+CHAR_JSON := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.json))
+LIBS     := $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all venv rules gds lef extract char lib verilog views check test signoff pending clean
+all: rules gds lef extract lib verilog
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -59,18 +68,43 @@ build/lef/%.lef: build/gds/%.gds persistcells/lef.py persistcells/layers.py
 gds: $(CELL_GDS)
 lef: $(CELL_LEF)
 
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/persistcells.toml $*
+
 # signoff's extraction (the netlist that characterisation and the benches simulate), for the
 # kit's flops too: they are the baselines of the toggle and clock-capacitance benches.
 KIT_BASELINES := sg13g2_dfrbp_1 sg13g2_dfrbp_2
 extract: $(CELL_GDS)
 	signoff extract signoff/persistcells.toml $(CELLS) $(KIT_BASELINES)
 
-views: lef
-	mkdir -p lef
+# Characterisation from the extracted netlist; each run uses every core, so corners run one
+# after another.
+CHAR_SRC := $(wildcard persistcells/characterise/*.py) persistcells/ngspice.py persistcells/liberty.py signoff/persistcells.limits.toml
+build/char/%.json: build/extracted/$$(notdir $$*).spice build/lef/$$(notdir $$*).lef cells/$$(notdir $$*)/function.toml cells/$$(notdir $$*)/storage.toml $(CHAR_SRC) | $(STAMP)
+	$(PY) -m persistcells.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
+char: $(CHAR_JSON)
+
+define lib_rule
+build/lib/$(LIB_$(1)).lib: $(CELLS:%=build/char/$(1)/%.json) persistcells/liberty.py
+	mkdir -p build/lib
+	$(PY) -m persistcells.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json)
+endef
+$(foreach c,$(CORNERS),$(eval $(call lib_rule,$(c))))
+lib: $(LIBS)
+
+build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/verilog.py
+	mkdir -p build/verilog
+	$(PY) -m persistcells.verilog $* --function cells/$*/function.toml --liberty build/lib/$(LIB_tt).lib --out $@
+verilog: $(VERILOG)
+
+views: lef lib verilog
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # The tests read build/ (labels, pins, a second build to compare), so they build first.
-test: $(STAMP) $(CELL_GDS) $(CELL_LEF)
+test: $(STAMP) $(CELL_GDS) $(CELL_LEF) $(LIBS) $(VERILOG)
 	$(PY) -m pytest -q tests
 
 signoff:

@@ -1,5 +1,6 @@
-"""hx_dlxp_1 bench driver (cells/hx_dlxp_1/bench/run.py): log parsing, the hit decision, the
-critical-charge bisection and the hold verdicts, on small inputs; no ngspice run."""
+"""hx_dlxp_1 bench driver (cells/hx_dlxp_1/bench/run.py): the decks it writes, the include
+guard, the hit decision, the critical-charge bisection and the hold verdicts, on small inputs;
+no ngspice run."""
 
 import importlib.util
 import math
@@ -7,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from persistcells import ngspice
+
 REPO = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases" / "latch_bench"
 
 _spec = importlib.util.spec_from_file_location("latch_run", REPO / "cells" / "hx_dlxp_1" / "bench" / "run.py")
 run = importlib.util.module_from_spec(_spec)
@@ -17,50 +19,18 @@ _spec.loader.exec_module(run)
 TOL, HALF = 0.05, 0.6  # run.py's default decision window; VDD/2 at tt
 
 
-# ---------------------------------------------------------------- log parsing
+# decks and includes
 
-def test_values_read_from_measure_and_echo_lines():
-    log = ("w0_n1               =  7.790768e-11 targ=  2.010291e-08 trig=  2.002500e-08\n"
-           "h0_n1_max           =  2.700321e-03 at=  8.005600e-08\n"
-           "dc_h0eq_idd = 8.0037E-08\n"
-           "Stack = 0 bytes.\n")
-    got = run.parse_values(log, {"w0_n1", "h0_n1_max", "dc_h0eq_idd"}, "t")
-    assert got == {"w0_n1": 7.790768e-11, "h0_n1_max": 2.700321e-03, "dc_h0eq_idd": 8.0037e-08}
-
-
-def test_missing_measure_fails():
-    with pytest.raises(run.BenchError, match="missing measures b_meas"):
-        run.parse_values("a_meas = 1.0\n", {"a_meas", "b_meas"}, "t")
+def test_deck_puts_corner_netlist_and_case_after_the_title():
+    bench = run.BENCH / "hold_write.sp"
+    text = run.deck(bench, "ss", run.CELL_NETLIST, {"tstep": 2e-11})
+    title, _, body = bench.read_text().partition("\n")
+    assert text == "\n".join([title, ngspice.header(ngspice.corners()["ss"]) + ngspice.OPTIONS,
+                              f".include {run.CELL_NETLIST}", ".param tstep=2e-11", body])
+    assert ngspice.expected_names(text) == ngspice.expected_names(body)
 
 
-def test_failed_measure_log_fails_on_error_line_and_on_missing_value():
-    log = (CASES / "failed_measure_ngspice.txt").read_text()
-    with pytest.raises(run.BenchError, match="Error: measure  t_never"):
-        run.check_log(log, 0, "t")
-    wanted = set(run.expected_names(CASES / "failed_measure.sp"))
-    assert wanted == {"t_ok", "t_never"}
-    with pytest.raises(run.BenchError, match="missing measures t_never"):
-        run.parse_values(log, wanted, "t")
-
-
-def test_nonzero_exit_fails_with_a_clean_log():
-    run.check_log("a_meas = 1.0\n", 0, "t")
-    with pytest.raises(run.BenchError, match="exit 1"):
-        run.check_log("a_meas = 1.0\n", 1, "t")
-
-
-@pytest.mark.parametrize("line", ["a_meas = 2.7e-1O", "a_meas =", "a_meas = nan", "a_meas = --"])
-def test_garbled_value_fails(line):
-    with pytest.raises(run.BenchError):
-        run.parse_values(f"a_meas = 1.0\n{line}\n", {"a_meas"}, "t")
-
-
-def test_two_copies_that_differ_fail():
-    with pytest.raises(run.BenchError, match="printed twice"):
-        run.parse_values("a_meas = 1.0\na_meas = 1.1\n", {"a_meas"}, "t")
-
-
-def test_include_shadowed_in_run_folder_fails(tmp_path):
+def test_include_shadowed_in_a_searched_folder_fails(tmp_path):
     (tmp_path / "cell").mkdir()
     (tmp_path / "cell" / "part.spice").write_text(".subckt part a\n.ends part\n")
     netlist = tmp_path / "cell" / "top.spice"
@@ -72,15 +42,12 @@ def test_include_shadowed_in_run_folder_fails(tmp_path):
     assert run.shadows(netlist, [work]) == [work / "part.spice"]
 
 
-def test_run_without_pdk_root_fails(tmp_path, monkeypatch):
-    netlist = tmp_path / "top.spice"
-    netlist.write_text(".subckt top a\n.ends top\n")
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(run.BenchError, match="PDK_ROOT is not set"):
-        run.prepare(tmp_path / "work", "tt", netlist)
+def test_cell_netlist_is_not_shadowed_on_the_kits_sourcepath():
+    assert REPO / "cells" / "parts" / "hx_half.spice" in run.netlist_files(run.CELL_NETLIST)
+    assert run.shadows(run.CELL_NETLIST, ngspice.source_folders()) == []
 
 
-# ---------------------------------------------------------------- hit decision
+# hit decision
 
 # a held 1 at tt after a write (n-high 0.75 V, p-low 0.47 V) and the opposite state
 KEEP = {"n1": 0.75, "n2": 0.0, "p1": 1.2, "p2": 0.47}
@@ -140,7 +107,7 @@ def test_undecided_is_never_a_pass():
     assert run.undecided_cases(results) == ["n1/equal"]
 
 
-# ---------------------------------------------------------------- bisection
+# bisection
 
 @pytest.mark.parametrize("threshold", [1.3e-15, 3.41e-12, 4.99e-12, 2.2e-13])
 def test_bisection_brackets_a_monotone_threshold(threshold):
@@ -173,7 +140,7 @@ def test_bisection_ends():
         == ("undecided", 1e-15)
 
 
-# ---------------------------------------------------------------- hold verdicts (worst of several)
+# hold verdicts (worst of several)
 
 def hold_values(vdd=1.2):
     v = {f"{w}_{n}": 1e-10 for w in ("w1", "w0") for n in (*run.STORAGE, "q")}

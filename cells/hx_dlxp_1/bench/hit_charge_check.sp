@@ -17,8 +17,8 @@ rdc a 0 1e15
 .meas tran i_peak MAX i(vsense) FROM={thit} TO={thit+1n}
 
 .tran 0.1p {thit+5n}
+* ngspice -b runs the .tran after this block; a run command here would simulate it twice
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -1,14 +1,11 @@
 hx_dlxp_1 hit_d_side: one storage-node hit in the hold after a write, D equal or opposite
-* Schematic bench. The working folder holds corner.inc, dut.inc and case.inc, all written by
-* run.py; case.inc sets st (value written, 0/1), dh (D during the hold, 0/1), thit (hit time),
-* tau_r, tau_d and the charge into each storage node q_n1 q_n2 q_p1 q_p2 (all 0 but one, or
-* all 0 for a reference run).
+* Schematic bench. run.py puts the corner, the .include of the netlist under test and the
+* case parameters after the title line: st (value written, 0/1), dh (D during the hold, 0/1),
+* thit (hit time), tau_r, tau_d, tstep and the charge into each storage node q_n1 q_n2 q_p1 q_p2
+* (all 0 but one, or all 0 for a reference run).
 * Timeline: GATE = 1 and D = not st at the operating point; D -> st at 1n (a write through D),
 * GATE falls at 5n, D -> dh at 6n, hit at thit; node voltages read at thit + 5n 20n 100n 300n 1u,
 * which run.py compares with the no-hit run and with the opposite-state run (50 mV).
-.include corner.inc
-.include dut.inc
-.include case.inc
 
 .param tr=50p
 vdd VDD 0 {vdd}
@@ -67,8 +64,8 @@ rbrk brk 0 1
 
 * tstep caps the step (tmax = min(tstep, tstop/50)); the hit's edges are breakpoints
 .tran {tstep} {thit+1.001u}
+* ngspice -b runs the .tran after this block; a run command here would simulate it twice
 .control
 set num_threads=1
-run
 .endc
 .end

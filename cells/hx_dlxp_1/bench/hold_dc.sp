@@ -3,9 +3,8 @@ hx_dlxp_1 hold_dc: the DC hold point of both states, D equal and opposite, level
 * microseconds, so the static figures come from the operating point itself. Four copies of the
 * latch hold with GATE = 0, one per state and D, each with its own supply; a DC solve alone
 * lands on the metastable point, so .nodeset starts each copy in its state. run.py checks that
-* every copy solved to its state. Needs corner.inc and dut.inc in the working folder.
-.include corner.inc
-.include dut.inc
+* every copy solved to its state. run.py puts the corner and the .include of the netlist under
+* test after the title line.
 
 vss VSS 0 0
 vgate GATE 0 0

@@ -1,8 +1,7 @@
 hx_dlxp_1 hold_write: writes 0 and 1 through D, holds both with D toggling, output levels
-* Schematic bench. The working folder must hold corner.inc (the kit's .lib section, .param vdd,
-* .temp), dut.inc (the .include of the netlist under test) and case.inc (.param tstep, the step
-* cap); run.py writes all three and runs `ngspice -b` there with the kit's .spiceinit, so the
-* same deck runs any corner, netlist and step cap.
+* Schematic bench. run.py puts the corner (the kit's models, options, .temp, .param vdd), the
+* .include of the netlist under test and .param tstep (the step cap) after the title line, so
+* the same deck runs any corner, netlist and step cap.
 * Timeline (GATE high = transparent); both holds start 20 ns after the last write through D:
 *   0      GATE = 1, D = 1 (the operating point is a settled write of 1)
 *   5n     GATE falls; D falls at 10n
@@ -15,9 +14,6 @@ hx_dlxp_1 hold_write: writes 0 and 1 through D, holds both with D toggling, outp
 *   1080n  D = 0 (opposite) until the end, 1380n
 * Levels and supply current are read 5 ns before each D change, after 300 ns of steady D; they
 * still creep then (see *_100n, read 100 ns earlier), and hold_dc.sp gives the settled point.
-.include corner.inc
-.include dut.inc
-.include case.inc
 
 .param tr=50p
 vdd VDD 0 {vdd}
@@ -100,8 +96,8 @@ x1 D GATE Q Q_N VDD VSS hx_dlxp_1
 * tstep (run.py's default 20p) caps the step (ngspice: tmax = min(tstep, tstop/50)) so edges
 * are resolved
 .tran {tstep} 1380n
+* ngspice -b runs the .tran after this block; a run command here would simulate it twice
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -7,14 +7,13 @@
         hit_d_side.sp: critical charge of each storage node after a write of 1, D equal or
         opposite during the hold, tt by default
 
-Each ngspice run gets its own folder under --run-dir (default build/bench/hx_dlxp_1) holding the kit's
-.spiceinit and the small include files the deck reads (corner.inc, dut.inc, case.inc), and runs
-`ngspice -b DECK` there with PDK=ihp-sg13g2 ($PDK_ROOT required) and one thread, at most 3 runs
-at once. A run fails on a non-zero exit, on any ngspice error line, on a failed measure, on a
-measure that the deck names but did not print or printed as no number, and before it starts if
-the run folder or bench/ holds a file that ngspice would read in place of one of the netlist's
-relative includes. The first output line names ngspice, the date and the netlist's fingerprint; figures follow as
-`CORNER.NAME = VALUE` in SI units (qcrit in fC).
+Each ngspice run gets its own folder under --run-dir (default build/bench/hx_dlxp_1) and runs
+through persistcells.ngspice: the deck there is the bench deck with the corner's models and
+options, the netlist under test and the case parameters put in after its title line. A run fails
+as that runner fails it (an ngspice error line, a failed, missing or garbled measure), and no run
+starts if a folder on the kit's ngspice sourcepath holds a file that ngspice would read in place
+of one of the netlist's relative includes. The first output line names ngspice, the date and the
+netlist's fingerprint; figures follow as `CORNER.NAME = VALUE` in SI units (qcrit in fC).
 """
 
 import argparse
@@ -22,39 +21,27 @@ import concurrent.futures
 import datetime
 import hashlib
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
+REPO = BENCH.parents[2]
+# run as a script, so the project's package is not on the path by itself
+sys.path.insert(0, str(REPO))
+
+from persistcells import ngspice  # noqa: E402
+from persistcells.ngspice import NgspiceError  # noqa: E402
+
 CELL_NETLIST = BENCH.parent / "hx_dlxp_1.spice"
-PDK = "ihp-sg13g2"
-
-# name: (section of cornerMOSlv.lib, VDD in V, temperature in C), as the kit's Liberty corners
-CORNERS = {
-    "tt": ("mos_tt", 1.20, 25),
-    "ss": ("mos_ss", 1.08, 125),
-    "ff": ("mos_ff", 1.32, -40),
-}
+CORNERS = ngspice.corners()
 STORAGE = ("n1", "n2", "p1", "p2")
-MAX_JOBS = 3
-
-# ngspice output lines that mean the run is not to be trusted
-ERROR_RE = re.compile(r"error|failed|timestep too small|singular matrix|no such vector|"
-                      r"could not find|unknown subckt|fatal", re.IGNORECASE)
-MEAS_LINE_RE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
-ECHO_NAME_RE = re.compile(r"^\s*echo\s+\"?(\w+)\s+=", re.IGNORECASE | re.MULTILINE)
-NAME_EQ_RE = re.compile(r"^(\w+)\s*=(.*)$")
 
 
 class BenchError(RuntimeError):
     pass
 
-
-# ---------------------------------------------------------------- netlist and run folders
 
 def includes(src: Path) -> list[str]:
     """The file names SRC .includes, as written."""
@@ -80,9 +67,10 @@ def netlist_files(netlist: Path) -> list[Path]:
 
 def shadows(netlist: Path, folders: list[Path]) -> list[Path]:
     """Files in FOLDERS that ngspice would read in place of one of the netlist's relative
-    .includes. ngspice 45 looks a relative name up in the working folder and in the top deck's
-    folder before the including file's folder (a decoy hx_half.spice in either was read
-    instead of cells/parts/hx_half.spice), so such a file would change the circuit unseen."""
+    .includes. ngspice 45 looks a relative name up in the working folder, the top deck's folder
+    and the folders of its sourcepath before the including file's own folder (a decoy
+    hx_half.spice in either of the first two was read instead of cells/parts/hx_half.spice), so
+    such a file would change the circuit unseen."""
     found = []
     for src in netlist_files(netlist):
         for name in includes(src):
@@ -99,96 +87,30 @@ def fingerprint(netlist: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def pdk_root() -> Path:
-    """The folder that holds the kit, from $PDK_ROOT: required, as for the rest of the project."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit")
-    return Path(root)
-
-
-def prepare(workdir: Path, corner: str, dut: Path, params: dict | None = None) -> None:
-    """Write the kit's .spiceinit, corner.inc, dut.inc and (if PARAMS) case.inc into WORKDIR."""
-    section, vdd, temp = CORNERS[corner]
-    workdir.mkdir(parents=True, exist_ok=True)
-    shadowing = shadows(dut, [workdir, BENCH])
-    if shadowing:
-        raise BenchError(f"{workdir}: would be read in place of the netlist's includes: "
-                         + " ".join(map(str, shadowing)))
-    ngspice_dir = pdk_root() / PDK / "libs.tech" / "ngspice"
-    shutil.copy(ngspice_dir / ".spiceinit", workdir / ".spiceinit")
-    (workdir / "corner.inc").write_text(
-        f"* corner {corner}: written by run.py\n"
-        f".lib {ngspice_dir / 'models' / 'cornerMOSlv.lib'} {section}\n.param vdd={vdd}\n.temp {temp}\n")
-    (workdir / "dut.inc").write_text(f"* netlist under test: written by run.py\n.include {dut}\n")
-    if params is not None:
-        (workdir / "case.inc").write_text(
-            "* case parameters: written by run.py\n"
-            + "".join(f".param {k}={v}\n" for k, v in params.items()))
-
-
-def expected_names(deck: Path) -> list[str]:
-    text = deck.read_text()
-    return MEAS_LINE_RE.findall(text) + ECHO_NAME_RE.findall(text)
-
-
-def check_log(log: str, returncode: int, where: str) -> None:
-    """Raise BenchError on a non-zero exit or any ngspice line that means trouble."""
-    bad = [ln.strip() for ln in log.splitlines() if ERROR_RE.search(ln)]
-    if returncode != 0 or bad:
-        raise BenchError(f"{where}: ngspice exit {returncode}: " + " | ".join(bad[:4]))
-
-
-def parse_values(log: str, wanted: set[str], where: str) -> dict[str, float]:
-    """The `name = value` lines of LOG whose name is in WANTED (lower case). A wanted name whose
-    value is not a number fails, so a garbled line is never skipped; so does a wanted name that
-    is missing or printed twice with different values."""
-    values: dict[str, float] = {}
-    for ln in log.splitlines():
-        m = NAME_EQ_RE.match(ln.strip())
-        # ngspice's own statistics lines look alike ("Stack = 0 bytes"): keep the deck's names
-        if not m or m.group(1).lower() not in wanted:
-            continue
-        name, rest = m.group(1).lower(), m.group(2).split()
-        try:
-            value = float(rest[0])
-        except (IndexError, ValueError):
-            raise BenchError(f"{where}: garbled line: {ln.strip()}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: {name} is not finite: {ln.strip()}")
-        # batch mode prints the measure block twice; both copies must agree
-        if name in values and values[name] != value:
-            raise BenchError(f"{where}: {name} printed twice with different values")
-        values[name] = value
-    missing = sorted(wanted - set(values))
-    if missing:
-        raise BenchError(f"{where}: missing measures {', '.join(missing)}")
-    return values
-
-
-def run_deck(deck: Path, workdir: Path) -> dict[str, float]:
-    """Run DECK in WORKDIR; return its measures; raise BenchError on any ngspice trouble."""
-    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (workdir / "ngspice.log").write_text(log)
-    where = f"{deck.name} in {workdir}"
-    check_log(log, proc.returncode, where)
-    return parse_values(log, {n.lower() for n in expected_names(deck)}, where)
+def deck(bench: Path, corner: str, dut: Path, params: dict | None = None) -> str:
+    """BENCH with the corner's models and options, the netlist DUT and PARAMS after its title."""
+    title, _, body = bench.read_text().partition("\n")
+    lines = [title, ngspice.header(CORNERS[corner]) + ngspice.OPTIONS, f".include {dut}"]
+    lines += [f".param {k}={v}" for k, v in (params or {}).items()]
+    return "\n".join(lines) + "\n" + body
 
 
 def dut_for(args) -> Path:
     netlist = Path(args.netlist).resolve()
     files = " ".join(sorted(str(f.relative_to(netlist.parent.parent)) for f in netlist_files(netlist)))
-    ngspice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    version = re.search(r"ngspice-\S+", ngspice)
+    banner = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    version = re.search(r"ngspice-\S+", banner)
     print(f"# {args.bench}: {version.group(0) if version else 'ngspice ?'},"
           f" {datetime.date.today()}, netlist {files} sha256:{fingerprint(netlist)}", flush=True)
+    # a run folder holds only deck.sp and .spiceinit, but the kit's sourcepath is searched too
+    shadowing = shadows(netlist, ngspice.source_folders())
+    if shadowing:
+        raise BenchError("would be read in place of the netlist's includes: "
+                         + " ".join(map(str, shadowing)))
     return netlist
 
 
-# ---------------------------------------------------------------- hold_write
+# hold_write
 
 def hold_write_verdicts(v: dict[str, float], vdd: float) -> dict[str, int]:
     """Pass (1) / fail (0) for the three things the bench shows."""
@@ -211,21 +133,22 @@ def hold_write_verdicts(v: dict[str, float], vdd: float) -> dict[str, int]:
 
 def cmd_hold_write(args) -> int:
     dut = dut_for(args)
-    decks = [BENCH / "hold_write.sp", BENCH / "hold_dc.sp"]
+    benches = [BENCH / "hold_write.sp", BENCH / "hold_dc.sp"]
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(MAX_JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(ngspice.workers()) as pool:
         for corner in args.corners:
-            for deck in decks:
-                wd = Path(args.run_dir) / "hold_write" / corner / deck.stem
-                prepare(wd, corner, dut, {"tstep": args.tstep} if deck.stem == "hold_write" else None)
-                jobs[(corner, deck.stem)] = pool.submit(run_deck, deck, wd)
+            for bench in benches:
+                params = {"tstep": args.tstep} if bench.stem == "hold_write" else None
+                job = ngspice.Job(deck(bench, corner, dut, params),
+                                  Path(args.run_dir) / "hold_write" / corner / bench.stem)
+                jobs[(corner, bench.stem)] = pool.submit(ngspice.run, job)
     failed = False
     for corner in args.corners:
         values, broken = {}, False
-        for deck in decks:
+        for bench in benches:
             try:
-                values.update(jobs[(corner, deck.stem)].result())
-            except BenchError as err:
+                values.update(jobs[(corner, bench.stem)].result())
+            except NgspiceError as err:
                 print(f"{corner}.error = {err}", file=sys.stderr)
                 broken = True
         failed |= broken
@@ -233,13 +156,13 @@ def cmd_hold_write(args) -> int:
             continue
         for name in sorted(values):
             print(f"{corner}.{name} = {values[name]:.6g}")
-        for name, ok in hold_write_verdicts(values, CORNERS[corner][1]).items():
+        for name, ok in hold_write_verdicts(values, CORNERS[corner].vdd).items():
             print(f"{corner}.{name}_ok = {ok}")
             failed |= not ok
     return 1 if failed else 0
 
 
-# ---------------------------------------------------------------- hit_d_side
+# hit_d_side
 
 # D during the hold: equal to the stored 1, or opposite
 D_CASES = {"equal": 1, "opposite": 0}
@@ -253,9 +176,8 @@ def hit_params(args, node: str | None, q: float, stored: int, dh: int) -> dict:
 
 
 def hit_run(args, dut: Path, tag: str, node: str | None, q: float, stored: int, dh: int):
-    wd = Path(args.run_dir) / "hit_d_side" / args.corner / tag
-    prepare(wd, args.corner, dut, hit_params(args, node, q, stored, dh))
-    return run_deck(BENCH / "hit_d_side.sp", wd)
+    text = deck(BENCH / "hit_d_side.sp", args.corner, dut, hit_params(args, node, q, stored, dh))
+    return ngspice.run(ngspice.Job(text, Path(args.run_dir) / "hit_d_side" / args.corner / tag))
 
 
 CHECKS = ("c1", "c2", "c3", "c4", "c5")  # reads at thit + 5n 20n 100n 300n 1u, as in the deck
@@ -341,7 +263,7 @@ def bisect_case(args, dut: Path, node: str, dcase: str, refs: dict) -> dict:
     the strict verdict where it decides, else on the logic verdict (both are recorded)."""
     dh = D_CASES[dcase]
     keep, flip = refs[(1, dh)], refs[(0, dh)]
-    half = CORNERS[args.corner][1] / 2
+    half = CORNERS[args.corner].vdd / 2
     trials = []
 
     def trial(q):
@@ -380,13 +302,13 @@ def fmt_q(qc) -> str:
 def cmd_hit_d_side(args) -> int:
     dut = dut_for(args)
     refs = {}
-    with concurrent.futures.ThreadPoolExecutor(MAX_JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(ngspice.workers()) as pool:
         ref_jobs = {(st, dh): pool.submit(hit_run, args, dut, f"ref_st{st}_d{dh}", None, 0.0, st, dh)
                     for st in (1, 0) for dh in (1, 0)}
         for key, job in ref_jobs.items():
             refs[key] = job.result()
         # the no-hit runs must hold their states: checks n1 against VDD/2 at every check time
-        half = CORNERS[args.corner][1] / 2
+        half = CORNERS[args.corner].vdd / 2
         for (st, dh), r in refs.items():
             for c in CHECKS:
                 if (r[f"n1_{c}"] > half) != bool(st) or (r[f"p1_{c}"] > half) != bool(st):
@@ -424,11 +346,11 @@ def cmd_hit_d_side(args) -> int:
     return 1 if undecided else 0
 
 
-# ---------------------------------------------------------------- command line
+# command line
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--run-dir", default=str(BENCH.parents[2] / "build" / "bench" / "hx_dlxp_1"),
+    ap.add_argument("--run-dir", default=str(REPO / "build" / "bench" / "hx_dlxp_1"),
                     help="where the run folders go (under build/, which is never committed)")
     ap.add_argument("--netlist", default=str(CELL_NETLIST), help="netlist under test")
     sub = ap.add_subparsers(dest="bench", required=True)
@@ -449,7 +371,7 @@ def main() -> int:
     args = ap.parse_args()
     try:
         return {"hold_write": cmd_hold_write, "hit_d_side": cmd_hit_d_side}[args.bench](args)
-    except BenchError as err:
+    except (BenchError, NgspiceError) as err:
         print(f"error = {err}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,223 @@
+"""Stimuli of a latch (transparent while its clock pin is 1): the trial of each arc, constraint,
+pulse width, capacitance and energy measurement, as waves of D and GATE."""
+
+from persistcells.characterise import constraints, judge
+from persistcells.characterise import deck as decks
+from persistcells.characterise.cell import Cell
+from persistcells.characterise.deck import Trial, Wave
+
+T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
+PREP_SLEW = 0.05e-9  # edges that only set up a state
+PREP_GAP = 2e-9      # between such edges, as signoff's arcs decks space them
+SETTLE_FIXED = 3e-9  # after the last edge, before the output has surely switched ...
+SETTLE_PER_F = 60e3  # ... plus this many seconds per farad of load
+
+
+def settle(load: float) -> float:
+    return SETTLE_FIXED + SETTLE_PER_F * load
+
+
+def tmax(slew: float) -> float:
+    return max(100e-12, decks.ramp(slew) / 4)
+
+
+def output_edges(cell: Cell, stored: int) -> dict[str, str]:
+    """RISE or FALL of each output when the cell comes to store STORED."""
+    return {p: ("RISE" if cell.output_value(p, stored) else "FALL") for p in cell.outputs}
+
+
+def output_measures(cell: Cell, key: str, trig: str, trig_dir: str, stored: int, after: float,
+                    vdd: float) -> list[str]:
+    out = []
+    for p, direction in output_edges(cell, stored).items():
+        name = p.lower()
+        out.append(decks.delay(key, f"{name}_delay", decks.pin(trig), trig_dir, decks.pin(p),
+                               direction, vdd / 2, after))
+        out.append(decks.slew(key, f"{name}_slew", decks.pin(p), direction, vdd, after))
+    return out
+
+
+def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
+                vdd: float) -> Trial:
+    """A write of NEW: kind "d" moves D while GATE = 1 (the D to Q and Q_N arcs), kind "g"
+    raises GATE on a cell holding the other value with D = NEW (the GATE arcs)."""
+    waves, start, _ = output_event(cell, kind, new, slew)
+    tstop = start + decks.ramp(slew) + settle(load)
+    trial = Trial(key, waves, load, tstop, tmax(slew))
+    pin = cell.data if kind == "d" else cell.clock
+    direction = "RISE" if kind == "g" or new else "FALL"
+    trial.measures = output_measures(cell, key, pin, direction, new, start - 1e-12, vdd)
+    trial.measures.append(decks.charge(key, "supply", "vvdd", start, tstop))
+    trial.measures.append(decks.charge(key, "input", f"v{pin.lower()}", start, tstop))
+    trial.marks.update(start=start, window=tstop - start)
+    return trial
+
+
+# constraints: the cell is judged by its final logical state, long after the last edge
+CONSTRAINT_LOAD = 1e-15
+FINAL_SETTLE = 20e-9
+SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
+HOLD_FIRST = (-1e-9, 1e-9)
+PULSE_FIRST_WIDTH = 2e-9
+
+
+def state_measures(cell: Cell, key: str, at: float) -> list[str]:
+    probes = [(n, decks.inner(n)) for n in cell.storage_nodes()]
+    probes += [(p.lower(), decks.pin(p)) for p in cell.outputs]
+    # FIND at the very end of a run can find nothing: read just before it
+    return [decks.find(key, f"{name}_end", probe, at - 1e-12) for name, probe in probes]
+
+
+def crossing_measures(cell: Cell, key: str, stored: int, after: float, vdd: float) -> list[str]:
+    return [decks.cross(key, f"{p.lower()}_cross", decks.pin(p), direction, vdd / 2, after)
+            for p, direction in output_edges(cell, stored).items()]
+
+
+def glitch_measures(cell: Cell, key: str, stored: int, start: float, stop: float) -> list[str]:
+    """The output's furthest excursion toward the other rail while it should hold."""
+    return [decks.extreme(key, f"{p.lower()}_worst", decks.pin(p),
+                          "MIN" if cell.output_value(p, stored) else "MAX", start, stop)
+            for p in cell.outputs]
+
+
+def setup_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, setup: float,
+                vdd: float) -> Trial:
+    """D moves to NEW SETUP before GATE falls (50% to 50%)."""
+    half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
+    t_d = T0 + max(half_d, half_g - setup)
+    t_g = t_d + setup
+    d, gate = Wave(1 - new).edge(t_d, d_slew), Wave(1).edge(t_g, g_slew)
+    tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
+    trial.measures = state_measures(cell, key, tstop)
+    trial.measures += crossing_measures(cell, key, new, t_d - half_d, vdd)
+    trial.marks["start"] = t_d
+    return trial
+
+
+def hold_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, hold: float,
+               vdd: float) -> Trial:
+    """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the old value."""
+    half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
+    t_g = T0 + max(half_g, half_d - hold)
+    t_d = t_g + hold
+    d, gate = Wave(1 - new).edge(t_d, d_slew), Wave(1).edge(t_g, g_slew)
+    tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
+    trial.measures = state_measures(cell, key, tstop)
+    trial.measures += glitch_measures(cell, key, 1 - new, T0, tstop)
+    return trial
+
+
+def pulse_trial(cell: Cell, key: str, g_slew: float, new: int, width: float, vdd: float) -> Trial:
+    """A GATE pulse WIDTH wide (50% to 50%) on a cell holding the other value, D = NEW."""
+    gate, d = Wave(1), Wave(1 - new)
+    gate.edge(PREP_GAP, PREP_SLEW)
+    d.edge(2 * PREP_GAP, PREP_SLEW)
+    rise = 3 * PREP_GAP + decks.ramp(g_slew) / 2
+    gate.edge(rise, g_slew).edge(rise + width, g_slew)
+    tstop = rise + width + decks.ramp(g_slew) / 2 + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(g_slew))
+    trial.measures = state_measures(cell, key, tstop)
+    trial.measures += crossing_measures(cell, key, new, rise - decks.ramp(g_slew) / 2, vdd)
+    trial.marks["start"] = rise
+    return trial
+
+
+def reference_trials(cell: Cell, slews: list[float], vdd: float) -> list[Trial]:
+    """Delays far from any constraint, at the constraint load: D to the outputs while
+    transparent, and GATE to the outputs with GATE staying high."""
+    trials = []
+    for i, slew in enumerate(slews):
+        for new in (1, 0):
+            for kind in ("d", "g"):
+                trials.append(write_trial(cell, f"r{kind}{i}x{new}", kind, slew, CONSTRAINT_LOAD, new, vdd))
+    return trials
+
+
+def references(cell: Cell, slews: list[float], values: dict) -> dict:
+    """{(kind, slew index, new): {output: delay}} with kind "d" or "g"."""
+    return {(kind, i, new): {p: values[f"r{kind}{i}x{new}"][f"{p.lower()}_delay"] for p in cell.outputs}
+            for kind in ("d", "g") for i in range(len(slews)) for new in (1, 0)}
+
+
+def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) -> list:
+    """Setup and hold of D against GATE falling, D rising and falling, and the pulse width
+    of GATE high, writing either value."""
+    tables = []
+    for new, edge in ((1, "rise"), (0, "fall")):
+        tables.append(constraints.Table(
+            f"setup_{edge}", slews, slews, SETUP_FIRST,
+            make=lambda i, j, v, key, new=new: setup_trial(cell, key, slews[i], slews[j], new, v, vdd),
+            verdict=lambda t, values, new=new: judge.captured(
+                cell, values, new, t.marks["start"], refs[("d", t.marks["row"], new)], vdd)))
+        tables.append(constraints.Table(
+            f"hold_{edge}", slews, slews, HOLD_FIRST,
+            make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
+            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd)))
+    for new in (1, 0):
+        tables.append(constraints.Table(
+            f"pulse_{new}", [slews[0]], slews, (0.0, PULSE_FIRST_WIDTH),
+            make=lambda i, j, v, key, new=new: pulse_trial(cell, key, slews[j], new, v, vdd),
+            verdict=lambda t, values, new=new: judge.captured(
+                cell, values, new, t.marks["start"], refs[("g", t.marks["column"], new)], vdd),
+            floor=constraints.ramp_floor(slews)))
+    return tables
+
+
+# events with no output change: the input pins' own energy and capacitance
+def hold_state(cell: Cell, stored: int, d_level: int):
+    """Waves that write STORED, hold it from GATE falling, and leave D at D_LEVEL; and the
+    time from which the next edge may start."""
+    gate, d = Wave(1), Wave(stored)
+    gate.edge(PREP_GAP, PREP_SLEW)
+    start = 2 * PREP_GAP
+    if d_level != stored:
+        d.edge(start, PREP_SLEW)
+        start += PREP_GAP
+    return gate, d, start
+
+
+def pin_event(cell: Cell, event: str, stored: int, slew: float):
+    """Waves of one input event, the time its edge starts, and the state after it.
+    Events: d_rise and d_fall while holding STORED, gate_rise and gate_fall with D = STORED."""
+    if event in ("d_rise", "d_fall"):
+        new_d = int(event == "d_rise")
+        gate, d, start = hold_state(cell, stored, 1 - new_d)
+        d.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: new_d, cell.clock: 0, "stored": stored}
+    elif event == "gate_rise":
+        gate, d, start = hold_state(cell, stored, stored)
+        gate.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: stored, cell.clock: 1, "stored": stored}
+    elif event == "gate_fall":
+        gate, d, start = Wave(1), Wave(stored), PREP_GAP
+        gate.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: stored, cell.clock: 0, "stored": stored}
+    else:
+        raise ValueError(f"unknown event {event}")
+    return {cell.data: d, cell.clock: gate}, start, after
+
+
+def pin_event_trial(cell: Cell, key: str, event: str, stored: int, slew: float) -> Trial:
+    waves, start, _ = pin_event(cell, event, stored, slew)
+    tstop = start + decks.ramp(slew) + SETTLE_FIXED
+    trial = Trial(key, waves, CONSTRAINT_LOAD, tstop, tmax(slew))
+    pin = cell.data if event.startswith("d_") else cell.clock
+    trial.measures = [decks.charge(key, "supply", "vvdd", start, tstop),
+                      decks.charge(key, "input", f"v{pin.lower()}", start, tstop)]
+    trial.marks.update(start=start, window=tstop - start)
+    return trial
+
+
+def output_event(cell: Cell, kind: str, new: int, slew: float):
+    """Waves, edge start and state after a write of NEW: kind "d" (D while transparent) or
+    "g" (GATE rising on the other value)."""
+    if kind == "d":
+        d = Wave(1 - new).edge(T0 + decks.ramp(slew) / 2, slew)
+        return {cell.data: d, cell.clock: Wave(1)}, T0, {cell.data: new, cell.clock: 1, "stored": new}
+    gate, d = Wave(1), Wave(1 - new)
+    gate.edge(PREP_GAP, PREP_SLEW)
+    d.edge(2 * PREP_GAP, PREP_SLEW)
+    gate.edge(3 * PREP_GAP + decks.ramp(slew) / 2, slew)
+    return {cell.data: d, cell.clock: gate}, 3 * PREP_GAP, {cell.data: new, cell.clock: 1, "stored": new}

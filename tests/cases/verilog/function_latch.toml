@@ -1,0 +1,6 @@
+kind = "latch"       # "latch": transparent while the clock pin is 1; "flop": rising-edge flip-flop
+clock = "GATE"
+data = "D"
+[outputs]
+Q = "IQ"             # the stored value
+Q_N = "IQN"          # its complement

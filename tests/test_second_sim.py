@@ -1,0 +1,102 @@
+"""Each kind of characterised figure against a second simulation at one point, with decks
+written apart from the characteriser (tests/cases/second_sim/), on the extracted hx_dlxp_1 and
+its characterisation in build/char/ that `make` leaves."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from persistcells import ngspice
+from persistcells.characterise import cell as cells
+from persistcells.characterise import latch
+from persistcells.characterise.runner import Batches
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "second_sim"
+CELL = "hx_dlxp_1"
+
+
+def characterised(corner):
+    path = REPO / "build" / "char" / corner / f"{CELL}.json"
+    assert path.is_file(), f"{path} is missing: run make"
+    return json.loads(path.read_text())
+
+
+def simulate(tmp_path, deck, corner, may_fail=(), **fields):
+    c = ngspice.corners()[corner]
+    text = (CASES / deck).read_text()
+    fields = {"header": ngspice.header(c), "netlist": REPO / "build" / "extracted" / f"{CELL}.spice",
+              "vdd": c.vdd, "half": c.vdd / 2, "lo": 0.2 * c.vdd, "hi": 0.8 * c.vdd, **fields}
+    for name, value in fields.items():
+        text = text.replace("{" + name + "}", str(value))
+    return ngspice.run(ngspice.Job(text, tmp_path / deck, may_fail=may_fail))
+
+
+def arc(data, pin, related):
+    return next(a for a in data["delays"] if a["pin"] == pin and a["related_pin"] == related)
+
+
+def test_delay_against_own_deck(tmp_path):
+    data = characterised("tt")
+    assert data["index"]["slew"][0] == pytest.approx(0.0186) and data["index"]["load"][0] == pytest.approx(0.001)
+    got = simulate(tmp_path, "delay.sp", "tt")
+    table = arc(data, "Q", "D")
+    assert table["cell_rise"][0][0] == pytest.approx(got["dq"] * 1e9, rel=0.01)
+    assert table["rise_transition"][0][0] == pytest.approx(got["q_slew"] * 1e9, rel=0.02)
+
+
+def test_leakage_against_long_transient(tmp_path):
+    # the slow corner settles within the run; at tt the degraded levels still creep at 20 us
+    data = characterised("ss")
+    state = next(row["value"] for row in data["leakage"] if row["when"] == "D&!GATE&Q")
+    got = simulate(tmp_path, "leakage.sp", "ss", stop="20u", average_from="15u")
+    assert state == pytest.approx(-got["idd"] * 1.08 * 1e12, rel=0.05)
+
+
+def test_energy_against_one_long_integral(tmp_path):
+    data = characterised("ss")
+    vdd, load = 1.08, data["index"]["load"][1] * 1e-12
+    end = data["tails"]["g1"]["back_near_s"]
+    power = next(p for p in data["power"] if p["pin"] == "Q" and p.get("related_pin") == "GATE")
+    leak = next(row["value"] for row in data["leakage"] if row["when"] == "D&GATE&Q") * 1e-12 / vdd
+    got = simulate(tmp_path, "energy.sp", "ss", load=load, stop=6e-9 + end, step="1n")
+    energy = (-got["charge"] - leak * end) * vdd - load * vdd ** 2
+    assert power["rise_power"][0][1] == pytest.approx(energy * 1e12, rel=0.05)
+
+
+def test_capacitance_of_a_known_capacitor(tmp_path):
+    corner = ngspice.corners()["tt"]
+    real = cells.load(CELL)
+    stand_in = cells.Cell("capcell", CASES / "capacitor.spice", ("D", "GATE", "Q", "Q_N", "VDD", "VSS"),
+                          "latch", "GATE", "D", {"Q": "IQ", "Q_N": "IQN"}, real.sections, 1.0)
+    trials = [latch.pin_event_trial(stand_in, "dr", "d_rise", 0, 96.6e-12),
+              latch.pin_event_trial(stand_in, "df", "d_fall", 0, 96.6e-12),
+              latch.pin_event_trial(stand_in, "gr", "gate_rise", 0, 96.6e-12)]
+    values = Batches(stand_in, corner, tmp_path).run(trials, "capacitor")
+    assert -values["dr"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)
+    assert values["df"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)
+    assert -values["gr"]["input"] / corner.vdd == pytest.approx(4e-15, rel=0.01)
+
+
+def gate_edge(setup):
+    middle = 1e-9 + setup
+    return {"gate_start": f"{middle - 15.5e-12:.6g}", "gate_end": f"{middle + 15.5e-12:.6g}"}
+
+
+def test_setup_criterion_30_percent_either_side(tmp_path):
+    data = characterised("tt")
+    setup = next(c for c in data["constraints"] if c["timing_type"] == "setup_falling")["rise_constraint"][0][0] * 1e-9
+    assert setup > 0
+    reference = simulate(tmp_path, "delay.sp", "tt")["dq"]
+    half = 0.6
+    early = simulate(tmp_path / "early", "setup.sp", "tt", ("q_cross",), setup=setup * 1.3, **gate_edge(setup * 1.3))
+    late = simulate(tmp_path / "late", "setup.sp", "tt", ("q_cross",), setup=setup * 0.7, **gate_edge(setup * 0.7))
+
+    def works(run):
+        stored = run["q_end"] > 0.9 * 1.2 and run["n1_end"] > half and run["p2_end"] < half
+        in_time = run["q_cross"] is not None and run["q_cross"] - 1e-9 <= 1.1 * reference
+        return stored and in_time
+
+    assert works(early)
+    assert not works(late)

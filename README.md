@@ -2,18 +2,21 @@
 
 A small open library of radiation-hardened standard cells for the IHP SG13G2 kit: flip-flops and a
 latch that keep their state when a particle hits one storage node, and the row cells (tap fill,
-decap, tie, antenna, spare) that a hardened block needs around them. The plan is
-`architecture.md` of the project's shared folder; the review table is [docs/review.md](docs/review.md).
+decap, tie, antenna, spare) that a hardened block needs around them. The review table is
+[doc/review.md](doc/review.md).
 
 ## Set-up and use
 
 On a machine with the kit in `$PDK_ROOT` (the folder that holds `ihp-sg13g2`) and the tools below:
 
-    make          # builds the library into build/: parts, cells, LEF, extraction (creates .venv first)
+    make          # builds the library into build/: parts, cells, LEF, extraction, characterisation,
+                  # Liberty and Verilog (creates .venv first)
     make check    # tests (pytest), then `signoff run signoff/persistcells.toml`; prints signoff/pending
 
-`make views` (developers only) copies the built LEF into the committed `lef/`; CI fails when a
-build leaves the tree different from the commit. Every build step writes only under `build/`.
+`make views` (developers only) copies the built LEF, Liberty and Verilog into the committed
+`lef/`, `lib/` and `verilog/`; CI fails when a build leaves the tree different from the commit,
+and signoff's `rebuilt` check compares each committed view with its build twin. Every build step
+writes only under `build/`.
 
 Tools the project needs, as installed on the machine: **`signoff`**, the project's sign-off
 command (it runs the kit's KLayout DRC, Magic and netgen LVS, extraction and ngspice); KLayout,
@@ -26,7 +29,7 @@ off.** `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with 
 
 | cell | state | what |
 |---|---|---|
-| hx_dlxp_1 | drawn | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
+| hx_dlxp_1 | drawn, characterised at tt, ss, ff | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
 | hx_dfxp_1, hx_dfxp_2, hx_tapfill_1/2/4, hx_tie, hx_decap_4/8, hx_ant_1, hx_spare_1 | not built | listed in signoff/pending |
 
 Every cell is drawn by lclayout from netlists of parts (`cells/parts/`), assembled and joined in
@@ -57,6 +60,77 @@ klayout.db script of its own yet.
   Metal2 pin too (10/2, 10/25), so that a router lands on it rather than on the covered pad.
 - `persistcells/lef.py`: LEF from the fixed-up GDS (SITE CoreSite referenced; pins on Metal1 and
   Metal2; OBS for all other metal, Metal2 and Metal3 included; antenna areas through the whole net).
+
+## Characterisation
+
+`make lib` characterises every drawn cell at the three locked corners from the netlist that
+`signoff extract` writes (`build/extracted/CELL.spice`), writes one JSON file per cell and corner
+under `build/char/`, and turns each corner's files into one Liberty file under `build/lib/`;
+`make verilog` writes each cell's Verilog model with a specify block read from the typical
+Liberty. The cell's `function.toml` gives its kind and pins, and `storage.toml` its storage
+nodes.
+
+| module | what |
+|---|---|
+| `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
+| `persistcells/characterise/` | stimuli (`latch.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
+| `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
+| `persistcells/verilog.py` | Verilog models with specify blocks |
+| `persistcells/compare.py` | a cell beside the kit cell it replaces, from both Liberty files |
+
+Every deck starts with the corner header that signoff's models checks use: the kit's
+cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO sections, the bond-pad
+models, `.option seed=1`, the temperature and `.param vdd`, and signoff's transient options
+(`noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). They were compared by `diff` of
+lines 2 to 11 of `build/signoff/persistcells/models/hx_dlxp_1/{tt,ss,ff}/arcs1-0.sp`, left by a
+`signoff run`, against `persistcells.ngspice.header()` for each corner: equal. Signoff's decks set
+abstol between 1.07 and 1.32 nA; ours is fixed at 1.14 nA.
+
+Points and thresholds are the kit's: delay, transition and energy tables on the 7 input slews
+and 7 loads of `sg13g2_dlhq_1`, read from the kit's Liberty of the same corner; 50% delays,
+20-80% transitions; a straight-ramp driver whose 20-80% time is the slew. Both outputs carry the
+same load, as signoff loads them. Each edge of a delay table runs from its own operating point
+(GATE = 1 with D at the old value), and a GATE arc first holds the old value for 2 ns.
+
+Constraints are 3 by 3 tables over the kit's constraint slews 0.0186, 0.516 and 2.507 ns
+(constrained pin by related pin) and a pulse width over the clock's slews. A trial passes when:
+
+- 20 ns after its last edge every storage node is on its value's side of VDD/2 (no section is
+  split) and every output within 10% of VDD of its rail;
+- for setup and pulse width, each output crosses 50% no later than 10% beyond its delay in a
+  run where the constraint is far from binding (the D to Q delay while transparent, or the GATE
+  to Q delay with GATE staying high);
+- for hold, no output moves more than 10% of VDD from its rail.
+
+The written nodes creep toward their rails for microseconds, so a criterion on levels never
+passes; the final logical state does. The first point of each table is bisected 8 steps from a
+2 ns bracket, every other point 6 steps from a bracket around a finished neighbour's answer
+(0.05 ns plus a quarter of the slew step on either side), moved by its width where both ends
+land on one side. The reported value is the passing end. The pulse width is the wider of the
+pulses that write 1 and 0, and no narrower than its two edges.
+
+Leakage of each of the six states (four holding, two transparent) comes from an operating point
+solved with every node set from the end of a transient that wrote the state; a 200 ns
+transient continued from that point must keep every storage node on its side and the current
+within 5%. A plain DC solve can land on the metastable point.
+
+Internal energy is the energy drawn from VDD, less the new state's leakage over the same time
+and less C VDD^2 for each output whose load the supply charges, integrated from the event's
+first edge until the supply current is back within a factor of 2 of the new state's leakage.
+After a write that takes microseconds: each table point is simulated for its own window of a few
+nanoseconds, and the rest is added from one 20 us run of the same event at the smallest slew
+and load. Each output that switches carries the whole event's energy, as the kit gives it on
+Q and Q_N of its flops. Input pins carry the energy of events that change no output (D while
+holding, GATE with D = Q), by state. Pin capacitance is the charge into the pin over its swing
+at the smallest slew and load; rise_ and fall_capacitance are the largest over the states and
+the ranges give the least and the largest.
+
+Each kind of figure is checked at one point against a deck written apart from the
+characteriser (`tests/test_second_sim.py`, decks in `tests/cases/second_sim/`): a delay and
+its transition (within 1% and 2%), a leakage against a 20 us transient (within 5%), an energy
+against one transient integrated to where the current is back near leakage (within 5%), the
+capacitance of a stand-in cell of known capacitors (within 1%), and the setup criterion with D
+30% earlier (captured in time) and 30% later (not) than the reported setup.
 
 ## Figures
 

@@ -1,7 +1,7 @@
 # hx_dlxp_1: hardened latch
 
 One hardened storage section (Idaho paper, "SEU Hardening of CMOS Memory Circuits", Figures 1
-and 5; architecture section 2) used as a latch: transparent while GATE = 1, holding while
+and 5) used as a latch: transparent while GATE = 1, holding while
 GATE = 0. Q follows D; Q_N is its complement. Storage nodes n1 n2 p1 p2 (`storage.toml`): n1 and
 p1 carry the value of D, n2 and p2 its complement; n1, n2 touch only n-channel devices, p1, p2
 only p-channel devices.
@@ -62,55 +62,64 @@ stacks of k = 2 minimum devices. Names are the netlist's, with the Idaho paper's
 
 ## Runs
 
-Schematic only, ngspice 45 (PSP through the kit's OSDI models, one thread a run), 2026-12-20,
-netlist files `hx_dlxp_1.spice` and `parts/{hx_section,hx_half,hx_inputs,hx_outbuf}.spice` with
-sha256:a90289f1b08d9c70 (run.py prints this fingerprint with every run). Run folders under build/bench/hx_dlxp_1 (the default; never committed).
+Schematic only, ngspice 45 (PSP through the kit's OSDI models, one thread a run), netlist files
+`hx_dlxp_1.spice` and `parts/{hx_section,hx_half,hx_inputs,hx_outbuf}.spice` with
+sha256:a90289f1b08d9c70 (run.py prints this fingerprint with every run). The hold_write figures
+are of the 2026-12-21 runs through the project's ngspice runner, `persistcells/ngspice.py`. The
+hit figures are of the 2026-12-20 runs, made when run.py loaded only the MOS corner library and
+used ngspice's default options; they have not been rerun. Run folders are under
+build/bench/hx_dlxp_1 (the default; never committed).
 
     python3 cells/hx_dlxp_1/bench/run.py hold_write --corners tt ss
     python3 cells/hx_dlxp_1/bench/run.py hit_d_side
     python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/settled hit_d_side --t-hit 305e-9
 
-These runs print the same lines as the previous runs of these commands (2026-12-20, netlist
-sha256:4dbab3b115b70ed0): every `name = value` line and every hit trial line is equal, compared
-line by line; so do the 10 ps p2 rerun and the 5 ps hold_write rerun below. That netlist wrote
-the kit's devices with an M prefix, which ngspice refuses, so those runs simulated a copy with
-the instances renamed X; the netlist now carries those X names itself. The circuit is the same;
-only the fingerprint changed.
+The 2026-12-20 runs printed the same lines as the previous runs of these commands (netlist
+sha256:4dbab3b115b70ed0): every `name = value` line and every hit trial line was equal, compared
+line by line, and so did the 10 ps p2 rerun below. That netlist wrote the kit's devices with an
+M prefix, which ngspice refuses, so those runs simulated a copy with the instances renamed X; the
+netlist now carries those X names itself. The circuit is the same; only the fingerprint changed.
 
 hx_dlxp_1.spice includes `../parts/hx_section.spice`, which includes `hx_half.spice`. ngspice 45
-finds such a relative name in the including file's folder only when neither the working folder
-nor the top deck's folder holds a file of that name: a decoy `hx_half.spice` in either was read
-in place of `cells/parts/hx_half.spice` (Q = Q_N = 1.18 V), with no message. run.py therefore
-refuses to start a run whose folder, or bench/, holds such a file; none did in these runs.
+finds such a relative name in the including file's folder only when neither the working folder,
+nor the top deck's folder, nor a folder of its sourcepath holds a file of that name: a decoy
+`hx_half.spice` in either of the first two was read in place of `cells/parts/hx_half.spice`
+(Q = Q_N = 1.18 V), with no message. A run's folder is both of the first two and holds only the
+deck and the kit's .spiceinit, which adds the kit's model and cell-library folders to the
+sourcepath. run.py therefore refuses to start when one of those folders holds such a file; none
+did in these runs.
 
 Decks in `bench/`: `hold_write.sp` (transient: writes, holds with D toggling, delays, levels and
 current 300 ns into each hold), `hold_dc.sp` (the DC hold point of both states, D equal and
 opposite: settled levels and static current), `hit_d_side.sp` (one storage-node hit after a
-write), `hit_charge_check.sp` (the hit source alone into 1 pF). `run.py` writes corner.inc /
-dut.inc / case.inc into each run's folder, runs `ngspice -b`, and fails on any ngspice error, a
-failed, missing or garbled measure (a `name = value` line whose value is not a number), and two
-printed copies of a measure that differ. `tests/test_latch_bench.py` tests these checks, the hit
-decision and the bisection on small inputs, without ngspice.
+write), `hit_charge_check.sp` (the hit source alone into 1 pF). `run.py` puts the corner's
+model libraries, temperature, supply and options, the `.include` of the netlist and the case
+parameters after each deck's title line and runs the result with `persistcells.ngspice`, which
+fails a run on any ngspice error, a failed, missing or garbled measure (a `name = value` line
+whose value is not a number), and two printed copies of a measure that differ.
+`tests/test_ngspice.py` tests these checks; `tests/test_latch_bench.py` tests the decks run.py
+writes, the include guard, the hit decision and the bisection on small inputs, without ngspice.
 
 ### Write, hold, levels, delays (hold_write.sp, hold_dc.sp)
 
-Corners: tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Outputs loaded with 5 fF, input
-edges 50 ps. "eq" / "op": D equal / opposite to the held value.
+Corners of `signoff/persistcells.limits.toml`: tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V
+125 C. Outputs loaded with 5 fF, input edges 50 ps. "eq" / "op": D equal / opposite to the held
+value.
 
 | figure | tt | ss |
 |---|---|---|
 | writes 0 and 1 through D (GATE = 1) | yes | yes |
 | holds 0 and 1, D toggling 4 times then steady 300 ns each way | yes | yes |
-| write 1, GATE 50% to n1 / p1 / n2 / p2 at VDD/2 (ps) | 273 / 59 / 85 / 300 | 527 / 84 / 126 / 553 |
-| write 0, GATE 50% to n1 / p1 / n2 / p2 at VDD/2 (ps) | 78 / 317 / 287 / 78 | 115 / 579 / 540 / 110 |
-| GATE to Q, write 1 / write 0 (ps) | 147 / 156 | 225 / 236 |
-| D to Q transparent, D rise / D fall (ps) | 113 / 130 | 172 / 197 |
-| D to Q_N transparent, D rise / D fall (ps) | 86 / 91 | 129 / 132 |
-| n-high, DC hold point, eq / op (V) | 0.947 / 0.942 | 0.817 / 0.810 |
+| write 1, GATE 50% to n1 / p1 / n2 / p2 at VDD/2 (ps) | 273 / 59 / 84 / 300 | 527 / 84 / 126 / 553 |
+| write 0, GATE 50% to n1 / p1 / n2 / p2 at VDD/2 (ps) | 76 / 317 / 287 / 81 | 115 / 580 / 541 / 111 |
+| GATE to Q, write 1 / write 0 (ps) | 146 / 156 | 225 / 236 |
+| D to Q transparent, D rise / D fall (ps) | 113 / 131 | 173 / 198 |
+| D to Q_N transparent, D rise / D fall (ps) | 87 / 92 | 131 / 133 |
+| n-high, DC hold point, eq / op (V) | 0.946 / 0.941 | 0.817 / 0.810 |
 | p-low, DC hold point, eq / op (V) | 0.297 / 0.307 | 0.326 / 0.334 |
 | n-high 315 ns into the hold (eq), and 100 ns earlier (V) | 0.860, 0.850 | 0.765, 0.754 |
 | p-low 315 ns into the hold (eq), and 100 ns earlier (V) | 0.363, 0.373 | 0.345, 0.352 |
-| lowest n-high / highest p-low in the hold (at GATE falling, V) | 0.767 / 0.438 | 0.677 / 0.398 |
+| lowest n-high / highest p-low in the hold (at GATE falling, V) | 0.768 / 0.438 | 0.677 / 0.397 |
 | Q, Q_N distance from the rail, low / high, 315 ns into the hold (mV) | 0.31 / 0.53 | 0.39 / 0.72 |
 | Q, Q_N distance from the rail, low / high, DC hold point (mV) | 0.04 / 0.12 | 0.16 / 0.57 |
 | static supply current, DC hold point, eq / op (nA) | 80 / 99 | 257 / 307 |
@@ -118,13 +127,13 @@ edges 50 ps. "eq" / "op": D equal / opposite to the held value.
 | supply current 615 ns into the hold, op (nA) | 371 | 397 |
 
 Both held states give the same figures to the digits shown (the cell is symmetric), but for
-three ss entries that differ by one in the last digit; the table gives hold 0 (hold 1: 506 nA at
-315 ns, 396 nA at 615 ns, highest p-low 0.397 V). The supply current is the whole cell's
-(inputs, section, buffers).
+three entries that differ by one in the last digit; the table gives hold 0 (hold 1: lowest
+n-high 0.767 V at tt, 506 nA at 315 ns and 396 nA at 615 ns at ss). The supply current is the
+whole cell's (inputs, section, buffers).
 
 - The degraded levels creep: after a write, n-high starts near VDD - Vtn of the pass device and
-  rises through the weak nMOS stack by subthreshold current (0.767 V at GATE falling, 0.860 V
-  315 ns later, 0.947 V at the DC point, tt); p-low falls the same way. 315 ns into the hold the
+  rises through the weak nMOS stack by subthreshold current (0.768 V at GATE falling, 0.860 V
+  315 ns later, 0.946 V at the DC point, tt); p-low falls the same way. 315 ns into the hold the
   supply current is still 7 times (tt) and 2 times (ss) the DC figure, because the buffer pMOS
   gated by n-high is not yet off. So figures read "300 ns into the hold" depend on how long ago the write was; the DC figures are the
   settled ones. The eq/op difference in the transient rows is mostly this creep (the op window is
@@ -132,10 +141,13 @@ three ss entries that differ by one in the last digit; the table gives hold 0 (h
   lower, p-low 9 and 8 mV higher, current 24% and 20% higher).
 - Step: the transient caps the step at 20 ps (run.py's `--tstep`, default 20e-12). Rerun at tt
   with a 5 ps cap, `run.py --run-dir build/bench/hx_dlxp_1/hw5p hold_write --corners tt --tstep 5e-12`:
-  delays and write times within 3.3% (at most 2.5 ps, w0_p2), levels 300 ns into the hold and
-  currents the same to 4 digits, the lowest n-high and highest p-low in the hold within 0.44 mV,
-  glitch peaks of a few mV within 0.33 mV; the DC figures are identical. This equals the earlier
-  5 ps run (a hand copy of the deck with `tran 5p 1380n`) to the 6 digits printed.
+  delays and write times within 0.10% (at most 0.29 ps, w1_p2), levels 300 ns into the hold and
+  currents the same to 4 digits, the lowest n-high and highest p-low in the hold within 0.013 mV,
+  glitch peaks of a few mV within 0.015 mV; the DC figures are identical. The 2026-12-20 runs,
+  with ngspice's default options, were within 3.3% of their own 5 ps rerun (w0_p2), and the
+  delays in the table moved by as much from those runs (w0_p2 78 to 81 ps at tt). At tt the DC
+  levels moved by at most 0.6 mV, within the solver's tolerance (reltol 1e-3), and the DC
+  currents by at most 0.11%.
 
 ### Hit, D equal or opposite (hit_d_side.sp), tt only
 
@@ -189,10 +201,52 @@ of p2 and n1, both D, with a 10 ps cap gave the same brackets as the table (24 r
     python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/t10p_p2 hit_d_side --nodes p2 --tstep 1e-11
     python3 cells/hx_dlxp_1/bench/run.py --run-dir build/bench/hx_dlxp_1/t10p_n1 hit_d_side --nodes n1 --tstep 1e-11
 
+## Liberty (extracted netlist)
+
+`make lib` characterises the netlist that `signoff extract` writes, at tt, ss and ff (method and
+criteria in the project README, "Characterisation"). The table sets hx_dlxp_1 beside the kit's
+sg13g2_dlhq_1, read from both Liberty files by `python -m persistcells.compare hx_dlxp_1
+sg13g2_dlhq_1 --corners tt ss`: delays at input slew 0.0966 ns and load 0.0234 pF (the point of
+the Verilog specify block), setup and hold at 0.0186 ns on both pins, capacitance as the
+Liberty's `capacitance` (the mean of rise and fall), leakage as `cell_leakage_power` (the mean of
+the states). Figures of the characterisation of 2026-12-21 (`make lib` on an 8-core machine).
+
+| figure | unit | hx_dlxp_1 tt | sg13g2_dlhq_1 tt | hx_dlxp_1 ss | sg13g2_dlhq_1 ss |
+|---|---|---|---|---|---|
+| D to Q, rise | ps | 310.6 | 276.8 | 477.3 | 417.1 |
+| D to Q, fall | ps | 351.5 | 246.2 | 530.9 | 373.1 |
+| GATE to Q, rise | ps | 340.9 | 250.9 | 527.2 | 377.3 |
+| GATE to Q, fall | ps | 355.5 | 251.6 | 546.3 | 384.5 |
+| setup, D rise | ps | 117.2 | 102.7 | 187.5 | 158.9 |
+| setup, D fall | ps | 164.1 | 46.46 | 250 | 75.8 |
+| hold, D rise | ps | -15.62 | -95.36 | -31.25 | -146.7 |
+| hold, D fall | ps | -23.44 | -36.68 | -39.06 | -61.13 |
+| D capacitance | fF | 29.38 | 2.283 | 27.49 | 2.133 |
+| GATE capacitance | fF | 2.688 | 2.283 | 2.586 | 2.129 |
+| leakage, mean of states | nW | 76.39 | 0.3685 | 218.6 | 1.701 |
+| area | um2 | 72.58 | 30.84 | 72.58 | 30.84 |
+
+- hx_dlxp_1 is 60 to 105 ps slower than sg13g2_dlhq_1 from D and GATE at tt, and its setup
+  with D falling is 118 ps longer.
+- D loads its driver with 28.6 fF (rise) and 30.2 fF (fall) while GATE = 1 and 6.0 fF while
+  holding (tt): D drives the pass devices and, through them, writes the storage nodes against the
+  cross-coupled devices. The kit's latch buffers D (2.3 fF). The Liberty gives the largest
+  figure and the range.
+- The split-gate buffers leak 48 to 345 times what sg13g2_dlhq_1 does in the same state at tt
+  (18 to 117 nW; 47 to 331 nW at ss), and after every write they draw about 12 uA (tt) that decays over
+  microseconds: the supply current is back within a factor of 2 of the leakage after 5 us at
+  tt, 1 us at ss and 2 to 5 us at ff. A write therefore costs 0.57 to 0.61 pJ (tt, 18.6 ps, 1 fF)
+  in the Liberty, against 0.012 to 0.016 pJ for sg13g2_dlhq_1; the first 3.1 ns of the same
+  two writes draw 199 fJ. A cell written every few nanoseconds never reaches the tail, so its
+  power is nearer the first figure per write.
+- Pulse width of GATE high: 169 ps (tt), 270 ps (ss), 108 ps (ff) at 0.0186 ns; at 0.516 and
+  2.507 ns the pulse is as narrow as its two edges allow.
+- Signoff's energy items for Q and Q_N (and GATE at ff with D = Q = 0) take a window of
+  nanoseconds and disagree: 'tool:' rows in signoff/pending.
+
 ## Not run
 
 - ff corner (the decks take it: `--corners ff`), and any hit at ss or ff.
-- Anything extracted: every simulated figure is schematic; the layout's extracted netlist (see
-  Layout) has not been simulated.
+- The study in "Runs" is schematic only; the extracted netlist is characterised ("Liberty") but
+  not hit.
 - Hits on a stored 0, pair hits, hits at speed (hard_fmax), Monte Carlo.
-- Liberty characterisation (setup, hold, pulse width, capacitances, energy).

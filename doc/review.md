@@ -1,7 +1,7 @@
 # persistcells: review table
 
-Each finding of the shared design review (R1 to R10) and the findings since, with the test or
-run that answers it, or "open" with the step of the plan that will. Runs named here are of
+Each finding of the shared design review (R1 to R17, two rounds) and the findings since, with
+the test or run that answers it, or "open" with what will. Runs named here are of
 2026-12-20 unless the row says otherwise.
 
 | id | finding (short) | answer | state |
@@ -16,7 +16,16 @@ run that answers it, or "open" with the step of the plan that will. Runs named h
 | R8 | storage nodes vanish from the top cell under a layout fault | The fix-up labels n1 n2 p1 p2 on their Metal1 in the top cell with no pin shape; tests/test_layout.py checks the labels against storage.toml and fails on a node missing from the layout. `signoff run`: lvs matches 6 ports (D GATE Q Q_N VDD VSS), so the labels are not taken as ports. | answered |
 | R9 | layout time of three section variants | One half-section part is laid out once per build (3.6 to 4.1 s) and placed twice; input stage and buffers are separate parts; tries are counted (three). | answered for hx_dlxp_1 |
 | R10 | steps too large | This step ends with `signoff run` in CI and signoff/pending rows. | answered |
+| R11 | the critical-charge bench's run count overruns the CI budget | Not built yet: the qcrit bench comes after hx_dfxp_1. | open |
+| R12 | characterisation on the kit's grids is about 4,500 runs for three cells at three corners | Delay tables on the kit's own 7x7 points; constraint tables 3x3 (D slew by GATE slew, 0.0186, 0.516 and 2.507 ns); the first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour; every round of searches runs as one batch, one deck per core. hx_dlxp_1: 628 to 640 ngspice runs a corner (README, "Characterisation", with the wall times on 8 and on 2 cores). | answered for hx_dlxp_1 |
+| R13 | single_flips would count master-hit-then-edge cases | Belongs to the flop's qcrit bench. | open |
+| R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
+| R15 | the toggle rule fails a correct divider stopped with CLK low | Belongs to the toggle bench of hx_dfxp_1. | open |
+| R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
+| R17 | the assembler finds no joins at weak-stack depth 6 | Layout headroom is the next layout step. | open |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
 | L2 | lclayout's spacing model misses a contact pad next to another pad (0.30 um pads on 0.42 um tracks: M1.b, Gat.b) | The tech file routes rows at pad + space (0.48 um) and widens each cut's conflict margin; parts pass the kit's DRC. | answered for the three parts |
 | L3 | one metal layer cannot join the two halves of a section (their nets cross) | Joins use Metal2 stubs and Metal3 trunks; the cell's LEF carries them as OBS. A block's router then finds Metal2 and Metal3 blocked over parts of the cell. | open: routability is shown in step 7 (shreg16) |
 | L4 | the kit's transistors are subcircuits in its ngspice models, so an M-line netlist does not simulate | Netlists write XM... sg13_lv_nmos, as the kit's spice does; lvs still matches. | answered |
+| C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). A D buffer is a lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-d-capacitance) |
+| C2 | after every write the split-gate buffers draw about 12 uA (tt) that decays over microseconds: 0.57 to 0.61 pJ per write in the Liberty (tt) | Measured by the characteriser's long runs. A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |
