@@ -14,6 +14,7 @@ import sys
 
 import klayout.db as kdb
 
+from persistcells.files import write_whole
 from persistcells.layers import LAYERS
 
 ACTIV, GATPOLY, CONT = LAYERS["Activ"], LAYERS["GatPoly"], LAYERS["Cont"]
@@ -309,15 +310,7 @@ def header(gds_path, cell, dirs, lef_path, cell_class):
 def write_lef(gds_path, cell, directions, lef_path, cell_class="CORE"):
     """Write the LEF; the file appears only when the whole text was made."""
     text = lef_text(gds_path, cell, directions, cell_class, lef_path)
-    os.makedirs(os.path.dirname(os.path.abspath(lef_path)), exist_ok=True)
-    tmp = f"{lef_path}.tmp"
-    try:
-        with open(tmp, "w", encoding="ascii") as f:
-            f.write(text)
-        os.replace(tmp, lef_path)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    write_whole(lef_path, text)
     return text
 
 

@@ -17,6 +17,8 @@ import sys
 import tomllib
 from dataclasses import dataclass, field
 
+from persistcells.files import write_whole
+
 KIT = "ihp-sg13g2"
 KIT_LIB_DIR = "libs.ref/sg13g2_stdcell/lib"
 KIT_LIBS = {
@@ -704,15 +706,7 @@ def write_file(corner, paths, out, limits=LIMITS):
     command = " ".join(["python -m persistcells.liberty", "--corner", corner, "--out", shown_path(out),
                         *(shown_path(p) for p in paths)])
     text = write_library(corner, paths, name, limits, command)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    tmp = f"{out}.tmp"
-    try:
-        with open(tmp, "w", encoding="ascii") as f:
-            f.write(text)
-        os.replace(tmp, out)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    write_whole(out, text)
     return text
 
 

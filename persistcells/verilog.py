@@ -15,6 +15,7 @@ import sys
 import tomllib
 
 from persistcells import liberty
+from persistcells.files import write_whole
 
 SLEW_POINT = 0.0966  # ns, the kit's second slew index
 LOAD_POINT = 0.0234  # pF, the kit's second load index
@@ -253,15 +254,7 @@ def model_text(name, function_path, liberty_path, out_path=None):
 def write_model(name, function_path, liberty_path, out_path):
     """Write the model; the file appears only when the whole text was made."""
     text = model_text(name, function_path, liberty_path, out_path)
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    tmp = f"{out_path}.tmp"
-    try:
-        with open(tmp, "w", encoding="ascii") as f:
-            f.write(text)
-        os.replace(tmp, out_path)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    write_whole(out_path, text)
     return text
 
 

@@ -515,9 +515,9 @@ def cell_folder(tmp_path, name, old, new):
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("function.toml", 'kind = "latch"', 'kind = "counter"', "kind 'counter' is none of latch, flop"),
-    ("function.toml", 'data = "D"', "", "function.toml: no data"),
-    ("function.toml", 'Q_N = "IQN"', 'Q_N = "QN"', "outputs must name IQ or IQN"),
+    ("function.toml", 'kind = "latch"', 'kind = "counter"', "kind 'counter' is not latch or flop"),
+    ("function.toml", 'data = "D"', "", "function.toml: key data missing"),
+    ("function.toml", 'Q_N = "IQN"', 'Q_N = "QN"', "outputs.Q_N is 'QN', not IQ or IQN"),
     ("storage.toml", "[[section]]", "[[section]", "storage.toml: "),
     ("storage.toml", "hold_level = 0 ", "", "section '': 'hold_level'"),
     ("storage.toml", "[[section]]", "[[other]]", r"storage.toml: no \[\[section\]\]"),

@@ -7,8 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from persistcells import verilog
+
 REPO = Path(__file__).resolve().parents[2]
-KINDS = ("latch", "flop")
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -88,15 +89,10 @@ def lef_area(lef: Path, name: str) -> float:
 
 
 def read_function(path: Path) -> dict:
-    table = read_toml(path)
-    for key in ("kind", "clock", "data", "outputs"):
-        if key not in table:
-            raise CellError(f"{path}: no {key}")
-    if table["kind"] not in KINDS:
-        raise CellError(f"{path}: kind {table['kind']!r} is none of {', '.join(KINDS)}")
-    if not table["outputs"] or set(table["outputs"].values()) - {"IQ", "IQN"}:
-        raise CellError(f"{path}: outputs must name IQ or IQN")
-    return table
+    try:
+        return verilog.read_function(path)
+    except verilog.VerilogError as err:
+        raise CellError(str(err)) from None
 
 
 def read_sections(path: Path) -> tuple[Section, ...]:

@@ -80,32 +80,33 @@ def glitch_measures(cell: Cell, key: str, stored: int, start: float, stop: float
             for p in cell.outputs]
 
 
-def setup_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, setup: float,
-                vdd: float) -> Trial:
-    """D moves to NEW SETUP before GATE falls (50% to 50%)."""
+def d_against_gate(cell: Cell, key: str, d_slew: float, g_slew: float, new: int,
+                   d_after_gate: float) -> Trial:
+    """GATE falls, and D moves to NEW D_AFTER_GATE later (50% to 50%; negative: earlier)."""
     half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
-    t_d = T0 + max(half_d, half_g - setup)
-    t_g = t_d + setup
+    t_g = T0 + max(half_g, half_d - d_after_gate)
+    t_d = t_g + d_after_gate
     d, gate = Wave(1 - new).edge(t_d, d_slew), Wave(1).edge(t_g, g_slew)
     tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
     trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
     trial.measures = state_measures(cell, key, tstop)
-    trial.measures += crossing_measures(cell, key, new, t_d - half_d, vdd)
-    trial.marks["start"] = t_d
+    trial.marks.update(start=t_d, edge_start=t_d - half_d, stop=tstop)
+    return trial
+
+
+def setup_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, setup: float,
+                vdd: float) -> Trial:
+    """D moves to NEW SETUP before GATE falls (50% to 50%)."""
+    trial = d_against_gate(cell, key, d_slew, g_slew, new, -setup)
+    trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
     return trial
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, hold: float,
                vdd: float) -> Trial:
     """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the old value."""
-    half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
-    t_g = T0 + max(half_g, half_d - hold)
-    t_d = t_g + hold
-    d, gate = Wave(1 - new).edge(t_d, d_slew), Wave(1).edge(t_g, g_slew)
-    tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
-    trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
-    trial.measures = state_measures(cell, key, tstop)
-    trial.measures += glitch_measures(cell, key, 1 - new, T0, tstop)
+    trial = d_against_gate(cell, key, d_slew, g_slew, new, hold)
+    trial.measures += glitch_measures(cell, key, 1 - new, T0, trial.marks["stop"])
     return trial
 
 

@@ -134,7 +134,8 @@ capacitance of a stand-in cell of known capacitors (within 1%), and the setup cr
 
 ## Figures
 
-Each from runs on 2026-12-20 on an 8-core machine of this kind; later runs may differ.
+Runs on machines of this kind: layout figures of 2026-12-20 on 8 cores, characterisation and
+sign-off figures of 2026-12-21; later runs may differ.
 
 | figure | value | run |
 |---|---|---|
@@ -142,8 +143,18 @@ Each from runs on 2026-12-20 on an 8-core machine of this kind; later runs may d
 | lclayout, hx_inputs / hx_outbuf | 2.0 to 2.4 s / 1.1 s | `make gds` |
 | assembly of hx_dlxp_1 | 2.6 s, arrangement 1 of 3, 8 joins | `make gds` |
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
-| `signoff run signoff/persistcells.toml` | 10 to 11 s on 8 cores, 22 s on 2; SIGNOFF OPEN; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt | `make check` |
-| `.ci/run` on a clean clone of commit 39f4768, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | 85 s: venv 39 s, build 13 s, tests 11 s, signoff 22 s | `CI=true bash .ci/run` |
+| characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 174 s on 2 | `make lib` (8 cores); `.ci/run` below (2 cores) |
+| the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |
+| `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 s on 2 cores | `make check` |
+| `.ci/run` on a clean clone of commit 8cc3386, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | 661 s: venv 70 s, build 498 s (characterisation 472 s), tests 29 s, signoff 63 s | `CI=true bash .ci/run` |
+
+The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
+three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 minutes
+on 2 cores. About 300 core-seconds a corner go to 196 delay-table trials, 56 input-pin trials,
+12 long runs and about 360 constraint trials, at 0.3 to 0.5 s a trial with signoff's transient
+options and 0.56 s to start each ngspice process. The flops have no transparent arcs, so about
+6 minutes each is the estimate, about 20 minutes for the three cells (signoff/pending
+project:budget:characterisation).
 
 A section in one lclayout run was tried first and dropped: routed in poly and Metal1 only it did
 not finish (1,000 router iterations, 7 minutes); with Metal2 it routed in 11 s but left Metal2
