@@ -452,7 +452,7 @@ def test_deck_alters_and_runs_every_trial_once():
 
 def test_names_are_the_measures_only():
     trial = decks.Trial("t1", {}, 0.0, 1e-9, 1e-11)
-    trial.measures = [decks.find("t1", "q_end", "v(q)", 1e-9), "wrnodev /tmp/t1.nodes",
+    trial.measures = [decks.find("t1", "q_end", "v(q)", 1e-9), "wrnodev t1.nodes",
                       "let t1_x = 1", 'echo "t1_y = 2"', decks.cross("t1", "q_cross", "v(q)", "RISE", 0.6, 0)]
     assert trial.names() == ["t1_q_end", "t1_q_cross"]
 
