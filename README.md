@@ -143,17 +143,17 @@ sign-off figures of 2026-12-21; later runs may differ.
 | lclayout, hx_inputs / hx_outbuf | 2.0 to 2.4 s / 1.1 s | `make gds` |
 | assembly of hx_dlxp_1 | 2.6 s, arrangement 1 of 3, 8 joins | `make gds` |
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
-| characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 174 s on 2 | `make lib` (8 cores); `.ci/run` below (2 cores) |
+| characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 201 s on 2 | `make lib` (8 cores); the two `.ci/run` below (2 cores) |
 | the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |
-| `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 s on 2 cores | `make check` |
-| `.ci/run` on a clean clone of commit 8cc3386, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | 661 s: venv 70 s, build 498 s (characterisation 472 s), tests 29 s, signoff 63 s | `CI=true bash .ci/run` |
+| `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 to 69 s on 2 cores | `make check` |
+| `.ci/run` on a clean clone, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | commit 8cc3386: 661 s (venv 70 s, build 498 s with characterisation 472 s, tests 29 s, signoff 63 s); commit 4b52a57: 799 s (venv 72 s, build 619 s with characterisation 589 s, tests 38 s, signoff 69 s) | `CI=true bash .ci/run` |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
-three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 minutes
-on 2 cores. About 300 core-seconds a corner go to 196 delay-table trials, 56 input-pin trials,
+three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
+minutes on 2 cores. About 300 core-seconds a corner go to 196 delay-table trials, 56 input-pin trials,
 12 long runs and about 360 constraint trials, at 0.3 to 0.5 s a trial with signoff's transient
 options and 0.56 s to start each ngspice process. The flops have no transparent arcs, so about
-6 minutes each is the estimate, about 20 minutes for the three cells (signoff/pending
+6 to 7 minutes each is the estimate, 20 to 24 minutes for the three cells (signoff/pending
 project:budget:characterisation).
 
 A section in one lclayout run was tried first and dropped: routed in poly and Metal1 only it did
