@@ -63,12 +63,23 @@ def inner(name: str) -> str:
     return f"v(xdut.{name.lower()})"
 
 
+def state_probes(cell: Cell) -> list[tuple[str, str]]:
+    """(name, probe) of every storage node and output."""
+    return ([(n, inner(n)) for n in cell.storage_nodes()]
+            + [(p.lower(), pin(p)) for p in cell.outputs])
+
+
+def preamble(cell: Cell, corner: ngspice.Corner, title: str) -> list[str]:
+    """Title, corner header, options, the cell under test and its supplies."""
+    return [f"* {cell.name} {title} at {corner.name}", ngspice.header(corner).rstrip(),
+            ngspice.OPTIONS, f".include {cell.netlist}",
+            f"xdut {' '.join(p.lower() for p in cell.ports)} {cell.name}",
+            f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
 def deck(cell: Cell, corner: ngspice.Corner, trials: list[Trial], title: str) -> str:
     """Deck text of TRIALS."""
-    lines = [f"* {cell.name} {title} at {corner.name}", ngspice.header(corner).rstrip(),
-             ngspice.OPTIONS, f".include {cell.netlist}",
-             f"xdut {' '.join(p.lower() for p in cell.ports)} {cell.name}",
-             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    lines = preamble(cell, corner, title)
     lines += [f"v{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in cell.inputs]
     lines += [f"c{p.lower()} {p.lower()} 0 1f" for p in cell.outputs]
     lines += [".control", "set num_threads=1"]

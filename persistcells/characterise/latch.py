@@ -62,8 +62,7 @@ PULSE_FIRST_WIDTH = 2e-9
 
 
 def state_measures(cell: Cell, key: str, at: float) -> list[str]:
-    probes = [(n, decks.inner(n)) for n in cell.storage_nodes()]
-    probes += [(p.lower(), decks.pin(p)) for p in cell.outputs]
+    probes = decks.state_probes(cell)
     # FIND at the very end of a run can find nothing: read just before it
     return [decks.find(key, f"{name}_end", probe, at - 1e-12) for name, probe in probes]
 

@@ -78,12 +78,8 @@ def nodesets(text: str) -> list[str]:
 def point_deck(cell: Cell, corner: ngspice.Corner, state: dict, sets: list[str]) -> str:
     """Operating point from the node set, then the continued transient."""
     vdd = corner.vdd
-    probes = [(n, decks.inner(n)) for n in cell.storage_nodes()]
-    probes += [(p.lower(), decks.pin(p)) for p in cell.outputs]
-    lines = [f"* {cell.name} leakage at {corner.name}", ngspice.header(corner).rstrip(),
-             ngspice.OPTIONS, f".include {cell.netlist}",
-             f"xdut {' '.join(p.lower() for p in cell.ports)} {cell.name}",
-             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+    probes = decks.state_probes(cell)
+    lines = decks.preamble(cell, corner, "leakage") + [
              f"v{cell.data.lower()} {cell.data.lower()} 0 {state[cell.data] * vdd:g}",
              f"v{cell.clock.lower()} {cell.clock.lower()} 0 {state[cell.clock] * vdd:g}",
              *[f"c{p.lower()} {p.lower()} 0 1f" for p in cell.outputs],
