@@ -61,7 +61,7 @@ build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py $(TECH_SRC) persi
 build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml layout/assemble.py layout/fixup.py $(TECH_SRC) persistcells/spice.py $(PART_GDS)
 	$(PY) layout/assemble.py $* --parts build/parts --out build/gds
 
-build/lef/%.lef: build/gds/%.gds persistcells/lef.py persistcells/layers.py
+build/lef/%.lef: build/gds/%.gds persistcells/lef.py persistcells/layers.py persistcells/files.py
 	mkdir -p build/lef
 	$(PY) -m persistcells.lef build/gds/$*.gds $* $@ $(foreach d,$(DIRS_$*),--dir $(d))
 
@@ -79,20 +79,20 @@ extract: $(CELL_GDS)
 
 # Characterisation from the extracted netlist; each run uses every core, so corners run one
 # after another.
-CHAR_SRC := $(wildcard persistcells/characterise/*.py) persistcells/ngspice.py persistcells/liberty.py signoff/persistcells.limits.toml
+CHAR_SRC := $(wildcard persistcells/characterise/*.py) persistcells/ngspice.py persistcells/liberty.py persistcells/verilog.py signoff/persistcells.limits.toml
 build/char/%.json: build/extracted/$$(notdir $$*).spice build/lef/$$(notdir $$*).lef cells/$$(notdir $$*)/function.toml cells/$$(notdir $$*)/storage.toml $(CHAR_SRC) | $(STAMP)
 	$(PY) -m persistcells.characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
 char: $(CHAR_JSON)
 
 define lib_rule
-build/lib/$(LIB_$(1)).lib: $(CELLS:%=build/char/$(1)/%.json) persistcells/liberty.py
+build/lib/$(LIB_$(1)).lib: $(CELLS:%=build/char/$(1)/%.json) persistcells/liberty.py persistcells/files.py
 	mkdir -p build/lib
 	$(PY) -m persistcells.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json)
 endef
 $(foreach c,$(CORNERS),$(eval $(call lib_rule,$(c))))
 lib: $(LIBS)
 
-build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/verilog.py
+build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/verilog.py persistcells/liberty.py persistcells/files.py
 	mkdir -p build/verilog
 	$(PY) -m persistcells.verilog $* --function cells/$*/function.toml --liberty build/lib/$(LIB_tt).lib --out $@
 verilog: $(VERILOG)
