@@ -26,6 +26,9 @@ from persistcells import spice  # noqa: E402
 import fixup  # noqa: E402
 
 
+PIECE = "#"     # joins a net's name to the stage of a later piece of it
+
+
 class AssemblyError(Exception):
     """A cell that cannot be assembled from its parts."""
 
@@ -231,9 +234,18 @@ class Joiner:
         return self.m1_errors(region) <= self.base_errors
 
 
-def join_nets(ly, top, nets, joiner):
+def same_net(a, b):
+    return a.split(PIECE)[0] == b.split(PIECE)[0]
+
+
+def join_nets(nets, joiner, earlier=None, anchors=None, by_demand=False):
     """Give each net {name: [pin regions]} its stubs and trunk: every net's placements first,
-    then a counted search with forward checking, the net with the fewest placements first."""
+    then a counted search with forward checking, the net with the fewest placements first.
+    EARLIER holds the drops and trunk height of nets placed by an earlier stage, whose pins
+    come first in their lists; those keep them and only add their new pins. ANCHORS holds, for
+    a later piece of a net, the drop it shares with the earlier piece on its first pin. BY_DEMAND
+    lets a net that can take many tracks try first those that the other nets need least."""
+    earlier, anchors = earlier or {}, anchors or {}
     all_m1 = joiner.m1
     plans = []
     for name, pins in sorted(nets.items()):
@@ -259,9 +271,18 @@ def join_nets(ly, top, nets, joiner):
     def candidates(name, drops):
         """Placements, shortest stubs first; none whose stub crosses another net's pad."""
         moves = []
+        fixed = earlier.get(name)
         for y in joiner.tracks:
+            if fixed and y != fixed[1]:
+                continue
             options = []
-            for pin in drops:
+            for k, pin in enumerate(drops):
+                if fixed and k < len(fixed[0]):
+                    options.append([fixed[0][k]])
+                    continue
+                if k == 0 and name in anchors:
+                    options.append([anchors[name]])
+                    continue
                 ranked = sorted(pin, key=lambda d: (abs(d[1] - y), d[1], d[0]))
                 near = abs(ranked[0][1] - y)
                 options.append([d for d in ranked if abs(d[1] - y) <= near + joiner.SAMPLE][:joiner.OPTIONS])
@@ -270,12 +291,16 @@ def join_nets(ly, top, nets, joiner):
                 stubs, trunk = joiner.wire(pick, y)
                 if not all(joiner.inside.contains(b.p1) and joiner.inside.contains(b.p2) for b in stubs + [trunk]):
                     continue
-                if any(b.overlaps(box) for b in stubs for other, box in pads if other != name):
+                if any(b.overlaps(box) for b in stubs for other, box in pads if not same_net(other, name)):
                     continue
                 moves.append((sum(b.height() for b in stubs), y, pick, stubs, trunk))
         moves.sort(key=lambda m: (m[0], m[1], m[2]))
         for _, y, pick, stubs, trunk in moves:
-            yield pick, stubs, trunk, [joiner.patch(x, yd) for x, yd in pick]
+            patches = [joiner.patch(x, yd) for x, yd in pick]
+            extent = trunk
+            for b in stubs + patches:
+                extent = extent + b
+            yield pick, stubs, trunk, patches, extent
 
     def own_ok(move):
         stubs = region_of(move[1]).merged()
@@ -284,8 +309,13 @@ def join_nets(ly, top, nets, joiner):
     def apart(a, b, space):
         return not a.enlarged(space - 1, space - 1).overlaps(b)
 
+    # placements far apart need no shape-by-shape check
+    widest = max(joiner.m1_space, joiner.m2_space, joiner.m3_space)
+
     def compatible(m, n):
         """Two nets' placements keep M3.b between trunks, M2.b between stubs, M1.b between patches."""
+        if apart(m[4], n[4], widest):
+            return True
         if not apart(m[2], n[2], joiner.m3_space):
             return False
         if not all(apart(a, b, joiner.m2_space) for a in m[1] for b in n[1]):
@@ -293,6 +323,15 @@ def join_nets(ly, top, nets, joiner):
         return all(apart(a, b, joiner.m1_space) for a in m[3] for b in n[3])
 
     domains = {name: [m for m in candidates(name, drops) if own_ok(m)] for name, drops in plans}
+    if by_demand:
+        demand = {}
+        for name, dom in domains.items():
+            for m in dom:
+                y = m[2].center().y
+                demand.setdefault(y, {}).setdefault(name, 0)
+                demand[y][name] += 1 / len(dom)
+        for name, dom in domains.items():
+            dom.sort(key=lambda m: sum(v for n, v in demand[m[2].center().y].items() if n != name))
     nodes = [0]
     deepest = [0, ""]
 
@@ -313,7 +352,7 @@ def join_nets(ly, top, nets, joiner):
             rest = {}
             for other, dom in domains.items():
                 if other != name:
-                    rest[other] = [m for m in dom if compatible(move, m)]
+                    rest[other] = dom if same_net(name, other) else [m for m in dom if compatible(move, m)]
                     if not rest[other]:
                         break
             else:
@@ -330,9 +369,13 @@ def join_nets(ly, top, nets, joiner):
         raise AssemblyError(f"no joins found for nets {', '.join(sorted(nets))}: "
                             f"{deepest[0]} of {len(plans)} placed, net {deepest[1]} found no room "
                             f"({min(nodes[0], joiner.BUDGET)} placements tried)")
+    return chosen
+
+
+def draw_joins(ly, top, chosen, joiner):
     layers = {n: fixup.layer(ly, n) for n in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
     h1, h2 = joiner.via // 2, joiner.via2 // 2
-    for name, (pick, stubs, trunk, patches) in sorted(chosen.items()):
+    for name, (pick, stubs, trunk, patches, _) in sorted(chosen.items()):
         top.shapes(layers["Metal3"]).insert(trunk)
         top.shapes(layers["Metal2"]).insert(region_of(stubs).merged())
         for (x, y), patch in zip(pick, patches):
@@ -340,7 +383,6 @@ def join_nets(ly, top, nets, joiner):
             top.shapes(layers["Metal1"]).insert(patch)
             yt = trunk.center().y
             top.shapes(layers["Via2"]).insert(db.Box(x - h2, yt - h2, x + h2, yt + h2))
-    return chosen
 
 
 def storage_nodes(storage):
@@ -349,6 +391,17 @@ def storage_nodes(storage):
         return [sec["prefix"] + node for sec in storage["section"] for node in sec["nodes"]]
     except (KeyError, TypeError) as e:
         raise AssemblyError(f"storage.toml: no [[section]] with prefix and nodes ({e})") from e
+
+
+def pins_by_net(parts):
+    """Pin regions of every signal net, in the order of PARTS."""
+    by_net = {}
+    for p in parts:
+        for port, net in p.conn.items():
+            if port in ("vdd", "vss"):
+                continue
+            by_net.setdefault(spice.key(net), []).append(p.pin(port))
+    return by_net
 
 
 def build(cell, arrangement, subckts, storage, rules, parts_dir):
@@ -366,16 +419,30 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
     top = ly.create_cell(cell)
     copy_parts(ly, top, parts)
 
-    by_net = {}
-    for p in parts:
-        for port, net in p.conn.items():
-            if port in ("vdd", "vss"):
-                continue
-            by_net.setdefault(spice.key(net), []).append(p.pin(port))
-    joins = {n: pins for n, pins in by_net.items() if len(pins) > 1}
     m1 = db.Region(top.shapes(fixup.layer(ly, "Metal1")))
     row = fixup.load_template()["row"]
-    chosen = join_nets(ly, top, joins, Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"])))
+    joiner = Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"]))
+    # each stage joins the pins of the parts so far and keeps what earlier stages placed; a net
+    # that gains pins gets a new piece with its own trunk, from the last pin it had
+    chosen, pieces, anchors = {}, {}, {}
+    for stage, count in enumerate([*arrangement.get("stages", []), len(parts)]):
+        by_net = pins_by_net(parts[:count])
+        covered = {}
+        for piece, pins in pieces.items():
+            net = piece.split(PIECE)[0]
+            covered[net] = max(covered.get(net, 0), pins[1])
+        for net, pins in by_net.items():
+            done = covered.get(net, 0)
+            if done == 0 and len(pins) > 1:
+                pieces[net] = (0, len(pins))
+            elif 0 < done < len(pins):
+                last = max((p for p in pieces if same_net(p, net)), key=lambda p: pieces[p][1])
+                pieces[f"{net}{PIECE}{stage}"] = (done - 1, len(pins))
+                anchors[f"{net}{PIECE}{stage}"] = chosen[last][0][-1]
+        joins = {piece: by_net[piece.split(PIECE)[0]][lo:hi] for piece, (lo, hi) in pieces.items()}
+        chosen = join_nets(joins, joiner, {n: (m[0], m[2].center().y) for n, m in chosen.items()}, anchors,
+                           arrangement.get("order") == "demand")
+    draw_joins(ly, top, chosen, joiner)
 
     ports, ports2 = {}, {}
     for port in subckts[spice.key(cell)].ports:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from persistcells import liberty, ngspice
 from persistcells.characterise import cell as cells
-from persistcells.characterise import constraints, delays, energy, latch, leakage
+from persistcells.characterise import constraints, delays, energy, kinds, latch, leakage
 from persistcells.characterise.runner import Batches
 from persistcells.characterise.search import SearchError
 from persistcells.characterise.judge import JudgeError
@@ -21,7 +21,6 @@ REPO = Path(__file__).resolve().parents[2]
 KIT_CELL = {"latch": "sg13g2_dlhq_1", "flop": "sg13g2_dfrbp_1"}
 # three of the kit's four constraint slews: its smallest, its second and its largest
 CONSTRAINT_POINTS = (0, 1, 3)
-PIN_EVENTS = ("d_rise", "d_fall", "gate_rise", "gate_fall")
 MAY_FAIL = ("q_cross", "q_n_cross")
 
 
@@ -43,8 +42,7 @@ def state_key(state: dict, cell: cells.Cell) -> tuple:
 
 
 def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, processes=None) -> dict:
-    if cell.kind != "latch":
-        raise CharacteriseError(f"{cell.name}: kind {cell.kind} has no stimuli yet")
+    stimuli = kinds.of(cell)
     vdd = corner.vdd
     slews, loads, cslews = grids(cell, corner.name)
     batches = Batches(cell, corner, folder, processes)
@@ -53,20 +51,22 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
     leak_current = {state_key(row["state"], cell): row["value"] * 1e-12 / vdd for row in leaks}
 
     # tables, references, input events and long runs are independent: one batch
-    trials = delays.latch_trials(cell, slews, loads, vdd)
-    trials += latch.reference_trials(cell, cslews, vdd)
-    events = [(e, s) for e in PIN_EVENTS for s in (0, 1)]
-    for e, stored in events:
-        trials += [latch.pin_event_trial(cell, f"p{e.replace('_', '')}{stored}x{i}", e, stored, slew)
-                   for i, slew in enumerate(slews)]
+    trials = delays.trials(cell, slews, loads, vdd)
+    trials += stimuli.reference_trials(cell, cslews, vdd)
+    events = [g[edge] for g in stimuli.pin_groups(cell) for edge in ("rise", "fall")]
+    for event in events:
+        pin = latch.event_pin(cell, event)
+        for i, slew in enumerate(slews):
+            waves, start, _ = stimuli.pin_event(cell, event, slew)
+            trials.append(latch.pin_event_trial(f"{latch.event_key(event)}x{i}", pin, waves, start, slew))
     long_runs = {}
-    for kind in ("d", "g"):
+    for kind, *_ in stimuli.arcs(cell):
         for new in (1, 0):
-            waves, start, after = latch.output_event(cell, kind, new, slews[0])
+            waves, start, after = stimuli.output_event(cell, kind, new, slews[0])
             long_runs[(kind, new)] = (energy.long_trial(f"l{kind}{new}", waves, start), after)
-    for e, stored in events:
-        waves, start, after = latch.pin_event(cell, e, stored, slews[0])
-        long_runs[(e, stored)] = (energy.long_trial(f"l{e.replace('_', '')}{stored}", waves, start), after)
+    for event in events:
+        waves, start, after = stimuli.pin_event(cell, event, slews[0])
+        long_runs[event] = (energy.long_trial(f"l{latch.event_key(event)[1:]}", waves, start), after)
     trials += [t for t, _ in long_runs.values()]
     values = batches.run(trials, "tables")
 
@@ -76,9 +76,10 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
         tails[key] = energy.Tail(energy.charges(values[trial.key]), current, vdd,
                                  f"{cell.name} {corner.name} {key}")
 
-    refs = latch.references(cell, cslews, values)
-    tables = latch.constraint_tables(cell, cslews, refs, vdd)
+    refs = stimuli.references(cell, cslews, values)
+    tables = stimuli.constraint_tables(cell, cslews, refs, vdd)
     constraints.solve(tables, batches, "constraints", MAY_FAIL)
+    by_name = {t.name: [[v * 1e9 for v in row] for row in t.values()] for t in tables}
 
     by_key = {t.key: t for t in trials}
     result = {
@@ -86,42 +87,28 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
         "clock": cell.clock, "data": cell.data, "outputs": dict(cell.outputs),
         "index": {"slew": [s * 1e9 for s in slews], "load": [c * 1e12 for c in loads],
                   "constraint": [s * 1e9 for s in cslews]},
-        "delays": delays.latch_tables(cell, slews, loads, values),
-        "constraints": constraint_json(cell, tables),
+        "delays": delays.tables(cell, slews, loads, values),
+        "constraints": stimuli.constraint_json(cell, by_name),
         "power": output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd)
                  + pin_power(cell, slews, values, by_key, leak_current, tails, vdd),
         "inputs": capacitances(cell, values, vdd),
         "leakage": [{"when": row["when"], "value": row["value"]} for row in leaks],
         "cell_leakage_power": sum(row["value"] for row in leaks) / len(leaks),
-        "tails": {f"{k[0]}{k[1]}": {"back_near_s": t.end} for k, t in tails.items()},
+        "tails": {"".join(str(x) for x in k): {"back_near_s": t.end} for k, t in tails.items()},
         "runs": batches.tally.trials, "processes": batches.tally.processes,
         "seconds": round(batches.tally.seconds(), 1),
     }
     return result
 
 
-def constraint_json(cell, tables) -> list:
-    by_name = {t.name: [[v * 1e9 for v in row] for row in t.values()] for t in tables}
-    out = []
-    for kind in ("setup", "hold"):
-        out.append({"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_falling",
-                    "rise_constraint": by_name[f"{kind}_rise"],
-                    "fall_constraint": by_name[f"{kind}_fall"]})
-    # the pulse that writes either value
-    widths = [max(a, b) for a, b in zip(by_name["pulse_1"][0], by_name["pulse_0"][0])]
-    out.append({"pin": cell.clock, "related_pin": cell.clock, "timing_type": "min_pulse_width",
-                "rise_constraint": widths})
-    return out
-
-
 def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -> list:
     """Energy of each write. Every output that switches carries the whole event's energy, as
     the kit's flops give it on Q and Q_N alike."""
     out = []
-    for kind, related in (("d", cell.data), ("g", cell.clock)):
+    for kind, related, *_ in kinds.of(cell).arcs(cell):
         event = {}
         for new in (1, 0):
-            after = (new, 1, new)
+            after = kinds.of(cell).output_event(cell, kind, new, slews[0])[2]
             rising = sum(cell.output_value(p, new) for p in cell.outputs)
             table = []
             for i in range(len(slews)):
@@ -129,8 +116,8 @@ def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -
                 for j, load in enumerate(loads):
                     key = f"{kind}{i}x{j}x{new}"
                     window = by_key[key].marks["window"]
-                    e = energy.internal(-values[key]["supply"], window, leak_current[after], vdd,
-                                        load * rising, tails[(kind, new)].after(window))
+                    e = energy.internal(-values[key]["supply"], window, leak_current[state_key(after, cell)],
+                                        vdd, load * rising, tails[(kind, new)].after(window))
                     row.append(e * 1e12)
                 table.append(row)
             event[new] = table
@@ -143,44 +130,39 @@ def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -
 
 def pin_power(cell, slews, values, by_key, leak_current, tails, vdd) -> list:
     """Energy of the input events that change no output, by the state they happen in."""
-    q = next(p for p, role in cell.outputs.items() if role == "IQ")
+    stimuli = kinds.of(cell)
     out = []
-    for pin, prefix, rise, fall in ((cell.data, "d", "d_rise", "d_fall"),
-                                    (cell.clock, "g", "gate_rise", "gate_fall")):
-        for stored in (1, 0):
-            row = {}
-            for edge, event in (("rise", rise), ("fall", fall)):
-                _, _, after = latch.pin_event(cell, event, stored, slews[0])
-                current = leak_current[state_key(after, cell)]
-                powers = []
-                for i in range(len(slews)):
-                    key = f"p{event.replace('_', '')}{stored}x{i}"
-                    window = by_key[key].marks["window"]
-                    e = energy.internal(-values[key]["supply"], window, current, vdd, 0.0,
-                                        tails[(event, stored)].after(window))
-                    powers.append(e * 1e12)
-                row[f"{edge}_power"] = powers
-            if pin == cell.data:
-                condition = f"!{cell.clock}&{q}" if stored else f"!{cell.clock}&!{q}"
-            else:
-                condition = f"{cell.data}&{q}" if stored else f"!{cell.data}&!{q}"
-            out.append({"pin": pin, "when": condition, **row})
+    for group in stimuli.pin_groups(cell):
+        row = {}
+        for edge in ("rise", "fall"):
+            event = group[edge]
+            _, _, after = stimuli.pin_event(cell, event, slews[0])
+            current = leak_current[state_key(after, cell)]
+            powers = []
+            for i in range(len(slews)):
+                key = f"{latch.event_key(event)}x{i}"
+                window = by_key[key].marks["window"]
+                e = energy.internal(-values[key]["supply"], window, current, vdd, 0.0,
+                                    tails[event].after(window))
+                powers.append(e * 1e12)
+            row[f"{edge}_power"] = powers
+        out.append({"pin": group["pin"], "when": group["when"], **row})
     return out
 
 
 def capacitances(cell, values, vdd) -> dict:
     """Charge over swing into each input, at the smallest slew and load, in every state."""
+    stimuli = kinds.of(cell)
     rises = {cell.data: [], cell.clock: []}
     falls = {cell.data: [], cell.clock: []}
     for new in (1, 0):
-        for kind, pin in (("d", cell.data), ("g", cell.clock)):
+        # a write moves the clock up, or the data pin to the new value
+        for kind, pin, *_ in stimuli.arcs(cell):
             q = values[f"{kind}0x0x{new}"]["input"]
-            (rises if kind == "g" or new else falls)[pin].append(q)
-    for event in PIN_EVENTS:
-        pin = cell.data if event.startswith("d_") else cell.clock
-        for stored in (1, 0):
-            q = values[f"p{event.replace('_', '')}{stored}x0"]["input"]
-            (rises if event.endswith("rise") else falls)[pin].append(q)
+            (rises if pin == cell.clock or new else falls)[pin].append(q)
+    for group in stimuli.pin_groups(cell):
+        rises[group["pin"]].append(values[f"{latch.event_key(group['rise'])}x0"]["input"])
+        falls[group["pin"]].append(values[f"{latch.event_key(group['fall'])}x0"]["input"])
     out = {}
     for pin in (cell.data, cell.clock):
         rise = [-q / vdd * 1e12 for q in rises[pin]]

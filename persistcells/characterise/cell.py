@@ -52,6 +52,18 @@ class Cell:
                 return stored if node in first else 1 - stored
         raise CellError(f"{self.name}: {node} is not a storage node")
 
+    def state_value(self, node: str, state: dict) -> int:
+        """The logical value NODE holds in STATE ({data, clock, "stored"}): a holding section
+        keeps the stored value, a transparent one follows the section before it, the first
+        follows the data pin."""
+        upstream = state[self.data]
+        for section in self.sections:
+            value = state["stored"] if state[self.clock] == section.hold_level else upstream
+            if node in section.nodes:
+                return value if node in section.same_value[0] else 1 - value
+            upstream = value
+        raise CellError(f"{self.name}: {node} is not a storage node")
+
     def output_value(self, pin: str, stored: int) -> int:
         return stored if self.outputs[pin] == "IQ" else 1 - stored
 

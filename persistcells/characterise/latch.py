@@ -165,6 +165,18 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
     return tables
 
 
+def constraint_json(cell: Cell, by_name: dict) -> list:
+    """Liberty constraint groups from the tables' values (ns) by table name."""
+    out = [{"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_falling",
+            "rise_constraint": by_name[f"{kind}_rise"], "fall_constraint": by_name[f"{kind}_fall"]}
+           for kind in ("setup", "hold")]
+    # the pulse that writes either value
+    widths = [max(a, b) for a, b in zip(by_name["pulse_1"][0], by_name["pulse_0"][0])]
+    out.append({"pin": cell.clock, "related_pin": cell.clock, "timing_type": "min_pulse_width",
+                "rise_constraint": widths})
+    return out
+
+
 # events with no output change: the input pins' own energy and capacitance
 def hold_state(cell: Cell, stored: int, d_level: int):
     """Waves that write STORED, hold it from GATE falling, and leave D at D_LEVEL; and the
@@ -178,9 +190,25 @@ def hold_state(cell: Cell, stored: int, d_level: int):
     return gate, d, start
 
 
-def pin_event(cell: Cell, event: str, stored: int, slew: float):
+def pin_groups(cell: Cell) -> list[dict]:
+    """The input events that change no output, as Liberty's internal_power groups of the input
+    pins: {pin, when, rise, fall}, each event (name, stored)."""
+    q = next(p for p, role in cell.outputs.items() if role == "IQ")
+    groups = []
+    for stored in (1, 0):
+        when = f"!{cell.clock}&{q}" if stored else f"!{cell.clock}&!{q}"
+        groups.append({"pin": cell.data, "when": when, "rise": ("d_rise", stored), "fall": ("d_fall", stored)})
+    for stored in (1, 0):
+        when = f"{cell.data}&{q}" if stored else f"!{cell.data}&!{q}"
+        groups.append({"pin": cell.clock, "when": when, "rise": ("gate_rise", stored),
+                       "fall": ("gate_fall", stored)})
+    return groups
+
+
+def pin_event(cell: Cell, event: tuple, slew: float):
     """Waves of one input event, the time its edge starts, and the state after it.
     Events: d_rise and d_fall while holding STORED, gate_rise and gate_fall with D = STORED."""
+    event, stored = event
     if event in ("d_rise", "d_fall"):
         new_d = int(event == "d_rise")
         gate, d, start = hold_state(cell, stored, 1 - new_d)
@@ -199,11 +227,21 @@ def pin_event(cell: Cell, event: str, stored: int, slew: float):
     return {cell.data: d, cell.clock: gate}, start, after
 
 
-def pin_event_trial(cell: Cell, key: str, event: str, stored: int, slew: float) -> Trial:
-    waves, start, _ = pin_event(cell, event, stored, slew)
+def event_key(event: tuple) -> str:
+    """Trial key stem of an input event: ("d_rise", 1) -> "pdrise1"."""
+    name, *params = event
+    return "p" + name.replace("_", "") + "".join(str(p) for p in params)
+
+
+def event_pin(cell: Cell, event: tuple) -> str:
+    return cell.data if event[0].startswith("d_") else cell.clock
+
+
+def pin_event_trial(key: str, pin: str, waves: dict, start: float, slew: float) -> Trial:
+    """An input event on PIN whose edge starts at START, with the supply's and the input's
+    charge over its window."""
     tstop = start + decks.ramp(slew) + SETTLE_FIXED
     trial = Trial(key, waves, CONSTRAINT_LOAD, tstop, tmax(slew))
-    pin = cell.data if event.startswith("d_") else cell.clock
     trial.measures = [decks.charge(key, "supply", "vvdd", start, tstop),
                       decks.charge(key, "input", f"v{pin.lower()}", start, tstop)]
     trial.marks.update(start=start, window=tstop - start)
@@ -221,3 +259,33 @@ def output_event(cell: Cell, kind: str, new: int, slew: float):
     d.edge(2 * PREP_GAP, PREP_SLEW)
     gate.edge(3 * PREP_GAP + decks.ramp(slew) / 2, slew)
     return {cell.data: d, cell.clock: gate}, 3 * PREP_GAP, {cell.data: new, cell.clock: 1, "stored": new}
+
+
+# arcs: (trial letter, related pin, Liberty timing_type, timing_sense of Q)
+def arcs(cell: Cell) -> list[tuple[str, str, str, str]]:
+    return [("d", cell.data, "combinational", "positive_unate"),
+            ("g", cell.clock, "rising_edge", "non_unate")]
+
+
+# leakage states
+def leakage_states(cell: Cell) -> list[dict[str, int]]:
+    """Every state: (D, GATE, stored), the stored value free only while holding."""
+    out = []
+    for gate in (0, 1):
+        for d in (0, 1):
+            for stored in ((0, 1) if gate == 0 else (d,)):
+                out.append({cell.data: d, cell.clock: gate, "stored": stored})
+    return out
+
+
+def state_waves(cell: Cell, state: dict):
+    """Waves that write STATE and leave it, and the time the last edge is over."""
+    gate, d = Wave(1), Wave(state["stored"])
+    start = PREP_GAP
+    if state[cell.clock] == 0:
+        gate.edge(start, PREP_SLEW)
+        start += PREP_GAP
+    if state[cell.data] != state["stored"]:
+        d.edge(start, PREP_SLEW)
+        start += PREP_GAP
+    return {cell.data: d, cell.clock: gate}, start

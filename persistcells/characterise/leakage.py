@@ -13,8 +13,9 @@ from pathlib import Path
 from persistcells import ngspice
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
-from persistcells.characterise.deck import Trial, Wave
-from persistcells.characterise import latch
+from persistcells.characterise import kinds
+from persistcells.characterise.deck import Trial
+from persistcells.characterise.latch import PREP_GAP
 
 CONTINUE = 200e-9       # continued transient from the operating point
 CURRENT_AGREES = 0.05   # the continued transient's current, as a share of the point's
@@ -26,13 +27,8 @@ class LeakageError(RuntimeError):
 
 
 def states(cell: Cell) -> list[dict[str, int]]:
-    """Every state of a latch: (D, GATE, stored), the stored value free only while holding."""
-    out = []
-    for gate in (0, 1):
-        for d in (0, 1):
-            for stored in ((0, 1) if gate == 0 else (d,)):
-                out.append({cell.data: d, cell.clock: gate, "stored": stored})
-    return out
+    """Every state of the cell, as {data, clock, "stored"}."""
+    return kinds.of(cell).leakage_states(cell)
 
 
 def when(cell: Cell, state: dict) -> str:
@@ -42,16 +38,9 @@ def when(cell: Cell, state: dict) -> str:
 
 
 def write_trial(cell: Cell, key: str, state: dict, nodes_file: str) -> Trial:
-    """Write STATE through the latch, hold it, and save every node at the end."""
-    gate, d = Wave(1), Wave(state["stored"])
-    start = latch.PREP_GAP
-    if state[cell.clock] == 0:
-        gate.edge(start, latch.PREP_SLEW)
-        start += latch.PREP_GAP
-    if state[cell.data] != state["stored"]:
-        d.edge(start, latch.PREP_SLEW)
-        start += latch.PREP_GAP
-    trial = Trial(key, {cell.data: d, cell.clock: gate}, 0.0, start + latch.PREP_GAP, 100e-12)
+    """Write STATE through the cell, hold it, and save every node at the end."""
+    waves, end = kinds.of(cell).state_waves(cell, state)
+    trial = Trial(key, waves, 0.0, end + PREP_GAP, 100e-12)
     trial.measures = [f"wrnodev {nodes_file}"]
     return trial
 
@@ -123,7 +112,7 @@ def check_state(cell: Cell, state: dict, values: dict, vdd: float, k: int) -> No
     """The point is the state written, and the continued transient keeps it."""
     half = vdd / 2
     for node in cell.storage_nodes():
-        want = bool(cell.node_value(node, state["stored"]))
+        want = bool(cell.state_value(node, state))
         for source in ("op", "tran"):
             if (values[f"{source}_{node}"] > half) != want:
                 raise LeakageError(f"state {k} ({when(cell, state)}): {node} is "

@@ -1,0 +1,215 @@
+"""The shortest clock period at which a flop and its kit baseline divide by two.
+
+    python -m persistcells.benches.toggle hx_dfxp_1
+"""
+
+import sys
+import time
+from dataclasses import dataclass
+
+from persistcells import benches, ngspice
+from persistcells.benches import BenchError, Flop, Setting
+from persistcells.characterise.deck import Wave
+from persistcells.characterise.search import Search, SearchError, run_rounds
+
+EDGES = 20                   # counted rising edges of the even run; the odd run has one more
+WARMUP_EDGES = 3
+WARMUP_PERIOD = 2e-9
+# a written p-low node of hx_dfxp_1 needs about 10 ns to cross VDD/2 at ss
+SETTLE = 20e-9
+SHORT = 130e-12              # the shortest period whose clock ramps still fit
+LONG = 1e-9
+STEPS = 10
+TMAX = 50e-12
+PROCESSES = None             # one ngspice run per core
+DIVIDER = {"D": "qn", "CLK": "clk", "Q": "q", "Q_N": "qn"}
+
+
+@dataclass(frozen=True)
+class Run:
+    period: float
+    edges: int
+    stop_high: bool
+
+
+# clock
+
+def counted_start(run: Run) -> float:
+    """Midpoint of the first counted rising edge, half a period after the warm-up."""
+    return WARMUP_EDGES * WARMUP_PERIOD + run.period / 2
+
+
+def clock(run: Run) -> Wave:
+    """Slow warm-up cycles, then the counted edges; the clock stops high or low."""
+    wave = Wave(0)
+    slew = benches.CLK_RAMP_2080
+    for k in range(WARMUP_EDGES):
+        rise = WARMUP_PERIOD / 2 + k * WARMUP_PERIOD
+        wave.edge(rise, slew).edge(rise + WARMUP_PERIOD / 2, slew)
+    for k in range(run.edges):
+        rise = counted_start(run) + k * run.period
+        wave.edge(rise, slew)
+        if k < run.edges - 1 or not run.stop_high:
+            wave.edge(rise + run.period / 2, slew)
+    return wave
+
+
+def sample_times(run: Run) -> list[float]:
+    """Ramp starts of the counted rising edges and of the one that would follow the last."""
+    return [counted_start(run) + k * run.period - benches.CLK_RAMP / 2 for k in range(run.edges + 1)]
+
+
+def settled_time(run: Run) -> float:
+    """When the end levels are read: SETTLE after the last sample, which follows every edge."""
+    return sample_times(run)[-1] + SETTLE
+
+
+# deck
+
+def measures(flop: Flop, run: Run) -> list[str]:
+    lines = [f".meas tran q_s{k:02d} FIND v(q) AT={t:.6g}" for k, t in enumerate(sample_times(run))]
+    end = settled_time(run)
+    probes = {"q": "v(q)", "clk": "v(clk)"}
+    probes |= {node: f"v(xdut.{node})" for s in flop.sections for node in s.nodes}
+    lines += [f".meas tran end_{name} FIND {probe} AT={end:.6g}" for name, probe in probes.items()]
+    return lines
+
+
+def deck(flop: Flop, setting: Setting, run: Run) -> str:
+    phase = "high" if run.stop_high else "low"
+    title = f"toggle {flop.name}, period {run.period * 1e12:.3f} ps, {run.edges} edges, stops {phase}"
+    lines = benches.preamble(title, setting, flop)
+    lines += [benches.instance(flop, DIVIDER), f"vclk clk 0 pwl({clock(run).pwl(setting.vdd)})",
+              f"cq q 0 {benches.Q_LOAD:g}",
+              # a definite start; the warm-up then writes both sections
+              f".ic v(q)=0 v(qn)={setting.vdd:g}",
+              f".tran {TMAX / 10:g} {settled_time(run) + 1e-9:.6g} 0 {TMAX:g}"]
+    return "\n".join(lines + measures(flop, run) + [".end", ""])
+
+
+# judging
+
+def level(v: float, vdd: float) -> int:
+    return int(v > vdd / 2)
+
+
+def divides(samples: list[float], vdd: float) -> list[str]:
+    """Q sampled before each counted edge alternates from its level after the warm-up."""
+    first = level(samples[0], vdd)
+    return [f"Q is {level(v, vdd)} before edge {k}, expected {first ^ k % 2}"
+            for k, v in enumerate(samples) if level(v, vdd) != first ^ k % 2]
+
+
+def section_value(section, ends: dict[str, float], vdd: float) -> int | None:
+    """The value that every node of SECTION shows, or None for a split section."""
+    same, other = section.same_value
+    shown = {level(ends[n], vdd) for n in same} | {1 - level(ends[n], vdd) for n in other}
+    return shown.pop() if len(shown) == 1 else None
+
+
+def sections_settled(sections, ends: dict[str, float], stored: int, vdd: float) -> list[str]:
+    """Each holding section keeps STORED; a transparent one follows its D (the flop's D is Q_N,
+    a later section's D is the section before it)."""
+    problems, feed = [], 1 - stored
+    clk = level(ends["clk"], vdd)
+    phase = "high" if clk else "low"
+    for section in sections:
+        expected = stored if clk == section.hold_level else feed
+        shown = section_value(section, ends, vdd)
+        if shown is None:
+            problems.append(f"section {section.prefix} ends split with CLK {phase}")
+        elif shown != expected:
+            problems.append(f"section {section.prefix} ends at {shown} with CLK {phase}, expected {expected}")
+        feed = expected
+    return problems
+
+
+def judge(samples: list[float], ends: dict[str, float], vdd: float, sections=()) -> list[str]:
+    """What went wrong in one run, from Q sampled before each counted edge and after the last
+    one, and the levels once settled (Q, CLK and SECTIONS' storage nodes); empty if it passed."""
+    problems = divides(samples, vdd)
+    stored = level(samples[0], vdd) ^ (len(samples) - 1) % 2
+    if level(ends["q"], vdd) != stored:
+        problems.append(f"Q ends at {1 - stored} once settled, expected {stored}")
+    return problems + sections_settled(sections, ends, stored, vdd)
+
+
+def verdict(flop: Flop, run: Run, values: dict[str, float], vdd: float) -> list[str]:
+    samples = [values[f"q_s{k:02d}"] for k in range(run.edges + 1)]
+    ends = {name[4:]: v for name, v in values.items() if name.startswith("end_")}
+    return judge(samples, ends, vdd, flop.sections)
+
+
+# search
+
+def bisect(names, trial_round, short=SHORT, long=LONG, steps=STEPS) -> dict[str, float]:
+    """The shortest passing period of each of NAMES. TRIAL_ROUND takes [(name, period)] and
+    returns whether each passed. Both ends of the bracket are tried first: the short end must
+    fail and the long end pass."""
+    searches = [Search(name, short, long, steps, moves=0) for name in names]
+    pending = list(searches)
+
+    def spawn():
+        new = list(pending)
+        pending.clear()
+        return new
+
+    try:
+        run_rounds(spawn, lambda asks: trial_round([(s.name, v) for s, v in asks]))
+    except SearchError as err:
+        raise BenchError(f"undecided bracket {short * 1e12:g} to {long * 1e12:g} ps: {err}") from None
+    return {s.name: s.answer for s in searches}
+
+
+class Trials:
+    """Runs the even and odd run of each asked period, for each flop by name."""
+
+    def __init__(self, flops: dict[str, Flop], setting: Setting):
+        self.flops, self.setting = flops, setting
+        self.rounds = self.runs = 0
+        self.problems: dict[tuple[str, float], list[str]] = {}
+
+    def runs_of(self, period: float) -> list[Run]:
+        return [Run(period, EDGES, False), Run(period, EDGES + 1, True)]
+
+    def job(self, name: str, run: Run) -> ngspice.Job:
+        phase = "high" if run.stop_high else "low"
+        folder = self.setting.folder / f"{self.rounds:02d}_{name}_{run.period * 1e12:.3f}ps_{run.edges}_{phase}"
+        return ngspice.Job(deck(self.flops[name], self.setting, run), folder)
+
+    def __call__(self, asks: list[tuple[str, float]]) -> list[bool]:
+        self.rounds += 1
+        runs = [(name, run) for name, period in asks for run in self.runs_of(period)]
+        results = ngspice.run_all([self.job(name, run) for name, run in runs], PROCESSES)
+        self.runs += len(runs)
+        for (name, run), values in zip(runs, results):
+            problems = verdict(self.flops[name], run, values, self.setting.vdd)
+            self.problems.setdefault((name, run.period), []).extend(problems)
+        return [not self.problems[ask] for ask in asks]
+
+
+def ghz(period: float) -> float:
+    """Clock frequency in GHz of PERIOD in s."""
+    return 1e-9 / period
+
+
+def measure(cell: str) -> dict[str, float]:
+    setting = benches.setting("toggle", cell)
+    dut, kit = benches.dut(cell, setting.netlist), benches.baseline(cell)
+    flops = {dut.name: dut, kit.name: kit}
+    trials = Trials(flops, setting)
+    started = time.monotonic()
+    try:
+        periods = bisect(list(flops), trials)
+    except BenchError as err:
+        failed = [f"{name} at {period * 1e12:g} ps: {p[0]}" for (name, period), p in trials.problems.items() if p]
+        raise BenchError(f"{err}; " + "; ".join(failed)) from None
+    print(f"toggle_{cell}: {trials.runs} runs in {time.monotonic() - started:.0f} s", file=sys.stderr)
+    fmax, kit_fmax = ghz(periods[dut.name]), ghz(periods[kit.name])
+    return {"fmax_ghz": fmax, "kit_fmax_ghz": kit_fmax, "ratio": fmax / kit_fmax,
+            "period_ps": periods[dut.name] * 1e12, "kit_period_ps": periods[kit.name] * 1e12,
+            "runs": trials.runs}
+
+
+if __name__ == "__main__":
+    sys.exit(benches.main("toggle", measure))

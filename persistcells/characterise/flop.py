@@ -1,0 +1,227 @@
+"""Stimuli of a rising-edge flip-flop: the trial of each arc, constraint, pulse width,
+capacitance and energy measurement, as waves of D and CLK.
+
+Every trial first captures a known value with one slow clock cycle, because the operating point
+at time 0 leaves the holding section wherever the solver puts it.
+"""
+
+from persistcells.characterise import constraints, judge
+from persistcells.characterise import deck as decks
+from persistcells.characterise.cell import Cell
+from persistcells.characterise.deck import Trial, Wave
+from persistcells.characterise.latch import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
+                                             crossing_measures, glitch_measures, output_measures,
+                                             settle, state_measures, tmax)
+
+SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
+HOLD_FIRST = (-1e-9, 1e-9)
+PULSE_FIRST_WIDTH = 2e-9
+
+
+def prepared(cell: Cell, old: int, clock_low: bool):
+    """CLK and D waves that capture OLD at PREP_GAP, with CLK falling again at 2 PREP_GAP when
+    CLK_LOW; and the time from which the next edge may start."""
+    clk, d = Wave(0), Wave(old)
+    clk.edge(PREP_GAP, PREP_SLEW)
+    start = 2 * PREP_GAP
+    if clock_low:
+        clk.edge(start, PREP_SLEW)
+        start += PREP_GAP
+    return clk, d, start
+
+
+def output_event(cell: Cell, kind: str, new: int, slew: float):
+    """Waves, edge start and state after a write of NEW: CLK rises on a flop that holds the
+    other value, with D = NEW set while the master was transparent (kind "c")."""
+    if kind != "c":
+        raise ValueError(f"a flop has no write of kind {kind}")
+    clk, d, start = prepared(cell, 1 - new, clock_low=True)
+    d.edge(start, PREP_SLEW)
+    start += PREP_GAP
+    clk.edge(start + decks.ramp(slew) / 2, slew)
+    return {cell.data: d, cell.clock: clk}, start, {cell.data: new, cell.clock: 1, "stored": new}
+
+
+def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
+                vdd: float) -> Trial:
+    """CLK rising writes NEW: the CLK to Q and Q_N arcs."""
+    waves, start, _ = output_event(cell, kind, new, slew)
+    tstop = start + decks.ramp(slew) + settle(load)
+    trial = Trial(key, waves, load, tstop, tmax(slew))
+    trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd)
+    trial.measures.append(decks.charge(key, "supply", "vvdd", start, tstop))
+    trial.measures.append(decks.charge(key, "input", f"v{cell.clock.lower()}", start, tstop))
+    trial.marks.update(start=start, window=tstop - start)
+    return trial
+
+
+def arcs(cell: Cell) -> list[tuple[str, str, str, str]]:
+    """(trial letter, related pin, Liberty timing_type, timing_sense of Q)."""
+    return [("c", cell.clock, "rising_edge", "non_unate")]
+
+
+# constraints: judged by the final state with CLK high, long after the last edge
+def d_against_clock(cell: Cell, key: str, d_slew: float, c_slew: float, new: int,
+                    d_after_clock: float) -> Trial:
+    """CLK rises on a flop holding the other value, and D moves to NEW D_AFTER_CLOCK later
+    (50% to 50%; negative: earlier)."""
+    half_d, half_c = decks.ramp(d_slew) / 2, decks.ramp(c_slew) / 2
+    clk, d, base = prepared(cell, 1 - new, clock_low=True)
+    t_c = base + max(half_c, half_d - d_after_clock)
+    t_d = t_c + d_after_clock
+    d.edge(t_d, d_slew)
+    clk.edge(t_c, c_slew)
+    tstop = max(t_d + half_d, t_c + half_c) + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: clk}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, c_slew)))
+    trial.measures = state_measures(cell, key, tstop)
+    trial.marks.update(start=t_c, edge_start=t_c - half_c, base=base, stop=tstop)
+    return trial
+
+
+def setup_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, setup: float,
+                vdd: float) -> Trial:
+    """D moves to NEW SETUP before CLK rises (50% to 50%)."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, new, -setup)
+    trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
+    return trial
+
+
+def hold_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, hold: float,
+               vdd: float) -> Trial:
+    """D moves to NEW HOLD after CLK rises (50% to 50%); the flop must keep the old value.
+    The outputs are watched from the cycle before, once the first capture has settled."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, new, hold)
+    trial.measures += glitch_measures(cell, key, 1 - new, trial.marks["base"], trial.marks["stop"])
+    return trial
+
+
+def pulse_trial(cell: Cell, key: str, c_slew: float, new: int, width: float, vdd: float,
+                high: bool) -> Trial:
+    """A CLK pulse WIDTH wide (50% to 50%) that must write NEW into a flop holding the other
+    value, D = NEW: a high pulse after the master took NEW, or a low pulse during which the
+    master must take it before CLK rises."""
+    clk, d, start = prepared(cell, 1 - new, clock_low=high)
+    d.edge(start, PREP_SLEW)
+    first = start + PREP_GAP + decks.ramp(c_slew) / 2
+    clk.edge(first, c_slew).edge(first + width, c_slew)
+    rise = first if high else first + width
+    tstop = first + width + decks.ramp(c_slew) / 2 + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: clk}, CONSTRAINT_LOAD, tstop, tmax(c_slew))
+    trial.measures = state_measures(cell, key, tstop)
+    trial.measures += crossing_measures(cell, key, new, rise - decks.ramp(c_slew) / 2, vdd)
+    trial.marks["start"] = rise
+    return trial
+
+
+def reference_trials(cell: Cell, slews: list[float], vdd: float) -> list[Trial]:
+    """CLK to the outputs far from any constraint, at the constraint load."""
+    return [write_trial(cell, f"rc{i}x{new}", "c", slew, CONSTRAINT_LOAD, new, vdd)
+            for i, slew in enumerate(slews) for new in (1, 0)]
+
+
+def references(cell: Cell, slews: list[float], values: dict) -> dict:
+    """{("c", slew index, new): {output: delay}}."""
+    return {("c", i, new): {p: values[f"rc{i}x{new}"][f"{p.lower()}_delay"] for p in cell.outputs}
+            for i in range(len(slews)) for new in (1, 0)}
+
+
+def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) -> list:
+    """Setup and hold of D against CLK rising, D rising and falling, and the width of a CLK
+    high and a CLK low pulse, writing either value."""
+    tables = []
+    for new, edge in ((1, "rise"), (0, "fall")):
+        tables.append(constraints.Table(
+            f"setup_{edge}", slews, slews, SETUP_FIRST,
+            make=lambda i, j, v, key, new=new: setup_trial(cell, key, slews[i], slews[j], new, v, vdd),
+            verdict=lambda t, values, new=new: judge.captured(
+                cell, values, new, t.marks["start"], refs[("c", t.marks["column"], new)], vdd)))
+        tables.append(constraints.Table(
+            f"hold_{edge}", slews, slews, HOLD_FIRST,
+            make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
+            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd)))
+    for level, high in (("high", True), ("low", False)):
+        for new in (1, 0):
+            tables.append(constraints.Table(
+                f"pulse_{level}_{new}", [slews[0]], slews, (0.0, PULSE_FIRST_WIDTH),
+                make=lambda i, j, v, key, new=new, high=high: pulse_trial(cell, key, slews[j], new, v, vdd, high),
+                verdict=lambda t, values, new=new: judge.captured(
+                    cell, values, new, t.marks["start"], refs[("c", t.marks["column"], new)], vdd),
+                floor=constraints.ramp_floor(slews)))
+    return tables
+
+
+def constraint_json(cell: Cell, by_name: dict) -> list:
+    """Liberty constraint groups from the tables' values (ns) by table name."""
+    out = [{"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_rising",
+            "rise_constraint": by_name[f"{kind}_rise"], "fall_constraint": by_name[f"{kind}_fall"]}
+           for kind in ("setup", "hold")]
+    # the pulse that writes either value; rise_constraint is the high pulse
+    widths = {level: [max(a, b) for a, b in zip(by_name[f"pulse_{level}_1"][0], by_name[f"pulse_{level}_0"][0])]
+              for level in ("high", "low")}
+    out.append({"pin": cell.clock, "related_pin": cell.clock, "timing_type": "min_pulse_width",
+                "rise_constraint": widths["high"], "fall_constraint": widths["low"]})
+    return out
+
+
+# events with no output change: the input pins' own energy and capacitance
+def pin_groups(cell: Cell) -> list[dict]:
+    """Liberty's internal_power groups of the input pins: {pin, when, rise, fall}. D moves with
+    either clock level; CLK rises and falls with D equal to the stored value."""
+    q = next(p for p, role in cell.outputs.items() if role == "IQ")
+    groups = []
+    for level in (0, 1):
+        for stored in (1, 0):
+            when = ("" if level else "!") + cell.clock + "&" + ("" if stored else "!") + q
+            groups.append({"pin": cell.data, "when": when, "rise": ("d_rise", level, stored),
+                           "fall": ("d_fall", level, stored)})
+    for stored in (1, 0):
+        when = f"{cell.data}&{q}" if stored else f"!{cell.data}&!{q}"
+        groups.append({"pin": cell.clock, "when": when, "rise": ("clk_rise", stored),
+                       "fall": ("clk_fall", stored)})
+    return groups
+
+
+def pin_event(cell: Cell, event: tuple, slew: float):
+    """Waves of one input event, the time its edge starts, and the state after it. Events:
+    ("d_rise" or "d_fall", CLK level, stored) and ("clk_rise" or "clk_fall", stored) with
+    D = stored."""
+    name = event[0]
+    if name in ("d_rise", "d_fall"):
+        _, level, stored = event
+        new_d = int(name == "d_rise")
+        clk, d, start = prepared(cell, stored, clock_low=level == 0)
+        if stored == new_d:
+            d.edge(start, PREP_SLEW)
+            start += PREP_GAP
+        d.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: new_d, cell.clock: level, "stored": stored}
+    elif name == "clk_rise":
+        _, stored = event
+        clk, d, start = prepared(cell, stored, clock_low=True)
+        clk.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: stored, cell.clock: 1, "stored": stored}
+    elif name == "clk_fall":
+        _, stored = event
+        clk, d, start = prepared(cell, stored, clock_low=False)
+        clk.edge(start + decks.ramp(slew) / 2, slew)
+        after = {cell.data: stored, cell.clock: 0, "stored": stored}
+    else:
+        raise ValueError(f"unknown event {name}")
+    return {cell.data: d, cell.clock: clk}, start, after
+
+
+# leakage states
+def leakage_states(cell: Cell) -> list[dict[str, int]]:
+    """Every state (D, CLK, stored): with CLK low the master follows D and the slave keeps the
+    stored value, with CLK high the master keeps it and the slave follows."""
+    return [{cell.data: d, cell.clock: level, "stored": stored}
+            for level in (0, 1) for d in (0, 1) for stored in (0, 1)]
+
+
+def state_waves(cell: Cell, state: dict):
+    """Waves that write STATE and leave it, and the time the last edge is over."""
+    clk, d, start = prepared(cell, state["stored"], clock_low=state[cell.clock] == 0)
+    if state[cell.data] != state["stored"]:
+        d.edge(start, PREP_SLEW)
+        start += PREP_GAP
+    return {cell.data: d, cell.clock: clk}, start

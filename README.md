@@ -30,7 +30,8 @@ off.** `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with 
 | cell | state | what |
 |---|---|---|
 | hx_dlxp_1 | drawn, characterised at tt, ss, ff | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
-| hx_dfxp_1, hx_dfxp_2, hx_tapfill_1/2/4, hx_tie, hx_decap_4/8, hx_ant_1, hx_spare_1 | not built | listed in signoff/pending |
+| hx_dfxp_1 | drawn, not yet part of `make` | hardened rising-edge flip-flop ([cells/hx_dfxp_1](cells/hx_dfxp_1/README.md)); characterised once at tt, listed in signoff/pending |
+| hx_dfxp_2, hx_tapfill_1/2/4, hx_tie, hx_decap_4/8, hx_ant_1, hx_spare_1 | not built | listed in signoff/pending |
 
 Every cell is drawn by lclayout from netlists of parts (`cells/parts/`), assembled and joined in
 klayout.db by `layout/assemble.py`, and finished by `layout/fixup.py`; no cell is drawn by a
@@ -53,7 +54,11 @@ klayout.db script of its own yet.
 - `layout/assemble.py`: places the parts of a cell in the first arrangement of
   `cells/CELL/layout.toml` whose joins fit, joins each net that spans parts with Metal2 stubs and
   a Metal3 trunk (one layer alone cannot cross the section's cross-coupled nets), then calls the
-  fix-up. Parts route in poly and Metal1 only.
+  fix-up. Parts route in poly and Metal1 only. An arrangement may join its nets in stages
+  (`stages`): each stage joins the pins of the parts so far and keeps the wires of the stages
+  before, and a net that gains pins gets a second trunk from its last pin. With
+  `order = "demand"`, a net that can take many tracks tries first the tracks that the other nets
+  need least.
 - `layout/fixup.py`: NWell, pSD, tap strips and their Cont, prBoundary, pins (Metal1 pin 8/2 with
   labels 8/25) and one label with no pin shape on each storage node of `storage.toml`. Where a
   join drops onto a port's Metal1 pad (D of hx_dlxp_1), the join's Metal2 stub there is a
@@ -73,7 +78,9 @@ nodes.
 | module | what |
 |---|---|
 | `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
-| `persistcells/characterise/` | stimuli (`latch.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
+| `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
+| `persistcells/wiring.py` | wiring capacitance of the storage and clock nets from the extracted netlist, and the clock-to-Q delay of the schematic beside the extracted netlist at tt |
+| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1) and `clkcap.py` (CLK charge over its swing) |
 | `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
 | `persistcells/verilog.py` | Verilog models with specify blocks |
 | `persistcells/compare.py` | a cell beside the kit cell it replaces, from both Liberty files |
