@@ -70,9 +70,10 @@ def test_capacitance_of_a_known_capacitor(tmp_path):
     real = cells.load(CELL)
     stand_in = cells.Cell("capcell", CASES / "capacitor.spice", ("D", "GATE", "Q", "Q_N", "VDD", "VSS"),
                           "latch", "GATE", "D", {"Q": "IQ", "Q_N": "IQN"}, real.sections, 1.0)
-    trials = [latch.pin_event_trial(stand_in, "dr", "d_rise", 0, 96.6e-12),
-              latch.pin_event_trial(stand_in, "df", "d_fall", 0, 96.6e-12),
-              latch.pin_event_trial(stand_in, "gr", "gate_rise", 0, 96.6e-12)]
+    trials = []
+    for key, event in (("dr", "d_rise"), ("df", "d_fall"), ("gr", "gate_rise")):
+        waves, start, _ = latch.pin_event(stand_in, (event, 0), 96.6e-12)
+        trials.append(latch.pin_event_trial(key, latch.event_pin(stand_in, (event, 0)), waves, start, 96.6e-12))
     values = Batches(stand_in, corner, tmp_path).run(trials, "capacitor")
     assert -values["dr"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)
     assert values["df"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)
