@@ -1,5 +1,5 @@
 # persistcells: build the library into build/, test it, and sign it off.
-#   make          layout (parts, cells), LEF, extraction, characterisation, Liberty, Verilog -> build/
+#   make          layout (parts, cells), LEF, extraction, characterisation, Liberty, Verilog, wiring -> build/
 #   make check    pytest, then `signoff run` on every configuration; prints signoff/pending
 #   make views    (developer) copy build/lef, build/lib and build/verilog into lef/, lib/, verilog/
 # Every build step writes only under build/, so a stale committed view shows in [[rebuilt]].
@@ -18,9 +18,10 @@ endif
 
 # Cells drawn so far (the locked list in signoff/persistcells.limits.toml has the rest; see
 # signoff/pending) and the lclayout parts they are assembled from.
-CELLS    := hx_dlxp_1
+CELLS    := hx_dlxp_1 hx_dfxp_1
 PARTS    := hx_half hx_inputs hx_outbuf
 DIRS_hx_dlxp_1 := D=INPUT GATE=INPUT Q=OUTPUT Q_N=OUTPUT
+DIRS_hx_dfxp_1 := D=INPUT CLK=INPUT Q=OUTPUT Q_N=OUTPUT
 
 PART_GDS := $(PARTS:%=build/parts/%.gds)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
@@ -35,8 +36,10 @@ CHAR_JSON := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.json))
 LIBS     := $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv rules gds lef extract char lib verilog views check test signoff pending clean
-all: rules gds lef extract lib verilog
+WIRING   := $(CELLS:%=build/report/%.wiring.md)
+
+.PHONY: all venv rules gds lef extract char lib verilog wiring views check test signoff pending clean
+all: rules gds lef extract lib verilog wiring
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -96,6 +99,11 @@ build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/ve
 	mkdir -p build/verilog
 	$(PY) -m persistcells.verilog $* --function cells/$*/function.toml --liberty build/lib/$(LIB_tt).lib --out $@
 verilog: $(VERILOG)
+
+# wiring capacitance of the storage and clock nets, and clock to Q of schematic and extraction
+build/report/%.wiring.md: build/extracted/%.spice cells/$$*/$$*.spice cells/$$*/storage.toml persistcells/wiring.py $(CHAR_SRC) | $(STAMP)
+	$(PY) -m persistcells.wiring $* --out $@
+wiring: $(WIRING)
 
 views: lef lib verilog
 	mkdir -p lef lib verilog

@@ -2,6 +2,7 @@
 index point, as a Markdown table.
 
     python -m persistcells.compare hx_dlxp_1 sg13g2_dlhq_1 --corners tt ss
+    python -m persistcells.compare hx_dfxp_1 sg13g2_dfrbp_1 --corners tt ss
 """
 
 import argparse
@@ -32,17 +33,29 @@ def timing(cell, pin, related, timing_type):
     raise liberty.LibertyError(f"{cell.args[0]}: no {timing_type} arc from {related} to {pin}")
 
 
-def figures(cell, data, clock, output="Q"):
+def storage(cell):
+    """("flop", clock pin) or ("latch", enable pin) from the cell's ff or latch group."""
+    for kind, key in (("ff", "clocked_on"), ("latch", "enable")):
+        groups = cell.children(kind)
+        if groups:
+            return ("flop" if kind == "ff" else "latch"), groups[0].attrs[key].strip('"')
+    raise liberty.LibertyError(f"{cell.args[0]}: no ff or latch group")
+
+
+def figures(cell, data="D", output="Q"):
     """Name -> (value, unit) of the compared figures."""
+    kind, clock = storage(cell)
     out = {}
-    for related, kind in ((data, "combinational"), (clock, "rising_edge")):
-        arc = timing(cell, output, related, kind)
+    arcs = ((clock, "rising_edge"),) if kind == "flop" else ((data, "combinational"), (clock, "rising_edge"))
+    for related, timing_type in arcs:
+        arc = timing(cell, output, related, timing_type)
         for edge in ("rise", "fall"):
             out[f"{related} to {output}, {edge}"] = (entry(arc, f"cell_{edge}") * 1e3, "ps")
-    for kind in ("setup", "hold"):
-        arc = timing(cell, data, clock, f"{kind}_falling")
+    edge_of_capture = "rising" if kind == "flop" else "falling"
+    for constraint in ("setup", "hold"):
+        arc = timing(cell, data, clock, f"{constraint}_{edge_of_capture}")
         for edge in ("rise", "fall"):
-            out[f"{kind}, D {edge}"] = (entry(arc, f"{edge}_constraint", 0.0186, 0.0186) * 1e3, "ps")
+            out[f"{constraint}, D {edge}"] = (entry(arc, f"{edge}_constraint", 0.0186, 0.0186) * 1e3, "ps")
     for pin in (data, clock):
         out[f"{pin} capacitance"] = (float(cell.child("pin", pin).attrs["capacitance"]) * 1e3, "fF")
     out["leakage, mean of states"] = (float(cell.attrs["cell_leakage_power"]) / 1e3, "nW")
@@ -57,7 +70,7 @@ def table(own, kit, corners, pdk_root=None) -> str:
     for corner in corners:
         own_cell = liberty.find_cell(liberty.read_file(OWN_LIBS[corner]), own)
         kit_cell = liberty.find_cell(liberty.kit_library(liberty.kit_file(corner, pdk_root)), kit)
-        columns.append((figures(own_cell, "D", "GATE"), figures(kit_cell, "D", "GATE")))
+        columns.append((figures(own_cell), figures(kit_cell)))
     for name, (_, unit) in columns[0][0].items():
         cells = " | ".join(f"{o[name][0]:.4g} | {k[name][0]:.4g}" for o, k in columns)
         lines.append(f"| {name} | {unit} | {cells} |")

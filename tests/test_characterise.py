@@ -375,6 +375,47 @@ def test_internal_energy_by_hand():
     assert energy.internal(100e-15, 10e-9, 100e-9, 1.2, 10e-15, 2e-15) == pytest.approx(106.4e-15)
 
 
+def test_event_energy_is_counted_beyond_its_quiet_twin_by_hand():
+    # 300 fC drawn beside a twin's 100 fC, 1 fF charged: (300 - 100) fC x 1.2 V - 1 fF x 1.44 V2
+    assert energy.internal_beyond(300e-15, 100e-15, 1.2, 1e-15, 5e-15) == pytest.approx(240e-15 - 1.44e-15 + 5e-15)
+
+
+def test_difference_below_its_twin_is_negative():
+    assert energy.internal_beyond(100e-15, 300e-15, 1.2, 0.0, 0.0) == pytest.approx(-240e-15)
+
+
+def test_beyond_adds_the_leakage_back():
+    charge = [(k + 1) * 1e-15 for k in range(len(energy.SAMPLES))]
+    quiet = [k * 1e-15 for k in range(len(energy.SAMPLES))]
+    got = energy.beyond(charge, quiet, 2e-9)
+    assert got == pytest.approx([1e-15 + 2e-9 * t for t in energy.SAMPLES])
+
+
+def test_beyond_fails_on_a_short_run():
+    with pytest.raises(ValueError):
+        energy.beyond([1e-15], [0.0, 0.0], 1e-9)
+
+
+def test_quiet_twin_loses_only_the_last_edge_of_its_pin():
+    d = decks.Wave(0).edge(1e-9, 0.1e-9).edge(3e-9, 0.1e-9)
+    gate = decks.Wave(1).edge(2e-9, 0.1e-9)
+    quiet = energy.without_last_edge({"D": d, "GATE": gate}, "D")
+    assert quiet["D"].points == d.points[:-2] and quiet["D"].level == 1
+    assert quiet["GATE"].points == gate.points and len(d.points) == 5
+
+
+def test_quiet_twin_of_a_pin_with_no_edge_fails():
+    with pytest.raises(energy.EnergyError, match="no edge"):
+        energy.without_last_edge({"D": decks.Wave(0)}, "D")
+
+
+def test_baseline_trial_measures_each_window_from_the_event():
+    trial = energy.baseline_trial("b0", {"D": decks.Wave(0)}, 2e-9, [3e-9, 5e-9], 1e-10)
+    assert trial.tstop == pytest.approx(7e-9) and trial.names() == ["b0_w0", "b0_w1"]
+    assert "FROM=2e-09 TO=7e-09" in trial.measures[1]
+    assert energy.window_charges(trial, {"w0": -1e-15, "w1": -2e-15}) == {3e-9: 1e-15, 5e-9: 2e-15}
+
+
 # input capacitances
 
 INPUT_KEYS = {("D", "rise"): ["d0x0x1", "pdrise1x0", "pdrise0x0"],

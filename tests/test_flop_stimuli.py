@@ -95,13 +95,24 @@ def test_pulse_is_its_width_wide_and_ends_at_the_level_that_shows_the_write(high
 
 
 @pytest.mark.parametrize("after", [-0.4e-9, 0.4e-9])
-def test_data_edge_sits_its_offset_from_the_clock_edge(after):
-    trial = flop.d_against_clock(FLOP, "s", 0.05e-9, 0.2e-9, 1, after)
+@pytest.mark.parametrize("held", [0, 1])
+def test_data_edge_sits_its_offset_from_the_clock_edge(after, held):
+    trial = flop.d_against_clock(FLOP, "s", 0.05e-9, 0.2e-9, held, 1, after)
     d, clk = trial.waves["D"], trial.waves["CLK"]
     d50 = (d.points[-1][0] + d.points[-2][0]) / 2
     c50 = (clk.points[-1][0] + clk.points[-2][0]) / 2
     assert d50 - c50 == pytest.approx(after)
     assert trial.marks["start"] == pytest.approx(c50)
+    # before the measured edges D is the other value, and the flop holds HELD
+    rises = [t for (t, v), (_, w) in zip(clk.points, clk.points[1:]) if v == 0 and w == 1]
+    assert level_at(d, rises[0]) == held and level_at(d, trial.marks["base"]) == 0
+
+
+def test_hold_trial_captures_the_value_d_held_before():
+    trial = flop.hold_trial(FLOP, "h", 0.05e-9, 0.2e-9, 1, 0.1e-9, VDD)
+    d = trial.waves["D"]
+    assert level_at(d, trial.marks["start"]) == 0 and d.level == 1
+    assert any("q_cross" in m and "FALL" in m for m in trial.measures)
 
 
 def test_event_keys_repeat_the_latch_form():

@@ -28,16 +28,21 @@ def texts(cell, ly, name):
     return [s.text for s in cell.shapes(li).each() if s.is_text()] if li is not None else []
 
 
-def built():
-    assert BUILT.exists(), f"{BUILT} is missing: run make first"
+CELLS = ["hx_dlxp_1", "hx_dfxp_1"]
+
+
+def built(cell=CELL):
+    path = REPO / "build" / "gds" / f"{cell}.gds"
+    assert path.exists(), f"{path} is missing: run make first"
     ly = db.Layout()
-    ly.read(str(BUILT))
-    return ly, ly.cell(CELL)
+    ly.read(str(path))
+    return ly, ly.cell(cell)
 
 
-def test_storage_node_labels_match_storage_toml():
-    ly, top = built()
-    storage = tomllib.loads((REPO / "cells" / CELL / "storage.toml").read_text())
+@pytest.mark.parametrize("cell", CELLS)
+def test_storage_node_labels_match_storage_toml(cell):
+    ly, top = built(cell)
+    storage = tomllib.loads((REPO / "cells" / cell / "storage.toml").read_text())
     pins = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1.pin"])))
     m1 = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1"])))
     labels = {}
@@ -50,10 +55,11 @@ def test_storage_node_labels_match_storage_toml():
         assert not m1.interacting(at).is_empty(), f"label {name} is not on Metal1"
 
 
-def test_every_port_has_one_labelled_pin():
-    ly, top = built()
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_port_has_one_labelled_pin(cell):
+    ly, top = built(cell)
     pins = db.Region(top.shapes(ly.find_layer(*fixup.LAYERS["Metal1.pin"])))
-    ports = spice.read(REPO / "cells" / CELL / f"{CELL}.spice")[CELL].ports
+    ports = spice.read(REPO / "cells" / cell / f"{cell}.spice")[cell].ports
     on_pins = [t.string for t in texts(top, ly, "Metal1.text")
                if not pins.interacting(db.Region(db.Box(t.trans.disp, t.trans.disp).enlarged(1, 1))).is_empty()]
     assert sorted(on_pins) == sorted(ports)
@@ -207,6 +213,14 @@ def test_two_builds_give_equal_gds_geometry_and_lef(tmp_path):
     body = [l for l in lef.read_text().splitlines() if not l.startswith("#")]
     committed = [l for l in (REPO / "lef" / f"{CELL}.lef").read_text().splitlines() if not l.startswith("#")]
     assert body == committed
+
+
+def test_staged_joins_repeat(tmp_path):
+    """hx_dfxp_1's joins, found in two stages with the demand order, come out the same again."""
+    built("hx_dfxp_1")
+    subprocess.run([sys.executable, str(REPO / "layout" / "assemble.py"), "hx_dfxp_1", "--out", str(tmp_path)],
+                   check=True, env=dict(os.environ, PYTHONHASHSEED="1"), cwd=REPO)
+    assert same_geometry(tmp_path / "hx_dfxp_1.gds", REPO / "build" / "gds" / "hx_dfxp_1.gds", "hx_dfxp_1") is None
 
 
 def test_a_moved_shape_is_seen_as_a_difference(tmp_path):

@@ -65,6 +65,17 @@ def test_energy_against_one_long_integral(tmp_path):
     assert power["rise_power"][0][1] == pytest.approx(energy * 1e12, rel=0.05)
 
 
+def test_flop_write_energy_against_its_twin_in_one_long_run(tmp_path):
+    data = json.loads((REPO / "build" / "char" / "ss" / "hx_dfxp_1.json").read_text())
+    vdd, load = 1.08, data["index"]["load"][0] * 1e-12
+    end = data["tails"]["c1"]["back_near_s"]
+    power = next(p for p in data["power"] if p["pin"] == "Q" and p.get("related_pin") == "CLK")
+    got = simulate(tmp_path, "flop_energy.sp", "ss", netlist=REPO / "build" / "extracted" / "hx_dfxp_1.spice",
+                   load=load, stop=8e-9 + end, step="1n")
+    energy = (-got["charge"] + got["twin"]) * vdd - load * vdd ** 2
+    assert power["rise_power"][0][0] == pytest.approx(energy * 1e12, rel=0.05)
+
+
 def test_capacitance_of_a_known_capacitor(tmp_path):
     corner = ngspice.corners()["tt"]
     real = cells.load(CELL)

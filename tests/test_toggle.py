@@ -34,12 +34,12 @@ def test_bisection_finds_a_boundary_inside_the_bracket(boundary):
 
 
 @pytest.mark.parametrize("passes, message", [
-    (lambda period: period >= toggle.SHORT - 1e-15, "tried 1.3e-10 pass, 1e-09 pass"),
-    (lambda period: period >= toggle.LONG + 1e-15, "tried 1.3e-10 fail, 1e-09 fail"),
-    (lambda period: period < toggle.LONG, "passes at 1.3e-10 but fails at 1e-09"),
+    (lambda period: period >= toggle.SHORT - 1e-15, "tried 1.3e-10 pass, 1.5e-09 pass"),
+    (lambda period: period >= toggle.LONG + 1e-15, "tried 1.3e-10 fail, 1.5e-09 fail"),
+    (lambda period: period < toggle.LONG, "passes at 1.3e-10 but fails at 1.5e-09"),
 ])
 def test_undecided_bracket_fails(passes, message):
-    with pytest.raises(BenchError, match=f"undecided bracket 130 to 1000 ps: a: .*{message}"):
+    with pytest.raises(BenchError, match=f"undecided bracket 130 to 1500 ps: a: .*{message}"):
         toggle.bisect(["a"], lambda asks: [passes(period) for _, period in asks])
 
 

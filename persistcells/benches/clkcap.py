@@ -16,7 +16,7 @@ WRITE_HIGH = 1e-9
 # a written p-low node of hx_dfxp_1 needs about 10 ns to cross VDD/2 at ss
 SETTLE = 40e-9
 TMAX = 10e-12
-PROCESSES = 3
+PROCESSES = None             # one ngspice run per core
 EDGES = ("rise", "fall")
 NETS = {"D": "d", "CLK": "clk", "Q": "q", "Q_N": "qn"}
 

@@ -18,7 +18,7 @@ WARMUP_PERIOD = 2e-9
 # a written p-low node of hx_dfxp_1 needs about 10 ns to cross VDD/2 at ss
 SETTLE = 20e-9
 SHORT = 130e-12              # the shortest period whose clock ramps still fit
-LONG = 1e-9
+LONG = 1.5e-9
 STEPS = 10
 TMAX = 50e-12
 PROCESSES = None             # one ngspice run per core

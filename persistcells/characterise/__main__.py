@@ -59,29 +59,47 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
         for i, slew in enumerate(slews):
             waves, start, _ = stimuli.pin_event(cell, event, slew)
             trials.append(latch.pin_event_trial(f"{latch.event_key(event)}x{i}", pin, waves, start, slew))
-    long_runs = {}
-    for kind, *_ in stimuli.arcs(cell):
+    # every event also runs without its own edge, so that what the preparation draws (a
+    # write's tail current in a flop) is not counted as the event's energy
+    by_key = {t.key: t for t in trials}
+    starts, windows = {}, {}
+    for kind, related, *_ in stimuli.arcs(cell):
         for new in (1, 0):
             waves, start, after = stimuli.output_event(cell, kind, new, slews[0])
-            long_runs[(kind, new)] = (energy.long_trial(f"l{kind}{new}", waves, start), after)
+            starts[(kind, new)] = (waves, start, after, related)
+            windows[(kind, new)] = {by_key[f"{kind}{i}x{j}x{new}"].marks["window"]
+                                    for i in range(len(slews)) for j in range(len(loads))}
     for event in events:
         waves, start, after = stimuli.pin_event(cell, event, slews[0])
-        long_runs[event] = (energy.long_trial(f"l{latch.event_key(event)[1:]}", waves, start), after)
-    trials += [t for t, _ in long_runs.values()]
+        starts[event] = (waves, start, after, latch.event_pin(cell, event))
+        windows[event] = {by_key[f"{latch.event_key(event)}x{i}"].marks["window"] for i in range(len(slews))}
+    long_runs, baselines = {}, {}
+    for n, (key, (waves, start, after, pin)) in enumerate(starts.items()):
+        long_runs[key] = (energy.long_trial(f"l{n}", waves, start), None, after)
+        if stimuli.QUIET_TWIN:
+            quiet = energy.without_last_edge(waves, pin)
+            long_runs[key] = (long_runs[key][0], energy.long_trial(f"m{n}", quiet, start), after)
+            baselines[key] = energy.baseline_trial(f"b{n}", quiet, start, sorted(windows[key]), latch.tmax(slews[0]))
+    trials += [t for runs in long_runs.values() for t in runs[:2] if t] + list(baselines.values())
     values = batches.run(trials, "tables")
 
-    tails = {}
-    for key, (trial, after) in long_runs.items():
+    # without a twin the event is counted beyond the new state's leakage
+    tails, quiet_charge = {}, {}
+    for key, (trial, quiet, after) in long_runs.items():
         current = leak_current[state_key(after, cell)]
-        tails[key] = energy.Tail(energy.charges(values[trial.key]), current, vdd,
-                                 f"{cell.name} {corner.name} {key}")
+        charge = energy.charges(values[trial.key])
+        if quiet:
+            charge = energy.beyond(charge, energy.charges(values[quiet.key]), current)
+            quiet_charge[key] = energy.window_charges(baselines[key], values[baselines[key].key])
+        else:
+            quiet_charge[key] = {w: current * w for w in windows[key]}
+        tails[key] = energy.Tail(charge, current, vdd, f"{cell.name} {corner.name} {key}")
 
     refs = stimuli.references(cell, cslews, values)
     tables = stimuli.constraint_tables(cell, cslews, refs, vdd)
     constraints.solve(tables, batches, "constraints", MAY_FAIL)
     by_name = {t.name: [[v * 1e9 for v in row] for row in t.values()] for t in tables}
 
-    by_key = {t.key: t for t in trials}
     result = {
         "cell": cell.name, "corner": corner.name, "kind": cell.kind, "area": cell.area,
         "clock": cell.clock, "data": cell.data, "outputs": dict(cell.outputs),
@@ -89,8 +107,8 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
                   "constraint": [s * 1e9 for s in cslews]},
         "delays": delays.tables(cell, slews, loads, values),
         "constraints": stimuli.constraint_json(cell, by_name),
-        "power": output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd)
-                 + pin_power(cell, slews, values, by_key, leak_current, tails, vdd),
+        "power": output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd)
+                 + pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd),
         "inputs": capacitances(cell, values, vdd),
         "leakage": [{"when": row["when"], "value": row["value"]} for row in leaks],
         "cell_leakage_power": sum(row["value"] for row in leaks) / len(leaks),
@@ -101,14 +119,13 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
     return result
 
 
-def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -> list:
+def output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd) -> list:
     """Energy of each write. Every output that switches carries the whole event's energy, as
     the kit's flops give it on Q and Q_N alike."""
     out = []
     for kind, related, *_ in kinds.of(cell).arcs(cell):
         event = {}
         for new in (1, 0):
-            after = kinds.of(cell).output_event(cell, kind, new, slews[0])[2]
             rising = sum(cell.output_value(p, new) for p in cell.outputs)
             table = []
             for i in range(len(slews)):
@@ -116,8 +133,8 @@ def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -
                 for j, load in enumerate(loads):
                     key = f"{kind}{i}x{j}x{new}"
                     window = by_key[key].marks["window"]
-                    e = energy.internal(-values[key]["supply"], window, leak_current[state_key(after, cell)],
-                                        vdd, load * rising, tails[(kind, new)].after(window))
+                    e = energy.internal_beyond(-values[key]["supply"], quiet_charge[(kind, new)][window], vdd,
+                                               load * rising, tails[(kind, new)].after(window))
                     row.append(e * 1e12)
                 table.append(row)
             event[new] = table
@@ -128,7 +145,7 @@ def output_power(cell, slews, loads, values, by_key, leak_current, tails, vdd) -
     return out
 
 
-def pin_power(cell, slews, values, by_key, leak_current, tails, vdd) -> list:
+def pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd) -> list:
     """Energy of the input events that change no output, by the state they happen in."""
     stimuli = kinds.of(cell)
     out = []
@@ -136,14 +153,12 @@ def pin_power(cell, slews, values, by_key, leak_current, tails, vdd) -> list:
         row = {}
         for edge in ("rise", "fall"):
             event = group[edge]
-            _, _, after = stimuli.pin_event(cell, event, slews[0])
-            current = leak_current[state_key(after, cell)]
             powers = []
             for i in range(len(slews)):
                 key = f"{latch.event_key(event)}x{i}"
                 window = by_key[key].marks["window"]
-                e = energy.internal(-values[key]["supply"], window, current, vdd, 0.0,
-                                    tails[event].after(window))
+                e = energy.internal_beyond(-values[key]["supply"], quiet_charge[event][window], vdd, 0.0,
+                                           tails[event].after(window))
                 powers.append(e * 1e12)
             row[f"{edge}_power"] = powers
         out.append({"pin": group["pin"], "when": group["when"], **row})

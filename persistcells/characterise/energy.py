@@ -1,15 +1,18 @@
-"""Internal energy of an event: the energy drawn from VDD, less the new state's leakage over
-the same time and less C VDD^2 for each output whose load the supply charges, integrated from
-the event's first edge until the supply current is back near the new state's leakage.
+"""Internal energy of an event: the energy drawn from VDD beyond what the same stimulus without
+the event's own edge draws (its quiet twin), less C VDD^2 for each output whose load the supply
+charges, integrated from the event's edge until the difference current is back near the new
+state's leakage.
 
-After a write the buffers gated by the creeping degraded levels draw microamperes for
-microseconds, so each table point is simulated only for its own window and the rest is added
-from one long run of the same event: its cumulative charge is sampled at log-spaced times, and
-the current counts as back near the leakage from the first sample after which every later
-interval's mean current lies within NEAR of the leakage.
+The twin takes out what the preparation draws: a flop's trials begin with a write, whose
+split-gate buffers draw microamperes for microseconds afterwards. After a write the buffers
+gated by the creeping degraded levels draw that current too, so each table point is simulated
+only for its own window and the rest is added from one long run of the same event and one of
+its twin: their cumulative charges are sampled at log-spaced times, and the difference counts as
+back near from the first sample after which every later interval's mean difference current lies
+within NEAR of the leakage.
 """
 
-from persistcells.characterise.deck import Trial
+from persistcells.characterise.deck import Trial, Wave
 
 NEAR = 1.0               # |I - I_leak| <= NEAR * I_leak
 LONG_RUN = 20e-6         # simulated time of a long run after its event
@@ -94,3 +97,42 @@ def internal(charge: float, window: float, leakage_current: float, vdd: float,
     """Internal energy (J) of one event: CHARGE drawn from VDD over WINDOW, less leakage and
     the load the supply charged, plus the TAIL beyond the window."""
     return (charge - leakage_current * window) * vdd - charged_load * vdd ** 2 + tail
+
+
+# each event beside the same stimulus without its own edge
+def without_last_edge(waves: dict, pin: str) -> dict:
+    """WAVES with the last edge of PIN's wave taken out."""
+    quiet = {}
+    for name, wave in waves.items():
+        copy = Wave(wave.points[0][1])
+        copy.points = list(wave.points[:-2] if name == pin else wave.points)
+        if name == pin and len(wave.points) < 3:
+            raise EnergyError(f"{pin} has no edge to take out")
+        quiet[name] = copy
+    return quiet
+
+
+def baseline_trial(key: str, waves: dict, event: float, windows: list[float], tmax: float) -> Trial:
+    """The supply charge of WAVES over each of WINDOWS from EVENT."""
+    trial = Trial(key, waves, 1e-15, event + max(windows), tmax)
+    trial.measures = [f"meas tran {key}_w{k} INTEG i(vvdd) FROM={event:.6g} TO={event + w:.6g}"
+                      for k, w in enumerate(windows)]
+    trial.marks["windows"] = list(windows)
+    return trial
+
+
+def window_charges(trial: Trial, values: dict) -> dict[float, float]:
+    """Charge drawn from VDD (positive) over each window of a baseline trial, by window."""
+    return {w: -values[f"w{k}"] for k, w in enumerate(trial.marks["windows"])}
+
+
+def beyond(charge: list[float], quiet: list[float], leakage_current: float) -> list[float]:
+    """The event's cumulative charge beyond its quiet twin's, with the leakage added back, so
+    that Tail finds where the difference current is back near zero."""
+    return [c - q + leakage_current * t for c, q, t in zip(charge, quiet, SAMPLES, strict=True)]
+
+
+def internal_beyond(charge: float, quiet: float, vdd: float, charged_load: float, tail: float) -> float:
+    """Internal energy (J) of one event: CHARGE drawn from VDD over its window beyond the QUIET
+    twin's charge over the same window, less the load the supply charged, plus the TAIL."""
+    return (charge - quiet) * vdd - charged_load * vdd ** 2 + tail

@@ -10,9 +10,12 @@ from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.latch import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                             crossing_measures, glitch_measures, output_measures,
-                                             settle, state_measures, tmax)
+                                             crossing_measures, output_measures, settle,
+                                             state_measures, tmax)
 
+# a write precedes every event, and its tail current would count as the event's energy: each
+# event is counted beyond a twin run without its own edge
+QUIET_TWIN = True
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
 PULSE_FIRST_WIDTH = 2e-9
@@ -61,12 +64,15 @@ def arcs(cell: Cell) -> list[tuple[str, str, str, str]]:
 
 
 # constraints: judged by the final state with CLK high, long after the last edge
-def d_against_clock(cell: Cell, key: str, d_slew: float, c_slew: float, new: int,
+def d_against_clock(cell: Cell, key: str, d_slew: float, c_slew: float, held: int, new: int,
                     d_after_clock: float) -> Trial:
-    """CLK rises on a flop holding the other value, and D moves to NEW D_AFTER_CLOCK later
-    (50% to 50%; negative: earlier)."""
+    """CLK rises on a flop holding HELD whose D has been the other value of NEW for a while, and
+    D moves to NEW D_AFTER_CLOCK later (50% to 50%; negative: earlier)."""
     half_d, half_c = decks.ramp(d_slew) / 2, decks.ramp(c_slew) / 2
-    clk, d, base = prepared(cell, 1 - new, clock_low=True)
+    clk, d, base = prepared(cell, held, clock_low=True)
+    if held == new:
+        d.edge(base, PREP_SLEW)
+        base += PREP_GAP
     t_c = base + max(half_c, half_d - d_after_clock)
     t_d = t_c + d_after_clock
     d.edge(t_d, d_slew)
@@ -80,18 +86,18 @@ def d_against_clock(cell: Cell, key: str, d_slew: float, c_slew: float, new: int
 
 def setup_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, setup: float,
                 vdd: float) -> Trial:
-    """D moves to NEW SETUP before CLK rises (50% to 50%)."""
-    trial = d_against_clock(cell, key, d_slew, c_slew, new, -setup)
+    """D moves to NEW SETUP before CLK rises (50% to 50%) on a flop holding the other value."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, 1 - new, new, -setup)
     trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
     return trial
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, hold: float,
                vdd: float) -> Trial:
-    """D moves to NEW HOLD after CLK rises (50% to 50%); the flop must keep the old value.
-    The outputs are watched from the cycle before, once the first capture has settled."""
-    trial = d_against_clock(cell, key, d_slew, c_slew, new, hold)
-    trial.measures += glitch_measures(cell, key, 1 - new, trial.marks["base"], trial.marks["stop"])
+    """D moves to NEW HOLD after CLK rises (50% to 50%) on a flop holding NEW: CLK must still
+    capture the other value, which D held before, so the outputs switch."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, new, new, hold)
+    trial.measures += crossing_measures(cell, key, 1 - new, trial.marks["edge_start"], vdd)
     return trial
 
 
@@ -138,7 +144,8 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
         tables.append(constraints.Table(
             f"hold_{edge}", slews, slews, HOLD_FIRST,
             make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd)))
+            verdict=lambda t, values, new=new: judge.captured(
+                cell, values, 1 - new, t.marks["start"], refs[("c", t.marks["column"], 1 - new)], vdd)))
     for level, high in (("high", True), ("low", False)):
         for new in (1, 0):
             tables.append(constraints.Table(

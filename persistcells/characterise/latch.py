@@ -7,6 +7,8 @@ from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
+# the operating point sets the state, no write precedes an event: energy is counted beyond leakage
+QUIET_TWIN = False
 PREP_SLEW = 0.05e-9  # edges that only set up a state
 PREP_GAP = 2e-9      # between such edges, as signoff's arcs decks space them
 SETTLE_FIXED = 3e-9  # after the last edge, before the output has surely switched ...

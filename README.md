@@ -30,7 +30,7 @@ off.** `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with 
 | cell | state | what |
 |---|---|---|
 | hx_dlxp_1 | drawn, characterised at tt, ss, ff | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
-| hx_dfxp_1 | drawn, not yet part of `make` | hardened rising-edge flip-flop ([cells/hx_dfxp_1](cells/hx_dfxp_1/README.md)); characterised once at tt, listed in signoff/pending |
+| hx_dfxp_1 | drawn, characterised at tt, ss, ff | hardened rising-edge flip-flop ([cells/hx_dfxp_1](cells/hx_dfxp_1/README.md)) |
 | hx_dfxp_2, hx_tapfill_1/2/4, hx_tie, hx_decap_4/8, hx_ant_1, hx_spare_1 | not built | listed in signoff/pending |
 
 Every cell is drawn by lclayout from netlists of parts (`cells/parts/`), assembled and joined in
@@ -94,7 +94,8 @@ lines 2 to 11 of `build/signoff/persistcells/models/hx_dlxp_1/{tt,ss,ff}/arcs1-0
 abstol between 1.07 and 1.32 nA; ours is fixed at 1.14 nA.
 
 Points and thresholds are the kit's: delay, transition and energy tables on the 7 input slews
-and 7 loads of `sg13g2_dlhq_1`, read from the kit's Liberty of the same corner; 50% delays,
+and 7 loads of `sg13g2_dlhq_1` (of `sg13g2_dfrbp_1` for a flop), read from the kit's Liberty of
+the same corner; 50% delays,
 20-80% transitions; a straight-ramp driver whose 20-80% time is the slew. Both outputs carry the
 same load, as signoff loads them. Each edge of a delay table runs from its own operating point
 (GATE = 1 with D at the old value), and a GATE arc first holds the old value for 2 ns.
@@ -109,6 +110,15 @@ Constraints are 3 by 3 tables over the kit's constraint slews 0.0186, 0.516 and 
   to Q delay with GATE staying high);
 - for hold, no output moves more than 10% of VDD from its rail.
 
+For a flop, setup and hold are taken against CLK rising and judged with CLK high at the end.
+Every flop trial first captures a known value with one slow clock cycle, because the operating
+point leaves the holding slave wherever the solver puts it. A setup trial writes the new value
+into a flop that holds the other one. A hold trial starts from a flop that holds the new value
+while D has been the other value for 2 ns, so that the capture must switch the outputs, as
+signoff's arcs check makes it; it passes like a setup trial, with the other value captured in
+time. The pulse widths are those of a CLK high pulse that lets the slave take the master's new
+value, and of a CLK low pulse in which the master must take D before CLK rises again.
+
 The written nodes creep toward their rails for microseconds, so a criterion on levels never
 passes; the final logical state does. The first point of each table is bisected 8 steps from a
 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour's answer
@@ -116,7 +126,8 @@ passes; the final logical state does. The first point of each table is bisected 
 land on one side. The reported value is the passing end. The pulse width is the wider of the
 pulses that write 1 and 0, and no narrower than its two edges.
 
-Leakage of each of the six states (four holding, two transparent) comes from an operating point
+Leakage of each state (six for the latch, four holding and two transparent; eight for the flop,
+every D, CLK and stored value) comes from an operating point
 solved with every node set from the end of a transient that wrote the state; a 200 ns
 transient continued from that point must keep every storage node on its side and the current
 within 5%. A plain DC solve can land on the metastable point.
@@ -128,7 +139,11 @@ After a write that takes microseconds: each table point is simulated for its own
 nanoseconds, and the rest is added from one 20 us run of the same event at the smallest slew
 and load. Each output that switches carries the whole event's energy, as the kit gives it on
 Q and Q_N of its flops. Input pins carry the energy of events that change no output (D while
-holding, GATE with D = Q), by state. Pin capacitance is the charge into the pin over its swing
+holding, GATE with D = Q), by state. A flop's events follow the write that prepared them, whose
+tail current would be counted as theirs, so each flop event is counted beyond a twin run of the
+same stimulus without the event's own edge, over the same window and in the long run; the
+difference may be negative where the event cuts the preparing write's tail short. D events are
+given with either CLK level, CLK events with D = Q. Pin capacitance is the charge into the pin over its swing
 at the smallest slew and load; rise_ and fall_capacitance are the largest over the states and
 the ranges give the least and the largest.
 
@@ -150,6 +165,11 @@ sign-off figures of 2026-12-21; later runs may differ.
 | lclayout, hx_inputs / hx_outbuf | 2.0 to 2.4 s / 1.1 s | `make gds` |
 | assembly of hx_dlxp_1 | 2.6 s, arrangement 1 of 3, 8 joins | `make gds` |
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
+| assembly of hx_dfxp_1 | 6.1 s, arrangement 1 of 2, two stages, 16 joins (14 nets, ck and ckn in two pieces) | `python layout/assemble.py hx_dfxp_1` |
+| hx_dfxp_1 width and area | 70 sites, 33.6 x 3.78 um = 127.01 um2; 2.41 x sg13g2_dfrbp_1 (52.62 um2) | `make gds` |
+| characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
+| hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.23 GHz (tt), 1.17 against 1.96 GHz (ss): 0.566 and 0.600, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
+| hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |
 | characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 201 s on 2 | `make lib` (8 cores); the two `.ci/run` below (2 cores) |
 | the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |
 | `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 to 69 s on 2 cores | `make check` |

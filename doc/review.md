@@ -9,7 +9,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the stack depth is the step 5 sizing study |
 | R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
 | R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. Run: a copy of the project with one RECT of lef/hx_dlxp_1.lef moved by 0.05 um, `signoff run signoff/persistcells.toml --only rebuilt`: "FAIL rebuilt ... lef/hx_dlxp_1.lef: differs from build/lef/hx_dlxp_1.lef". | answered for LEF; Liberty and Verilog join [[rebuilt]] in step 2 |
-| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1) and the toggle bench is built; by hand on the schematic flop against the extracted kit flop it gave 1.28 at tt and 1.29 at ss (cells/hx_dfxp_1/README.md), not yet extracted against extracted. Area: hx_dlxp_1 is 72.58 um2, 2.35 x sg13g2_dlhq_1 (signoff/pending project:stretch:hx_dlxp_1_area). | open: step 3 |
+| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.566 at tt and 0.600 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); wiring is step 5a, sizing 5b |
 | R5 | run counts of the critical-charge search and characterisation | Not built yet (steps 2 and 4). | open: steps 2, 4 |
 | R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15); hardness at speed is not built yet. Issue cases 1 and 3 (doc/design_review.rst) add rules to the toggle and qcrit benches. | open: steps 3, 4 |
 | R7 | a hit judged at a fixed time reads a slow recovery as a flip | The schematic study (cells/hx_dlxp_1/README.md) found 7 of 52 hits undecided by the 50 mV rule at 1 us: the weak nodes recover over microseconds. The bench must settle these without easing the rule. | open: step 4 (signoff/pending project:review:decision-rule-undecided) |
@@ -20,7 +20,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R12 | characterisation on the kit's grids is about 4,500 runs for three cells at three corners | Delay tables on the kit's own 7x7 points; constraint tables 3x3 (D slew by GATE slew, 0.0186, 0.516 and 2.507 ns); the first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour; every round of searches runs as one batch, one deck per core. hx_dlxp_1: 628 to 640 ngspice runs a corner (README, "Characterisation", with the wall times on 8 and on 2 cores). | answered for hx_dlxp_1 |
 | R13 | single_flips would count master-hit-then-edge cases | Belongs to the flop's qcrit bench. | open |
 | R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
-| R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. | answered |
+| R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. `signoff run` runs it as toggle_hx_dfxp_1 at tt and ss. | answered |
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
 | R17 | the assembler finds no joins at weak-stack depth 6 | Moved to the layout headroom step (5a). hx_dfxp_1 is drawn at the landed depth of 2. Its 14 joins were not found by one search, so the assembler now joins in stages: the first four parts as in the latch, then the rest with the first stage's wires kept. `cells/hx_dfxp_1/layout.toml` records this. | open: step 5a |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |

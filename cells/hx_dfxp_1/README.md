@@ -37,17 +37,16 @@ slave halves (the second mirrored) and xout from left to right. The cell is 70 s
 over all 14 joins ran out of its count, so `layout.toml` asks for two stages. The first four
 parts are joined first, as in the latch. The slave side is joined next, and ck and ckn get a
 second trunk from their last master pin. Nets that can take many tracks try the tracks that the
-other nets need least first (`order = "demand"`).
+other nets need least first (`order = "demand"`). Without that order the two stages found no
+joins in 9 minutes of search.
 
-hx_dfxp_1 is not yet part of `make`. It is built by hand with
-`make build/gds/hx_dfxp_1.gds`. On 2026-12-21 that layout passed
-drc, abutment, lvs (46 devices and 6 ports), pex (51.36 fF of wiring), lef and original in
-`signoff run signoff/persistcells.toml --only drc,abutment,lvs,pex,lef,original`, with a
-[[cell]] entry for hx_dfxp_1 added for that run.
+`signoff run signoff/persistcells.toml` (2026-12-21): drc, abutment, lvs (46 devices and 6
+ports), pex (51.36 fF of wiring), lef, original and rebuilt pass for hx_dfxp_1.
 
 ### Wiring
 
-`python -m persistcells.wiring hx_dfxp_1` on the extraction of that layout (2026-12-21):
+`make wiring` writes `build/report/hx_dfxp_1.wiring.md` from the extraction. The run of
+2026-12-21 gave:
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -68,41 +67,55 @@ The same run measured clock to output at tt, slew 0.0966 ns and load 0.0234 pF:
 The ck and ckn nets span the whole cell on Metal3, and each storage node carries 4 to 6 fF of
 wiring.
 
-## Characterisation
+## Liberty
 
-`python -m persistcells.characterise hx_dfxp_1 --corner tt` ran once on the extracted
-netlist of that layout (2026-12-21, 597 ngspice runs, 204 s on a loaded 8-core machine). ss and
-ff have not been run. Figures at the smallest slew (0.0186 ns) and load (1 fF):
+`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-21 this took 622, 625
+and 614 ngspice runs in 161, 159 and 169 s on 8 cores. `signoff run` passes its liberty and
+logic checks at the three corners, and every arcs item except the energies of the write into Q
+and Q_N at every corner and of D with CLK low at ff (signoff/pending, 'tool:' rows).
 
-| figure | value |
-|---|---|
-| CLK to Q, rise / fall | 282.1 / 229.1 ps |
-| CLK to Q_N, rise / fall | 270.4 / 275.3 ps |
-| setup, D rising / falling (smallest slews) | 289 / 266 ps |
-| hold, D rising / falling (smallest slews) | -86 / -94 ps |
-| least CLK high / low pulse (smallest slew) | 208 / 416 ps |
-| CLK capacitance | 2.72 fF |
-| D capacitance, rise / fall | 27.6 / 30.8 fF |
-| leakage over the eight states | 112 to 135 nW |
+The table below is read by `python -m persistcells.compare hx_dfxp_1 sg13g2_dfrbp_1` from our
+Liberty and the kit's at slew 0.0966 ns and load 0.0234 pF (constraints at 0.0186 ns on both
+pins). The kit's figures are its Liberty's; they were not simulated here.
 
-D drives the master's pass devices directly, as in hx_dlxp_1, so it loads its driver with
-about 30 fF while CLK = 0. The split-gate buffers set the leakage.
+| figure | unit | hx_dfxp_1 tt | sg13g2_dfrbp_1 tt | hx_dfxp_1 ss | sg13g2_dfrbp_1 ss |
+|---|---|---|---|---|---|
+| CLK to Q, rise | ps | 417.2 | 286.6 | 604.1 | 429.1 |
+| CLK to Q, fall | ps | 352.8 | 261.6 | 534.4 | 398.3 |
+| setup, D rise | ps | 289.1 | 112.5 | 406.2 | 188.3 |
+| setup, D fall | ps | 265.6 | 114.9 | 382.8 | 183.4 |
+| hold, D rise | ps | 62.5 | -56.24 | 109.4 | -92.92 |
+| hold, D fall | ps | 15.62 | -31.79 | 23.44 | -46.46 |
+| D capacitance | fF | 29.18 | 1.55 | 27.24 | 1.463 |
+| CLK capacitance | fF | 2.721 | 2.796 | 2.618 | 2.614 |
+| leakage, mean of states | nW | 123.6 | 0.567 | 350.8 | 2.634 |
+| area | um2 | 127 | 52.62 | 127 | 52.62 |
+
+Setup and hold are taken with the outputs switching (README, "Characterisation"), so the hold
+is positive where the kit's is negative. D drives the master's pass devices directly, as in
+hx_dlxp_1, so it loads its driver with about 29 fF while CLK = 0. The split-gate buffers set
+the leakage.
 
 ## Benches
 
-`persistcells/benches/toggle.py` finds the divide-by-two rate of hx_dfxp_1 and of the extracted
-sg13g2_dfrbp_1. `persistcells/benches/clkcap.py` measures the CLK charge over its swing for
-both. Both read `$SIGNOFF_NETLIST` and `$SIGNOFF_HEADER` as signoff's command benches do.
+`toggle_hx_dfxp_1` (`persistcells/benches/toggle.py`) finds the divide-by-two rate of the
+extracted hx_dfxp_1 and of the extracted sg13g2_dfrbp_1. `clkcap_hx_dfxp_1`
+(`persistcells/benches/clkcap.py`) measures the charge through CLK over its 50 ps ramp for
+both. `signoff run` (2026-12-21) gave:
 
-The benches were run by hand on the schematic hx_dfxp_1 against the extracted
-sg13g2_dfrbp_1 on 2026-12-21. The toggle bench then used 12 steps from a 2 ns bracket, a 10 ps
-step cap and a 40 ns settle.
+| corner | fmax (GHz) | sg13g2_dfrbp_1 (GHz) | ratio | CLK (fF) | sg13g2_dfrbp_1 (fF) | ratio |
+|---|---|---|---|---|---|---|
+| tt | 1.83 | 3.23 | 0.566 | 2.08 | 2.67 | 0.779 |
+| ss | 1.17 | 1.96 | 0.600 | 1.94 | 2.38 | 0.813 |
+| ff | not run | | | 2.26 | 3.01 | 0.748 |
 
-| corner | fmax (GHz) | sg13g2_dfrbp_1 (GHz) | ratio | CLK (fF) | sg13g2_dfrbp_1 (fF) |
-|---|---|---|---|---|---|
-| tt | 4.15 | 3.24 | 1.28 | 2.65 | 2.67 |
-| ss | 2.53 | 1.96 | 1.29 | 2.34 | 2.38 |
+The specification asks a toggle ratio of at least 1.0 at tt and ss, so the row is a miss
+(signoff/pending). The master's write limits the rate: setup and CLK to Q are both slower than
+the kit's, and the extraction makes CLK to Q 1.5 to 1.7 times slower than the schematic. Run by
+hand on the schematic hx_dfxp_1 against the same extracted kit flop, the bench gave 4.15 GHz at
+tt (ratio 1.28) and 2.53 GHz at ss (1.29), with its first settings of 12 steps from a 2 ns
+bracket, a 10 ps step cap and a 40 ns settle. Its present settings are 10 steps from a 1.5 ns
+bracket, a 50 ps step cap and a 20 ns settle.
 
-These are schematic figures beside an extracted kit cell, not the specification's row. The
-extracted flop's toggle rate comes from signoff once hx_dfxp_1 is part of `make`. The bench's
-present settings are 10 steps from a 1 ns bracket, a 50 ps step cap and a 20 ns settle.
+The clock capacitance of the bench counts only the charge during the ramp. The Liberty's
+2.72 fF (tt) counts it over the whole event window.

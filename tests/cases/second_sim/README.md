@@ -1,7 +1,7 @@
 # second_sim cases
 
 Decks for tests/test_second_sim.py, written apart from the characteriser: each simulates one
-point of the extracted hx_dlxp_1 that the characteriser has measured, in its own way. The test
+point of the extracted hx_dlxp_1 or hx_dfxp_1 that the characteriser has measured, in its own way. The test
 fills `{header}` (the corner's model lines from persistcells.ngspice.header), `{netlist}` and
 the other `{names}`.
 
@@ -11,5 +11,8 @@ the other `{names}`.
   its last quarter.
 - `energy.sp`: GATE rising writes 1 with 23.4 fF on both outputs, in one transient that runs until
   the supply current is back near the leakage; the supply charge from the edge.
+- `flop_energy.sp`: CLK rising writes 1 into the extracted hx_dfxp_1, 1 fF on both outputs, beside
+  a second copy that sees the same stimulus without that edge, in one transient that runs until
+  the difference current is back near the leakage; the supply charge of each from the edge.
 - `setup.sp`: D rising a given time before GATE falls; the final Q, n1 and p2 and Q's crossing.
 - `capacitor.spice`: a stand-in cell with 10 fF on D and 4 fF on GATE and no devices.
