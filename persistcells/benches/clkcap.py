@@ -13,7 +13,7 @@ from persistcells.characterise.deck import Wave
 
 WRITE = 1e-9                 # midpoint of the rising edge that writes the stored value
 WRITE_HIGH = 1e-9
-# a written p-low node of hx_dfxp_1 needs about 10 ns to cross VDD/2 at ss
+# a written p-low node needed about 10 ns to cross VDD/2 at ss in the schematic study of the section
 SETTLE = 40e-9
 TMAX = 10e-12
 PROCESSES = None             # one ngspice run per core

@@ -15,7 +15,7 @@ from persistcells.characterise.search import Search, SearchError, run_rounds
 EDGES = 20                   # counted rising edges of the even run; the odd run has one more
 WARMUP_EDGES = 3
 WARMUP_PERIOD = 2e-9
-# a written p-low node of hx_dfxp_1 needs about 10 ns to cross VDD/2 at ss
+# a written p-low node needed about 10 ns to cross VDD/2 at ss in the schematic study of the section
 SETTLE = 20e-9
 SHORT = 130e-12              # the shortest period whose clock ramps still fit
 LONG = 1.5e-9

@@ -173,15 +173,17 @@ sign-off figures of 2026-12-21; later runs may differ.
 | characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 201 s on 2 | `make lib` (8 cores); the two `.ci/run` below (2 cores) |
 | the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |
 | `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 to 69 s on 2 cores | `make check` |
-| `.ci/run` on a clean clone, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | commit 8cc3386: 661 s (venv 70 s, build 498 s with characterisation 472 s, tests 29 s, signoff 63 s); commit 4b52a57: 799 s (venv 72 s, build 619 s with characterisation 589 s, tests 38 s, signoff 69 s) | `CI=true bash .ci/run` |
+| `.ci/run` on a clean clone, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | hx_dlxp_1 alone: commit 8cc3386, 661 s; commit 4b52a57, 799 s. With hx_dfxp_1, commit 60a2407: 2872 s (venv 61 s, build 2003 s with characterisation 1961 s, tests 49 s, signoff 759 s with its spec benches 676 s) | `CI=true bash .ci/run` |
+| characterisation on 2 cores, commit 60a2407 | hx_dlxp_1 182, 153, 198 s; hx_dfxp_1 521, 468, 439 s (tt, ss, ff) | the `.ci/run` above |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
 three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
 minutes on 2 cores. About 300 core-seconds a corner go to 196 delay-table trials, 56 input-pin trials,
 12 long runs and about 360 constraint trials, at 0.3 to 0.5 s a trial with signoff's transient
-options and 0.56 s to start each ngspice process. The flops have no transparent arcs, so about
-6 to 7 minutes each is the estimate, 20 to 24 minutes for the three cells (signoff/pending
-project:budget:characterisation).
+options and 0.56 s to start each ngspice process. hx_dfxp_1 takes 24 minutes on 2 cores, not the
+6 to 7 minutes estimated before it was drawn: its constraint trials run 1.2 s each (a capture
+before every trial and 20 ns after it), and its 14 events each run twice for 20 us, once beside
+a twin without the event's edge (signoff/pending project:budget:characterisation).
 
 A section in one lclayout run was tried first and dropped: routed in poly and Metal1 only it did
 not finish (1,000 router iterations, 7 minutes); with Metal2 it routed in 11 s but left Metal2
