@@ -7,7 +7,7 @@ import pytest
 
 from persistcells import benches
 from persistcells.benches import BenchError, clkcap
-from test_toggle import SCHEMATIC, command, environment, fake_ngspice
+from bench_helpers import SCHEMATIC, command, environment, fake_ngspice
 
 CASES = Path(__file__).resolve().parent / "cases" / "clkcap"
 
@@ -35,21 +35,6 @@ def test_flop_that_does_not_store_fails():
     clkcap.check_stored(flop, {"q_rise": 1.1, "q_fall": 1.1}, 1, 1.2)
     with pytest.raises(BenchError, match="Q is 0.1 V before the fall edge, so the flop does not store 1"):
         clkcap.check_stored(flop, {"q_rise": 1.1, "q_fall": 0.1}, 1, 1.2)
-
-
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path, tmp_path / "absent.spice")
-    code, out = command(monkeypatch, capsys, clkcap)
-    assert code == 1 and out.out == ""
-    assert f"SIGNOFF_NETLIST: no file {tmp_path / 'absent.spice'}" in out.err
-
-
-def test_missing_kit_baseline_fails(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path, SCHEMATIC)
-    monkeypatch.setattr(benches, "EXTRACTED", tmp_path)
-    code, out = command(monkeypatch, capsys, clkcap)
-    assert code == 1 and out.out == ""
-    assert "run `make extract`" in out.err
 
 
 @pytest.mark.parametrize("line, message", [

@@ -6,7 +6,7 @@ import pytest
 
 from persistcells.characterise import cell as cells
 from persistcells.characterise import deck as decks
-from persistcells.characterise import flop, kinds, latch
+from persistcells.characterise import events, flop, kinds, latch
 
 VDD = 1.2
 
@@ -116,14 +116,14 @@ def test_hold_trial_captures_the_value_d_held_before():
 
 
 def test_event_keys_repeat_the_latch_form():
-    assert latch.event_key(("d_rise", 1)) == "pdrise1"
-    assert latch.event_key(("d_fall", 0, 1)) == "pdfall01"
-    keys = [latch.event_key(g[e]) for g in flop.pin_groups(FLOP) for e in ("rise", "fall")]
+    assert events.event_key(("d_rise", 1)) == "pdrise1"
+    assert events.event_key(("d_fall", 0, 1)) == "pdfall01"
+    keys = [events.event_key(g[e]) for g in flop.pin_groups(FLOP) for e in ("rise", "fall")]
     assert len(keys) == len(set(keys)) == 12
 
 
 @pytest.mark.parametrize("event", [g[e] for g in flop.pin_groups(FLOP) for e in ("rise", "fall")],
-                         ids=lambda e: latch.event_key(e))
+                         ids=lambda e: events.event_key(e))
 def test_pin_event_changes_no_output(event):
     waves, start, after = flop.pin_event(FLOP, event, 0.1e-9)
     clk = waves["CLK"]

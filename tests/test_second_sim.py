@@ -9,7 +9,7 @@ import pytest
 
 from persistcells import ngspice
 from persistcells.characterise import cell as cells
-from persistcells.characterise import latch
+from persistcells.characterise import events, latch
 from persistcells.characterise.runner import Batches
 
 REPO = Path(__file__).resolve().parents[1]
@@ -84,7 +84,7 @@ def test_capacitance_of_a_known_capacitor(tmp_path):
     trials = []
     for key, event in (("dr", "d_rise"), ("df", "d_fall"), ("gr", "gate_rise")):
         waves, start, _ = latch.pin_event(stand_in, (event, 0), 96.6e-12)
-        trials.append(latch.pin_event_trial(key, latch.event_pin(stand_in, (event, 0)), waves, start, 96.6e-12))
+        trials.append(events.pin_event_trial(key, events.event_pin(stand_in, (event, 0)), waves, start, 96.6e-12))
     values = Batches(stand_in, corner, tmp_path).run(trials, "capacitor")
     assert -values["dr"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)
     assert values["df"]["input"] / corner.vdd == pytest.approx(10e-15, rel=0.01)

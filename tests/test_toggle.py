@@ -1,20 +1,16 @@
 """persistcells/benches/toggle.py: the bisection and the judging on made-up values, failures of
 the command, and one real run of the schematic hx_dfxp_1 against its own measure of Q."""
 
-import os
-import stat
-import sys
 from pathlib import Path
 
 import pytest
 
+from bench_helpers import REPO, SCHEMATIC, command, environment, fake_ngspice
 from persistcells import benches, ngspice
-from persistcells.benches import BenchError, toggle
+from persistcells.benches import BenchError, clkcap, toggle
 from persistcells.characterise.cell import read_sections
 
-REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "toggle"
-SCHEMATIC = REPO / "cells" / "hx_dfxp_1" / "hx_dfxp_1.spice"
 SECTIONS = read_sections(REPO / "cells" / "hx_dfxp_1" / "storage.toml")
 VDD = 1.08
 HIGH, LOW = 0.85, 0.25
@@ -121,41 +117,19 @@ def test_kit_flop_is_judged_on_q_alone():
 
 # the command
 
-def environment(monkeypatch, tmp_path, netlist):
-    header = tmp_path / "header.spice"
-    header.write_text(ngspice.header(ngspice.corners()["tt"]))
-    for name, value in {"NETLIST": netlist, "HEADER": header, "VDD": 1.2, "CORNER": "tt",
-                        "DIR": tmp_path / "runs"}.items():
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-
-
-def command(monkeypatch, capsys, module, cell="hx_dfxp_1"):
-    monkeypatch.setattr(sys, "argv", [module.__name__, cell])
-    code = benches.main(module.__name__.rsplit(".", 1)[1], module.measure)
-    return code, capsys.readouterr()
-
-
-def fake_ngspice(tmp_path, monkeypatch, line):
-    """An ngspice on PATH that prints LINE and the kit's statistics line, and exits 0."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\necho '{line}'\necho 'Stack = 0 bytes.'\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("module", [toggle, clkcap], ids=["toggle", "clkcap"])
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys, module):
     environment(monkeypatch, tmp_path, tmp_path / "absent.spice")
-    code, out = command(monkeypatch, capsys, toggle)
+    code, out = command(monkeypatch, capsys, module)
     assert code == 1 and out.out == ""
     assert f"SIGNOFF_NETLIST: no file {tmp_path / 'absent.spice'}" in out.err
 
 
-def test_missing_kit_baseline_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("module", [toggle, clkcap], ids=["toggle", "clkcap"])
+def test_missing_kit_baseline_fails(tmp_path, monkeypatch, capsys, module):
     environment(monkeypatch, tmp_path, SCHEMATIC)
     monkeypatch.setattr(benches, "EXTRACTED", tmp_path)
-    code, out = command(monkeypatch, capsys, toggle)
+    code, out = command(monkeypatch, capsys, module)
     assert code == 1 and out.out == ""
     assert f"no extracted kit baseline {tmp_path / 'sg13g2_dfrbp_1.spice'}: run `make extract`" in out.err
 

@@ -1,6 +1,6 @@
 * hx_dfxp_1: hardened rising-edge flip-flop; two hardened sections (cells/parts/hx_section.spice)
 * as master and slave, one input stage, a master-to-slave stage and the output buffers
-* (architecture section 2; Idaho paper, "Flip Flop Design", Figure 6).
+* (Idaho paper, "SEU Hardening of CMOS Memory Circuits", "Flip Flop Design", Figure 6).
 *   xin   DN = not D, CKN = not CLK, CK = not CKN
 *   xm    master section: its pass devices open while CLK = 0 (CKN on the n-pass gates)
 *   xmo   master-to-slave stage: split-gate buffers, m_q = master's value, m_qn its complement

@@ -3,13 +3,13 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in $SIGNOFF_DIR and prints `name
 
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from persistcells import ngspice
 from persistcells.characterise.cell import CellError, Section, read_sections
+from persistcells.characterise.cell import subckt_ports as cell_ports
 from persistcells.characterise.search import SearchError
 
 REPO = Path(__file__).resolve().parents[2]
@@ -74,12 +74,11 @@ def setting(bench: str, cell: str) -> Setting:
 
 
 def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
-    """Ports of .subckt NAME in NETLIST, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not m:
-        raise BenchError(f"{netlist}: no .subckt {name}")
-    return tuple(w.upper() for w in m.group(1).split() if "=" not in w)
+    """Ports of .subckt NAME in NETLIST, upper case as the benches name them."""
+    try:
+        return tuple(p.upper() for p in cell_ports(netlist, name))
+    except CellError as err:
+        raise BenchError(str(err)) from None
 
 
 def dut(cell: str, netlist: Path) -> Flop:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from persistcells import liberty, ngspice
 from persistcells.characterise import cell as cells
-from persistcells.characterise import constraints, delays, energy, kinds, latch, leakage
+from persistcells.characterise import constraints, delays, energy, events, kinds, leakage
 from persistcells.characterise.runner import Batches
 from persistcells.characterise.search import SearchError
 from persistcells.characterise.judge import JudgeError
@@ -53,12 +53,12 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
     # tables, references, input events and long runs are independent: one batch
     trials = delays.trials(cell, slews, loads, vdd)
     trials += stimuli.reference_trials(cell, cslews, vdd)
-    events = [g[edge] for g in stimuli.pin_groups(cell) for edge in ("rise", "fall")]
-    for event in events:
-        pin = latch.event_pin(cell, event)
+    pin_events = [g[edge] for g in stimuli.pin_groups(cell) for edge in ("rise", "fall")]
+    for event in pin_events:
+        pin = events.event_pin(cell, event)
         for i, slew in enumerate(slews):
             waves, start, _ = stimuli.pin_event(cell, event, slew)
-            trials.append(latch.pin_event_trial(f"{latch.event_key(event)}x{i}", pin, waves, start, slew))
+            trials.append(events.pin_event_trial(f"{events.event_key(event)}x{i}", pin, waves, start, slew))
     # every event also runs without its own edge, so that what the preparation draws (a
     # write's tail current in a flop) is not counted as the event's energy
     by_key = {t.key: t for t in trials}
@@ -69,27 +69,28 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
             starts[(kind, new)] = (waves, start, after, related)
             windows[(kind, new)] = {by_key[f"{kind}{i}x{j}x{new}"].marks["window"]
                                     for i in range(len(slews)) for j in range(len(loads))}
-    for event in events:
+    for event in pin_events:
         waves, start, after = stimuli.pin_event(cell, event, slews[0])
-        starts[event] = (waves, start, after, latch.event_pin(cell, event))
-        windows[event] = {by_key[f"{latch.event_key(event)}x{i}"].marks["window"] for i in range(len(slews))}
+        starts[event] = (waves, start, after, events.event_pin(cell, event))
+        windows[event] = {by_key[f"{events.event_key(event)}x{i}"].marks["window"] for i in range(len(slews))}
     long_runs, baselines = {}, {}
     for n, (key, (waves, start, after, pin)) in enumerate(starts.items()):
-        long_runs[key] = (energy.long_trial(f"l{n}", waves, start), None, after)
+        twin = None
         if stimuli.QUIET_TWIN:
             quiet = energy.without_last_edge(waves, pin)
-            long_runs[key] = (long_runs[key][0], energy.long_trial(f"m{n}", quiet, start), after)
-            baselines[key] = energy.baseline_trial(f"b{n}", quiet, start, sorted(windows[key]), latch.tmax(slews[0]))
-    trials += [t for runs in long_runs.values() for t in runs[:2] if t] + list(baselines.values())
+            twin = energy.long_trial(f"m{n}", quiet, start)
+            baselines[key] = energy.baseline_trial(f"b{n}", quiet, start, sorted(windows[key]), events.tmax(slews[0]))
+        long_runs[key] = (energy.long_trial(f"l{n}", waves, start), twin, after)
+    trials += [t for run, twin, _ in long_runs.values() for t in (run, twin) if t] + list(baselines.values())
     values = batches.run(trials, "tables")
 
     # without a twin the event is counted beyond the new state's leakage
     tails, quiet_charge = {}, {}
-    for key, (trial, quiet, after) in long_runs.items():
+    for key, (run, twin, after) in long_runs.items():
         current = leak_current[state_key(after, cell)]
-        charge = energy.charges(values[trial.key])
-        if quiet:
-            charge = energy.beyond(charge, energy.charges(values[quiet.key]), current)
+        charge = energy.charges(values[run.key])
+        if twin:
+            charge = energy.beyond(charge, energy.charges(values[twin.key]), current)
             quiet_charge[key] = energy.window_charges(baselines[key], values[baselines[key].key])
         else:
             quiet_charge[key] = {w: current * w for w in windows[key]}
@@ -155,7 +156,7 @@ def pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd) -> list:
             event = group[edge]
             powers = []
             for i in range(len(slews)):
-                key = f"{latch.event_key(event)}x{i}"
+                key = f"{events.event_key(event)}x{i}"
                 window = by_key[key].marks["window"]
                 e = energy.internal_beyond(-values[key]["supply"], quiet_charge[event][window], vdd, 0.0,
                                            tails[event].after(window))
@@ -176,8 +177,8 @@ def capacitances(cell, values, vdd) -> dict:
             q = values[f"{kind}0x0x{new}"]["input"]
             (rises if pin == cell.clock or new else falls)[pin].append(q)
     for group in stimuli.pin_groups(cell):
-        rises[group["pin"]].append(values[f"{latch.event_key(group['rise'])}x0"]["input"])
-        falls[group["pin"]].append(values[f"{latch.event_key(group['fall'])}x0"]["input"])
+        rises[group["pin"]].append(values[f"{events.event_key(group['rise'])}x0"]["input"])
+        falls[group["pin"]].append(values[f"{events.event_key(group['fall'])}x0"]["input"])
     out = {}
     for pin in (cell.data, cell.clock):
         rise = [-q / vdd * 1e12 for q in rises[pin]]

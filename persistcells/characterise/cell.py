@@ -78,9 +78,9 @@ def read_toml(path: Path) -> dict:
 
 
 def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
-    """Ports of .subckt NAME in NETLIST, as written."""
+    """Ports of .subckt NAME in NETLIST, as written, continuation lines joined."""
     try:
-        text = netlist.read_text()
+        text = re.sub(r"\n\+", " ", netlist.read_text())
     except FileNotFoundError:
         raise CellError(f"no extracted netlist {netlist}: run `make extract`") from None
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)

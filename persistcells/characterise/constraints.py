@@ -91,3 +91,11 @@ def solve(tables: list[Table], batches, title: str, may_fail: tuple[str, ...] = 
 def ramp_floor(slews: list[float]):
     """A pulse can be no narrower than its edges."""
     return lambda i, j: decks.ramp(slews[j]) * 1.001
+
+
+def setup_hold_json(cell, by_name: dict, edge: str) -> list:
+    """Liberty setup and hold groups of the data pin against the clock's EDGE ("rising" or
+    "falling") from the tables' values (ns) by table name."""
+    return [{"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_{edge}",
+             "rise_constraint": by_name[f"{kind}_rise"], "fall_constraint": by_name[f"{kind}_fall"]}
+            for kind in ("setup", "hold")]

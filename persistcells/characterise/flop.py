@@ -9,9 +9,9 @@ from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
-from persistcells.characterise.latch import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                             crossing_measures, output_measures, settle,
-                                             state_measures, tmax)
+from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
+                                              crossing_measures, output_measures, settle,
+                                              state_measures, tmax)
 
 # a write precedes every event, and its tail current would count as the event's energy: each
 # event is counted beyond a twin run without its own edge
@@ -159,9 +159,7 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
 
 def constraint_json(cell: Cell, by_name: dict) -> list:
     """Liberty constraint groups from the tables' values (ns) by table name."""
-    out = [{"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_rising",
-            "rise_constraint": by_name[f"{kind}_rise"], "fall_constraint": by_name[f"{kind}_fall"]}
-           for kind in ("setup", "hold")]
+    out = constraints.setup_hold_json(cell, by_name, "rising")
     # the pulse that writes either value; rise_constraint is the high pulse
     widths = {level: [max(a, b) for a, b in zip(by_name[f"pulse_{level}_1"][0], by_name[f"pulse_{level}_0"][0])]
               for level in ("high", "low")}

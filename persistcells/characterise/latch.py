@@ -5,40 +5,13 @@ from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
+from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
+                                              crossing_measures, glitch_measures, output_measures,
+                                              settle, state_measures, tmax)
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
 # the operating point sets the state, no write precedes an event: energy is counted beyond leakage
 QUIET_TWIN = False
-PREP_SLEW = 0.05e-9  # edges that only set up a state
-PREP_GAP = 2e-9      # between such edges, as signoff's arcs decks space them
-SETTLE_FIXED = 3e-9  # after the last edge, before the output has surely switched ...
-SETTLE_PER_F = 60e3  # ... plus this many seconds per farad of load
-
-
-def settle(load: float) -> float:
-    return SETTLE_FIXED + SETTLE_PER_F * load
-
-
-def tmax(slew: float) -> float:
-    return max(100e-12, decks.ramp(slew) / 4)
-
-
-def output_edges(cell: Cell, stored: int) -> dict[str, str]:
-    """RISE or FALL of each output when the cell comes to store STORED."""
-    return {p: ("RISE" if cell.output_value(p, stored) else "FALL") for p in cell.outputs}
-
-
-def output_measures(cell: Cell, key: str, trig: str, trig_dir: str, stored: int, after: float,
-                    vdd: float) -> list[str]:
-    out = []
-    for p, direction in output_edges(cell, stored).items():
-        name = p.lower()
-        out.append(decks.delay(key, f"{name}_delay", decks.pin(trig), trig_dir, decks.pin(p),
-                               direction, vdd / 2, after))
-        out.append(decks.slew(key, f"{name}_slew", decks.pin(p), direction, vdd, after))
-    return out
-
-
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
                 vdd: float) -> Trial:
     """A write of NEW: kind "d" moves D while GATE = 1 (the D to Q and Q_N arcs), kind "g"
@@ -56,29 +29,9 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
 
 
 # constraints: the cell is judged by its final logical state, long after the last edge
-CONSTRAINT_LOAD = 1e-15
-FINAL_SETTLE = 20e-9
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
 PULSE_FIRST_WIDTH = 2e-9
-
-
-def state_measures(cell: Cell, key: str, at: float) -> list[str]:
-    probes = decks.state_probes(cell)
-    # FIND at the very end of a run can find nothing: read just before it
-    return [decks.find(key, f"{name}_end", probe, at - 1e-12) for name, probe in probes]
-
-
-def crossing_measures(cell: Cell, key: str, stored: int, after: float, vdd: float) -> list[str]:
-    return [decks.cross(key, f"{p.lower()}_cross", decks.pin(p), direction, vdd / 2, after)
-            for p, direction in output_edges(cell, stored).items()]
-
-
-def glitch_measures(cell: Cell, key: str, stored: int, start: float, stop: float) -> list[str]:
-    """The output's furthest excursion toward the other rail while it should hold."""
-    return [decks.extreme(key, f"{p.lower()}_worst", decks.pin(p),
-                          "MIN" if cell.output_value(p, stored) else "MAX", start, stop)
-            for p in cell.outputs]
 
 
 def d_against_gate(cell: Cell, key: str, d_slew: float, g_slew: float, new: int,
@@ -169,9 +122,7 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
 
 def constraint_json(cell: Cell, by_name: dict) -> list:
     """Liberty constraint groups from the tables' values (ns) by table name."""
-    out = [{"pin": cell.data, "related_pin": cell.clock, "timing_type": f"{kind}_falling",
-            "rise_constraint": by_name[f"{kind}_rise"], "fall_constraint": by_name[f"{kind}_fall"]}
-           for kind in ("setup", "hold")]
+    out = constraints.setup_hold_json(cell, by_name, "falling")
     # the pulse that writes either value
     widths = [max(a, b) for a, b in zip(by_name["pulse_1"][0], by_name["pulse_0"][0])]
     out.append({"pin": cell.clock, "related_pin": cell.clock, "timing_type": "min_pulse_width",
@@ -227,27 +178,6 @@ def pin_event(cell: Cell, event: tuple, slew: float):
     else:
         raise ValueError(f"unknown event {event}")
     return {cell.data: d, cell.clock: gate}, start, after
-
-
-def event_key(event: tuple) -> str:
-    """Trial key stem of an input event: ("d_rise", 1) -> "pdrise1"."""
-    name, *params = event
-    return "p" + name.replace("_", "") + "".join(str(p) for p in params)
-
-
-def event_pin(cell: Cell, event: tuple) -> str:
-    return cell.data if event[0].startswith("d_") else cell.clock
-
-
-def pin_event_trial(key: str, pin: str, waves: dict, start: float, slew: float) -> Trial:
-    """An input event on PIN whose edge starts at START, with the supply's and the input's
-    charge over its window."""
-    tstop = start + decks.ramp(slew) + SETTLE_FIXED
-    trial = Trial(key, waves, CONSTRAINT_LOAD, tstop, tmax(slew))
-    trial.measures = [decks.charge(key, "supply", "vvdd", start, tstop),
-                      decks.charge(key, "input", f"v{pin.lower()}", start, tstop)]
-    trial.marks.update(start=start, window=tstop - start)
-    return trial
 
 
 def output_event(cell: Cell, kind: str, new: int, slew: float):

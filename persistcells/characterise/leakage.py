@@ -15,7 +15,7 @@ from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise import kinds
 from persistcells.characterise.deck import Trial
-from persistcells.characterise.latch import PREP_GAP
+from persistcells.characterise.events import PREP_GAP
 
 CONTINUE = 200e-9       # continued transient from the operating point
 CURRENT_AGREES = 0.05   # the continued transient's current, as a share of the point's

@@ -1,5 +1,5 @@
-* two_nodes: a made-up extracted netlist for tests/test_wiring.py; n1 carries 1 + 2 + 0.5 fF
-* and ck 2 + 4 fF by hand
+* two_nodes: a made-up extracted netlist for tests/test_wiring.py; n1 carries 1 + 2 + 0.5 = 3.5 fF
+* and ck 2 + 4 = 6 fF
 .subckt two_nodes D GATE VDD VSS
 Cw0 n1 VSS 1f
 Cw1 n1 ck 2e-15
