@@ -3,8 +3,8 @@ persistcells: cases from the second review of the plan
 
 Four cases came from a reading of the plan and the specification; nothing had been simulated.
 Each is kept here in short, with what was run and the rule it sets for the part it concerns.
-The parts named are not built yet except hx_dlxp_1, so each case also stands in
-``signoff/pending`` (rows ``project:review:*``) until its part is built with the rule.
+Each case stands in ``signoff/pending`` (rows ``project:review:*``) until its part is built with
+the rule.
 
 1. A master hit, then a falling CLK, can corrupt the slave
 ----------------------------------------------------------
@@ -23,6 +23,10 @@ CLK falling at several delays within the master's recovery, then judge the slave
 a wrong or split slave is counted in ``single_flips``. If any case fails, the C-element stage
 between master and slave (architecture section 2) is the first fix to try.
 
+Built: ``qcrit_hx_dfxp_1`` repeats every settled master hit, at each of its five charges, with
+CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the
+edge. ``signoff run`` of 2026-12-21 found no such flip at tt, ss or ff (``edge_flips`` = 0).
+
 2. The settled state is saved only with D equal to the held value
 -----------------------------------------------------------------
 
@@ -38,6 +42,10 @@ bisection's step). The case holds: D opposite is the harder side.
 Rule for every ``qcrit_*`` bench: settle one state with D equal and one with D opposite to the
 held value, for each section and value; run every single-node and pair hit from both and count a
 flip in either.
+
+Built: every state of ``qcrit_*`` is written with D equal and with D opposite during the hold,
+and every hit runs from both. Right after a write the D side matters most (see the cells'
+READMEs, "Critical charge").
 
 3. The toggle bench can pass a flop that loses its last write
 -------------------------------------------------------------

@@ -19,8 +19,8 @@ WARMUP_PERIOD = 2e-9
 SETTLE = 20e-9
 SHORT = 130e-12              # the shortest period whose clock ramps still fit
 LONG = 1.5e-9
-STEPS = 10
-TMAX = 50e-12
+STEPS = 8
+TMAX = 100e-12
 PROCESSES = None             # one ngspice run per core
 DIVIDER = {"D": "qn", "CLK": "clk", "Q": "q", "Q_N": "qn"}
 

@@ -80,7 +80,7 @@ nodes.
 | `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
 | `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`) and sharing edge timing and measures (`events.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
 | `persistcells/wiring.py` | wiring capacitance of the storage and clock nets from the extracted netlist, and the clock-to-Q delay of the schematic beside the extracted netlist at tt |
-| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1) and `clkcap.py` (CLK charge over its swing) |
+| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1), `clkcap.py` (CLK charge over its swing) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below) |
 | `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
 | `persistcells/verilog.py` | Verilog models with specify blocks |
 | `persistcells/compare.py` | a cell beside the kit cell it replaces, from both Liberty files |
@@ -153,6 +153,80 @@ its transition (within 1% and 2%), a leakage against a 20 us transient (within 5
 against one transient integrated to where the current is back near leakage (within 5%), the
 capacitance of a stand-in cell of known capacitors (within 1%), and the setup criterion with D
 30% earlier (captured in time) and 30% later (not) than the reported setup.
+
+## Critical charge
+
+`qcrit_CELL` (`persistcells/benches/qcrit.py`, with the hit and the decision in `hits.py`) is
+a command bench of `signoff run`, once for each corner, on the netlist that signoff extracts.
+It injects I(t) = Q / (tau_d - tau_r) (exp(-t/tau_d) - exp(-t/tau_r)) into a storage node, with
+tau_r and tau_d from SIGNOFF_TAU_R and SIGNOFF_TAU_D (200 ps and 50 ps in the locked rows). A
+node whose net has n-type source or drain diffusion in the netlist is pulled down, one with
+p-type diffusion is pulled up, and one with both is hit both ways.
+
+Each state is one holding section, its stored value and the level of D during the hold (equal
+to the stored value or opposite). It is written through D and the clock: the clock starts with
+the first section transparent and toggles at 2 and 4 ns, which writes the other value; D moves
+to the value at 5 ns; the clock toggles at 8 ns and every 4 ns until the section holds; D takes
+its hold level 0.3 ns after that capturing edge. The write steps at most 20 ps until 2 ns after
+the capture, because 100 ps steps there moved the charges after a write by 2.5 to 7%. The node
+voltages are read 0.5, 1, 2, 5, 20 and 100 ns after the capture, and the settled state is the
+operating point solved from node sets taken at 100 ns. Every hit starts from one of these saved
+states (`.ic` on every node of the cell) at time 0, with D and the clock at their levels.
+
+| case | hits | charges | search |
+|---|---|---|---|
+| settled | every storage node of each holding section, both values, D equal and opposite | 5000, 1000, 200, 40 and 8 fC | a flip: 6 log steps between the least flipping charge and the one below it (within 2.7%); an output crossing VDD/2 while the cell keeps its state: likewise |
+| edge (flop) | every settled master hit, with CLK falling 0.25, 1 and 4 ns after the hit's start; the slave is judged | the same five | as settled |
+| after a write | every storage node from each of the six saved times | 5 pC | a flip: 8 log steps from 1 fC to 5 pC (within 3.4%) |
+| pair | every pair of storage nodes of a holding section, the charge split equally | 5 pC | as after a write |
+
+A run is compared with two references at checks 2, 4, 8 ... 512 ns and 1 us after the hit (for
+an edge case from 1 ns after the clock edge): the run without a hit from the same state (kept)
+and the run of the opposite state (flipped). The write run, continued, is the reference of the
+states after a write; runs from the operating point are the references of the settled states.
+A node that the reference holds at a rail (an n-half node at 0, a p-half node at 1) agrees when
+it is within 50 mV of the reference. A degraded node (an n-half node at 1, a p-half node at 0)
+agrees when it is within 50 mV of the reference, beyond it toward its rail, or on its value's
+side of VDD/2, because degraded levels creep for microseconds: 1 fC on a settled n-high node
+leaves it 65 mV low after 1 us. The run is decided, kept or flipped, at the first check at
+which every node of the judged section agrees with one reference there and at the check before;
+the run stops at that check. A run still undecided at 1 us, an ngspice error, and a missing or
+garbled value fail the bench, naming the case.
+
+The runs of one state share one ngspice process, and each bisection runs inside one process:
+the control block picks each charge from the verdict before it, and the bench judges every run
+again from the levels it printed and checks each charge. Hit runs and writes use signoff's
+transient options. With trtol = 7 in the hit runs the charges after a write moved by 7%, and
+with trtol = 0.5 by one bisection step; trtol = 0.05 and reltol = 1e-4 gave the figures of 0.15
+(hx_dlxp_1, tt).
+
+The bench prints, in fC, where 5000 means that no charge up to 5 pC had the effect:
+
+| figure | what |
+|---|---|
+| `single_flips` | settled and edge cases that flip at any of the five charges |
+| `edge_flips` | the edge cases among them |
+| `q_max_fc` | the least, over the settled cases, of the largest charge injected |
+| `settled_NODE_fc` | the least flipping charge of the node's settled cases |
+| `glitch_NODE_fc`, `q_glitch_min_fc` | the least charge at which Q or Q_N crosses VDD/2 while the cell keeps its state |
+| `pair_A_B_fc`, `pair_min_fc` | the least flipping total charge of each pair |
+| `after_Tps_NODE_fc`, `after_write_min_fc` | the least flipping charge T after the capturing edge |
+| `runs`, `hit_runs`, `wall_s` | ngspice processes, hit runs and seconds |
+
+It also writes the list of cases that flip, and the time of each round, to its log
+(`build/signoff/persistcells/spec/qcrit_CELL/CORNER.../command.log`). The cases after a write
+are screened at 5 pC only, as the pairs are, so a case that kept its state at 5 pC but would flip
+at a lower charge is not seen. At tt, a run of hx_dfxp_1 with all five charges after a write
+found flips in the same 27 cases as the screen.
+
+`tests/test_qcrit.py` checks the bench's own code: the direction of a hit from a netlist, the
+decision rule at each of its thresholds, the picks, the figures, the failures of the command, and
+two runs against a hand calculation. The bench's current source, integrated in ngspice, gives
+the charge within 1% and peaks at ln(tau_r/tau_d) tau_r tau_d / (tau_r - tau_d) within 5%; a lone
+166.7 fF node with an ideal latch threshold at VDD/2 flips at C VDD/2 = 100 fC within 5%.
+
+Not built: the search of the clock rate at which the flop stays hard (`hard_fmax_ghz`) and the
+spacing of the sensitive pairs in the layout (`sensitive_spacing_min_um`).
 
 ## Figures
 

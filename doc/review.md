@@ -10,19 +10,21 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
 | R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. Run: a copy of the project with one RECT of lef/hx_dlxp_1.lef moved by 0.05 um, `signoff run signoff/persistcells.toml --only rebuilt`: "FAIL rebuilt ... lef/hx_dlxp_1.lef: differs from build/lef/hx_dlxp_1.lef". | answered for LEF; Liberty and Verilog join [[rebuilt]] in step 2 |
 | R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.566 at tt and 0.600 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); wiring is step 5a, sizing 5b |
-| R5 | run counts of the critical-charge search and characterisation | Not built yet (steps 2 and 4). | open: steps 2, 4 |
-| R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15); hardness at speed is not built yet. Issue cases 1 and 3 (doc/design_review.rst) add rules to the toggle and qcrit benches. | open: steps 3, 4 |
-| R7 | a hit judged at a fixed time reads a slow recovery as a flip | The schematic study (cells/hx_dlxp_1/README.md) found 7 of 52 hits undecided by the 50 mV rule at 1 us: the weak nodes recover over microseconds. The bench must settle these without easing the rule. | open: step 4 (signoff/pending project:review:decision-rule-undecided) |
+| R5 | run counts of the critical-charge search and characterisation | Characterisation: R12. Critical charge: every state is written and settled once per cell, corner, section, value and D level (4 for hx_dlxp_1, 8 for hx_dfxp_1), and each hit restarts from the saved node voltages (`.ic`) of the settled state or of one of six times after the write (`persistcells/benches/qcrit.py`). The runs of one state share one ngspice process and each bisection runs inside one process. `signoff run` (8 cores): hx_dlxp_1 47, 61 and 44 ngspice processes with 311, 466 and 284 hit runs, hx_dfxp_1 114, 129 and 94 processes with 1003, 1228 and 778 hit runs (tt, ss, ff). | answered; the CI minutes are R11 |
+| R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15). `qcrit_hx_dfxp_1` prints the least flipping charge of every node 0.5, 1, 2, 5, 20 and 100 ns after the capturing edge, the data of the clock rate at which the flop stays hard; the search of that rate (`hard_fmax_ghz`) is not built. | open: hard_fmax_ghz (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
+| R7 | a hit judged at a fixed time reads a slow recovery as a flip | The bench compares the hit section's nodes with the run without a hit and the opposite state's run at checks from 2 ns to 1 us after the hit; a rail node must be within 50 mV, a degraded node within 50 mV, beyond it or on its side of VDD/2, at two checks in a row (README, "Critical charge"). An undecided run at 1 us, an ngspice error or a missing value fails the bench naming the case. `tests/test_qcrit.py::test_decision_at_each_threshold` puts each node just inside and just past its limit; `signoff run` decided every run of both cells at tt, ss and ff. | answered |
 | R8 | storage nodes vanish from the top cell under a layout fault | The fix-up labels n1 n2 p1 p2 on their Metal1 in the top cell with no pin shape; tests/test_layout.py checks the labels against storage.toml and fails on a node missing from the layout. `signoff run`: lvs matches 6 ports (D GATE Q Q_N VDD VSS), so the labels are not taken as ports. | answered |
 | R9 | layout time of three section variants | One half-section part is laid out once per build (3.6 to 4.1 s) and placed twice; input stage and buffers are separate parts; tries are counted (three). | answered for hx_dlxp_1 |
 | R10 | steps too large | This step ends with `signoff run` in CI and signoff/pending rows. | answered |
-| R11 | the critical-charge bench's run count overruns the CI budget | Not built yet: the qcrit bench comes after hx_dfxp_1. | open |
+| R11 | the critical-charge bench's run count overruns the CI budget | Each hit run stops at the check where it is decided (ngspice stop and resume), so a kept run ends 4 ns after the hit; hits after a write and pairs are screened at 5 pC and only flipping cases are bisected. Measured on 8 cores (`signoff run`, 2026-12-21): a hit run takes 0.25 s (settled) to 0.6 s (a master hit followed by a falling clock), about 2 ms a time point; 0.6 s to start each ngspice process; hx_dfxp_1 takes 383 to 591 core-seconds a corner and hx_dlxp_1 82 to 126. The spec line of the CI budget is rebuilt in the README ("Figures"). | answered; the CI total is in signoff/pending project:budget:qcrit |
 | R12 | characterisation on the kit's grids is about 4,500 runs for three cells at three corners | Delay tables on the kit's own 7x7 points; constraint tables 3x3 (D slew by GATE slew, 0.0186, 0.516 and 2.507 ns); the first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour; every round of searches runs as one batch, one deck per core. hx_dlxp_1: 628 to 640 ngspice runs a corner (README, "Characterisation", with the wall times on 8 and on 2 cores). | answered for hx_dlxp_1 |
-| R13 | single_flips would count master-hit-then-edge cases | Belongs to the flop's qcrit bench. | open |
+| R13 | single_flips would count master-hit-then-edge cases | Kept as the user's case 1 asks: `qcrit_hx_dfxp_1` repeats every settled master hit with CLK falling 0.25, 1 and 4 ns after it and judges the slave; a flip there counts in `single_flips` and is printed on its own as `edge_flips`. `tests/test_qcrit.py::test_an_edge_flip_counts_in_single_flips_and_edge_flips` shows both move for an edge flip, and `test_a_settled_flip_counts_in_single_flips_only` that a settled flip moves only the first. `signoff run`: no edge flip at tt, ss or ff. | answered |
 | R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
 | R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. `signoff run` runs it as toggle_hx_dfxp_1 at tt and ss. | answered |
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
 | R17 | the assembler finds no joins at weak-stack depth 6 | Moved to the layout headroom step (5a). hx_dfxp_1 is drawn at the landed depth of 2. Its 14 joins were not found by one search, so the assembler now joins in stages: the first four parts as in the latch, then the rest with the first stage's wires kept. `cells/hx_dfxp_1/layout.toml` records this. | open: step 5a |
+| case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
+| case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
 | L2 | lclayout's spacing model misses a contact pad next to another pad (0.30 um pads on 0.42 um tracks: M1.b, Gat.b) | The tech file routes rows at pad + space (0.48 um) and widens each cut's conflict margin; parts pass the kit's DRC. | answered for the three parts |
 | L3 | one metal layer cannot join the two halves of a section (their nets cross) | Joins use Metal2 stubs and Metal3 trunks; the cell's LEF carries them as OBS. A block's router then finds Metal2 and Metal3 blocked over parts of the cell. | open: routability is shown in step 7 (shreg16) |
