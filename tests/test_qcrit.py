@@ -335,20 +335,20 @@ def test_missing_time_constant_fails(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_TAU_R is not set" in out.err
 
 
-def test_unknown_cell_fails(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path, CASES / "diffusion.spice")
+def hit_environment(monkeypatch, tmp_path, netlist):
+    environment(monkeypatch, tmp_path, netlist)
     monkeypatch.setenv("SIGNOFF_TAU_R", "200p")
     monkeypatch.setenv("SIGNOFF_TAU_D", "50p")
-    code, out = command(monkeypatch, capsys, qcrit, "nocell")
-    assert code == 1 and "cells/nocell/function.toml: cannot read" in out.err
 
 
-def test_netlist_without_the_cell_fails(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path, CASES / "diffusion.spice")
-    monkeypatch.setenv("SIGNOFF_TAU_R", "200p")
-    monkeypatch.setenv("SIGNOFF_TAU_D", "50p")
-    code, out = command(monkeypatch, capsys, qcrit, "hx_dlxp_1")
-    assert code == 1 and "no .subckt hx_dlxp_1" in out.err
+@pytest.mark.parametrize("cell, message", [
+    ("nocell", "cells/nocell/function.toml: cannot read"),
+    ("hx_dlxp_1", "no .subckt hx_dlxp_1"),
+])
+def test_unknown_cell_or_netlist_without_it_fails(tmp_path, monkeypatch, capsys, cell, message):
+    hit_environment(monkeypatch, tmp_path, CASES / "diffusion.spice")
+    code, out = command(monkeypatch, capsys, qcrit, cell)
+    assert code == 1 and message in out.err
 
 
 @pytest.mark.parametrize("line, message", [
@@ -356,10 +356,44 @@ def test_netlist_without_the_cell_fails(tmp_path, monkeypatch, capsys):
     ("w0_v0 = 1.0", "missing measures"),
 ])
 def test_garbled_or_missing_measure_fails(tmp_path, monkeypatch, capsys, line, message):
-    environment(monkeypatch, tmp_path, EXTRACTED)
-    monkeypatch.setenv("SIGNOFF_TAU_R", "200p")
-    monkeypatch.setenv("SIGNOFF_TAU_D", "50p")
+    hit_environment(monkeypatch, tmp_path, EXTRACTED)
     fake_ngspice(tmp_path, monkeypatch, line)
     code, out = command(monkeypatch, capsys, qcrit, "hx_dlxp_1")
     assert code == 1 and out.out == ""
     assert message in out.err
+
+
+# references
+
+def flop_bench(tmp_path):
+    sections = tuple(Section(prefix, hold, {f"{prefix}n1": "n", f"{prefix}n2": "n"},
+                             ((f"{prefix}n1",), (f"{prefix}n2",)))
+                     for prefix, hold in (("m_", 1), ("s_", 0)))
+    flop = benches.Flop("flop", tmp_path / "flop.spice", ("D", "CLK", "VDD", "VSS"), sections)
+    dut = qcrit.Dut(flop, "CLK", "D", {}, {})
+    return qcrit.Bench(dut, Setting(VDD, tmp_path, tmp_path, tmp_path), TAU)
+
+
+def reference_values(levels, count):
+    return {f"r_c{k}_{n}": v for k in range(count) for n, v in levels.items()}
+
+
+@pytest.mark.parametrize("levels, delay, message", [
+    # stored 1 with D at 0: after the clock edge the master follows D and the slave holds 1
+    ({"m_n1": 0.0, "m_n2": 0.9, "s_n1": 0.9, "s_n2": 0.0}, 1e-9, None),
+    ({"m_n1": 0.9, "m_n2": 0.0, "s_n1": 0.9, "s_n2": 0.0}, 1e-9, "ends with m_n1 at 0.900 V, not at 0"),
+    ({"m_n1": 0.0, "m_n2": 0.9, "s_n1": 0.0, "s_n2": 0.9}, 1e-9, "ends with s_n1 at 0.000 V, not at 1"),
+    # without an edge the master holds 1
+    ({"m_n1": 0.9, "m_n2": 0.0, "s_n1": 0.9, "s_n2": 0.0}, None, None),
+    ({"m_n1": 0.0, "m_n2": 0.9, "s_n1": 0.9, "s_n2": 0.0}, None, "ends with m_n1 at 0.000 V, not at 1"),
+])
+def test_reference_must_end_in_its_state(tmp_path, levels, delay, message):
+    bench = flop_bench(tmp_path)
+    origin = qcrit.Origin(qcrit.State(0, 1, 0))
+    values = reference_values(levels, 2)
+    if message is None:
+        bench.keep_reference(origin, delay, values, "r", 2)
+        assert bench.references[(origin.key, delay)][-1] == levels
+    else:
+        with pytest.raises(BenchError, match=message):
+            bench.keep_reference(origin, delay, values, "r", 2)

@@ -34,13 +34,8 @@ LAST_CHECK = 1e-6
 TSTEP = 1e-12
 TMAX = 10e-9                 # the hit's and the clock's own edges keep the steps short
 D_MOVE = 0.3e-9              # D takes its hold level after the capturing edge
-# ngspice's own truncation tolerance: node levels within a few mV of trtol=0.15 at half the time
 FINE_STEP = 20e-12           # the write's step from its start ...
 FINE_AFTER = 2e-9            # ... until this long after the capture
-# the hit runs use ngspice's own truncation tolerance: the critical charges of hx_dlxp_1 at tt
-# were those of trtol=0.15 at half the time; the writes keep the characteriser's
-TRTOL = ""
-WRITE_TRTOL = ""
 TRIALS_PER_DECK = 40
 SEARCHES_PER_DECK = 4
 PROCESSES = None             # one ngspice run per core
@@ -201,9 +196,9 @@ def checks(delay: float | None) -> list[float]:
 
 # decks
 
-def preamble(title: str, setting: Setting, dut: Dut, hits_run: bool = True) -> list[str]:
-    trtol = TRTOL if hits_run else WRITE_TRTOL
-    return benches.preamble(title, setting, dut.flop) + [trtol] * bool(trtol) + [
+def preamble(title: str, setting: Setting, dut: Dut) -> list[str]:
+    # signoff's transient options: with trtol = 7 the charges after a write moved by 7 %
+    return benches.preamble(title, setting, dut.flop) + [
         benches.instance(dut.flop, dut.nets()),
         *[f"c{p.lower()} {p.lower()} 0 {LOAD:g}" for p in dut.outputs]]
 
@@ -260,8 +255,10 @@ def inner_nets(netlist: Path, cell: str, ports) -> list[str]:
         kind = words[0][0].lower()
         if kind == "x":
             ends = [w for w in words[1:] if "=" not in w][:-1]
-        elif kind in "crlmdq":
-            ends = words[1:3] if kind in "crl" else words[1:5]
+        elif kind in "crl":
+            ends = words[1:3]
+        elif kind == "m":
+            ends = words[1:5]
         else:
             continue
         nets += [w.lower() for w in ends if w.lower() not in outside and w.lower() not in nets]
@@ -281,7 +278,7 @@ def write_deck(dut: Dut, setting: Setting, state: State) -> str:
     snaps = [write.capture + t for t in AFTER_WRITE]
     marks = " ".join(f"{t:.9g} 0" for t in time_points(write))
     times = checks(None)
-    lines = preamble(f"qcrit write {state.key}", setting, dut, hits_run=False) + [
+    lines = preamble(f"qcrit write {state.key}", setting, dut) + [
         f"vd d 0 pwl({write.d.pwl(setting.vdd)})", f"vclk clk 0 pwl({write.clock.pwl(setting.vdd)})",
         # an idle source whose corners are the time points
         f"vmark mark 0 pwl(0 0 {marks})", "rmark mark 0 1",
@@ -563,10 +560,16 @@ class Bench:
         levels = [{n: values[f"{key}_c{k}_{n}"] for n in nodes} for k in range(count)]
         self.references[(origin.key, delay)] = levels
         self.held[(origin.key, delay)] = {p: values[f"{key}_{p.lower()}_at"] for p in self.dut.outputs}
-        # the judged section must end holding the stored value
+        # the judged section ends holding the stored value; after a clock edge the hit
+        # section has turned transparent and follows D
         state = origin.state
-        section = state.section + (delay is not None)
-        for node, value in self.dut.values(section, state.stored).items():
+        wanted = {}
+        if delay is None:
+            wanted |= self.dut.values(state.section, state.stored)
+        else:
+            wanted |= self.dut.values(state.section + 1, state.stored)
+            wanted |= self.dut.values(state.section, state.d)
+        for node, value in wanted.items():
             if (levels[-1][node] > self.setting.vdd / 2) != bool(value):
                 edge = f" with the clock edge at {delay * 1e9:g} ns" if delay is not None else ""
                 raise BenchError(f"the run without a hit from {origin.key}{edge} ends with "

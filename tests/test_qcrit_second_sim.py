@@ -1,0 +1,229 @@
+"""Second simulations of figures of the qcrit bench, each with plain ngspice decks of its own.
+The figures are those of the qcrit bench on the extracted hx_dlxp_1 and hx_dfxp_1 at tt,
+2026-12-21. Three are least charges of the latch: a pair hit and an output glitch in the settled
+hold, and a hit right after a write. The bench's last bracket is within 3.4 % of each, so 0.95
+times a figure must miss the effect and 1.05 times it must give it. The other two say that no
+hit up to 5 pC has the effect: a single hit in the latch's settled hold, and a master hit of the
+flop followed by CLK falling. Each of these is checked at 5 pC."""
+
+from pathlib import Path
+
+import pytest
+
+from persistcells import ngspice
+from persistcells.benches import CLK_RAMP
+from persistcells.benches.hits import exp_vector
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+LATCH, FLOP = "hx_dlxp_1", "hx_dfxp_1"
+CLOCKS = {LATCH: "gate", FLOP: "clk"}
+PAIR = 18.0747e-15
+AFTER_WRITE = 2176.42e-15
+GLITCH = 10.818e-15
+BELOW, ABOVE = 0.95, 1.05
+TOP = 5e-12                 # the bench's highest charge
+
+TAU_R, TAU_D = 200e-12, 50e-12
+LOAD = "5f"
+RAMP = 0.05e-9 / 0.6        # full swing of a straight ramp of 0.05 ns 20-80 %
+STORED = {"n1": 1, "p1": 1, "n2": 0, "p2": 0}    # the latch storing 1
+SLAVE = {f"s_{n}": v for n, v in STORED.items()}
+FLOP_STORED = {f"m_{n}": v for n, v in STORED.items()} | SLAVE
+LAST_CHECK = 1e-6           # after the hit
+MARK_STEP = 20e-12
+GLITCH_WINDOW = 5e-9        # after the hit
+
+# settled hold
+GATE_FALL = 5e-9
+D_FALL = 5.3e-9             # for the hold with D = 0
+SETTLE = 100e-6             # from the capturing edge to the hit
+DRIFT_SPAN = 10e-6          # before the hit
+DRIFT_LIMIT = 1e-3          # V
+HOLD_STEP = "100n"
+
+# write
+D_RISE = 5e-9
+GATE_CAPTURE = 8e-9
+WRITE_HIT = GATE_CAPTURE + 0.5e-9
+WRITE_SPAN = 10e-9
+AFTER_STEP = "10n"
+
+# flop write: a first CLK pulse with D = 0 gives the slave a known value before 1 is written
+CLK_EDGES = (2e-9, 4e-9, 8e-9)
+FLOP_D_RISE = 5e-9
+FLOP_D_FALL = 8.3e-9        # 0.3 ns after the capturing edge
+EDGE_DELAY = 1e-9           # from the hit's start to the midpoint of CLK's fall
+
+
+def corner():
+    return ngspice.corners()["tt"]
+
+
+def wave(level: int, middles: list[float], ramp: float = RAMP) -> str:
+    """A PWL source that starts at logic LEVEL and toggles in a straight ramp of full swing RAMP
+    centred on each of MIDDLES."""
+    vdd = corner().vdd
+    points = [f"0 {level * vdd:g}"]
+    for middle in middles:
+        points.append(f"{middle - ramp / 2:.9g} {level * vdd:g}")
+        level = 1 - level
+        points.append(f"{middle + ramp / 2:.9g} {level * vdd:g}")
+    return f"pwl({' '.join(points)})"
+
+
+def hit(name: str, node: str, direction: str, q: float, start: float) -> str:
+    """A current source that takes charge Q out of NODE (down) or puts it in (up) from START.
+    A current source drives from its first node to its second through itself."""
+    vector = exp_vector(q, TAU_R, TAU_D).split()
+    vector[2] = vector[4] = f"{start:.9g}"
+    ends = f"xdut.{node} 0" if direction == "down" else f"0 xdut.{node}"
+    return f"{name} {ends} exp({' '.join(vector)})"
+
+
+def marks(times: list[float]) -> list[str]:
+    """An idle source with a corner at each of TIMES, every one a point that ngspice steps on."""
+    corners = " ".join(f"{t:.12g} 0" for t in times)
+    return [f"vmark mark 0 pwl(0 0 {corners})", "rmark mark 0 1"]
+
+
+def deck(title: str, cell: str, sources: list[str], stop: float, step: str,
+         measures: list[str]) -> str:
+    c = corner()
+    return "\n".join([
+        f"* {title}", ngspice.header(c).rstrip(), ngspice.OPTIONS, ".option num_threads=1",
+        f".include {EXTRACTED / f'{cell}.spice'}", f"vvdd vdd 0 {c.vdd:g}", "vvss vss 0 0",
+        f"xdut d {CLOCKS[cell]} q q_n vdd vss {cell}", f"cq q 0 {LOAD}", f"cqn q_n 0 {LOAD}",
+        *sources, f".tran 1p {stop:.9g} 0 {step}", *measures, ".end", ""])
+
+
+def hit_sources(hits: list[tuple[str, str, float]], start: float) -> list[str]:
+    """A source for each (node, direction, charge) of HITS, all from START, and the corners
+    that keep the steps short through them."""
+    sources = [hit(f"ihit{k}", node, way, q, start) for k, (node, way, q) in enumerate(hits)]
+    # the hit's EXP source sets no breakpoint, so a step of the hold would pass over the whole
+    # hit; corners every 20 ps over the glitch window keep the steps short through it
+    count = round(GLITCH_WINDOW / MARK_STEP)
+    return sources + marks([start + k * MARK_STEP for k in range(count + 1)])
+
+
+def hold_measures(start: float, nodes) -> list[str]:
+    """The levels of NODES DRIFT_SPAN before START and at START."""
+    return ([f".meas tran {n}_early find v(xdut.{n}) at={start - DRIFT_SPAN:.9g}" for n in nodes]
+            + [f".meas tran {n}_before find v(xdut.{n}) at={start:.9g}" for n in nodes])
+
+
+def end_measures(start: float, nodes=STORED) -> list[str]:
+    return [f".meas tran {n}_end find v(xdut.{n}) at={start + LAST_CHECK:.9g}" for n in nodes]
+
+
+def settled_deck(title: str, d: int, hits: list[tuple[str, str, float]]) -> str:
+    """Write 1 with GATE high, hold with D at level D, and hit each (node, direction, charge)
+    of HITS at once when the degraded levels have settled."""
+    start = GATE_FALL + SETTLE
+    d_wave = f"{corner().vdd:g}" if d else wave(1, [D_FALL])
+    sources = [f"vgate gate 0 {wave(1, [GATE_FALL])}", f"vd d 0 {d_wave}",
+               *hit_sources(hits, start)]
+    measures = hold_measures(start, STORED) + end_measures(start)
+    measures += [f".meas tran q_low min v(q) from={start:.9g} to={start + GLITCH_WINDOW:.9g}"]
+    return deck(title, LATCH, sources, start + LAST_CHECK, HOLD_STEP, measures)
+
+
+def edge_deck(q: float) -> str:
+    """Write 1 into the flop, hold with CLK high and D = 0 until the levels have settled, hit
+    m_p2 up and let CLK fall EDGE_DELAY after the hit's start."""
+    start = CLK_EDGES[-1] + SETTLE
+    sources = [f"vclk clk 0 {wave(0, [*CLK_EDGES, start + EDGE_DELAY], CLK_RAMP)}",
+               f"vd d 0 {wave(0, [FLOP_D_RISE, FLOP_D_FALL])}",
+               *hit_sources([("m_p2", "up", q)], start)]
+    measures = hold_measures(start, FLOP_STORED) + end_measures(start, SLAVE)
+    return deck(f"hit m_p2 up {q * 1e15:.6g} fC, CLK falls {EDGE_DELAY * 1e9:g} ns later", FLOP,
+                sources, start + LAST_CHECK, HOLD_STEP, measures)
+
+
+def after_write_deck(q: float) -> str:
+    """Write 0, then 1 through D while GATE is high, let GATE fall and hit p2 up 0.5 ns later."""
+    sources = [f"vgate gate 0 {wave(1, [GATE_CAPTURE])}", f"vd d 0 {wave(0, [D_RISE])}",
+               hit("ihit", "p2", "up", q, WRITE_HIT)]
+    # coarse steps over the write move this figure by several percent; these corners cap the
+    # steps at 20 ps over the write only, because a cap for the whole run takes about 30 s a run
+    sources += marks([k * MARK_STEP for k in range(1, round(WRITE_SPAN / MARK_STEP) + 1)])
+    return deck(f"hit p2 up {q * 1e15:.6g} fC after a write", LATCH, sources,
+                WRITE_HIT + LAST_CHECK, AFTER_STEP, end_measures(WRITE_HIT))
+
+
+def simulate(folder: Path, decks: dict[str, str]) -> dict[str, dict]:
+    names = list(decks)
+    jobs = [ngspice.Job(decks[n], folder / n) for n in names]
+    return dict(zip(names, ngspice.run_all(jobs)))
+
+
+def verdict(values: dict, stored=STORED) -> str:
+    """kept or flipped, from the side of VDD/2 of every storage node of STORED at the last
+    check."""
+    half = corner().vdd / 2
+    high = {n: values[f"{n}_end"] > half for n in stored}
+    if all(high[n] == bool(v) for n, v in stored.items()):
+        return "kept"
+    if all(high[n] != bool(v) for n, v in stored.items()):
+        return "flipped"
+    levels = ", ".join(f"{n} {values[f'{n}_end']:.3f} V" for n in stored)
+    pytest.fail(f"undecided {LAST_CHECK * 1e6:g} us after the hit: {levels}")
+
+
+def assert_settled(values: dict, nodes=STORED) -> None:
+    # the degraded levels creep long after GATE falls: with D = 1, p2 is 0.267 V 2 us later,
+    # 0.295 V at 20 us and 0.2965 V at 40 us against 0.2967 V at the hold's operating point;
+    # with D = 0, n1 starts near 1.06 V and reaches 0.942 V, its operating point, only after
+    # about 100 us
+    for n in nodes:
+        drift = values[f"{n}_before"] - values[f"{n}_early"]
+        assert abs(drift) < DRIFT_LIMIT, f"{n} moved {drift * 1e3:.2f} mV before the hit"
+
+
+def test_pair_n1_down_p2_up_in_the_settled_hold(tmp_path):
+    decks = {}
+    for tag, factor in (("below", BELOW), ("above", ABOVE)):
+        q = factor * PAIR
+        decks[tag] = settled_deck(f"pair n1 down p2 up {q * 1e15:.6g} fC", 1,
+                                  [("n1", "down", q / 2), ("p2", "up", q / 2)])
+    runs = simulate(tmp_path, decks)
+    for values in runs.values():
+        assert_settled(values)
+    assert {tag: verdict(values) for tag, values in runs.items()} == {"below": "kept", "above": "flipped"}
+
+
+def test_p2_up_right_after_a_write(tmp_path):
+    runs = simulate(tmp_path, {"below": after_write_deck(BELOW * AFTER_WRITE),
+                               "above": after_write_deck(ABOVE * AFTER_WRITE)})
+    assert {tag: verdict(values) for tag, values in runs.items()} == {"below": "kept", "above": "flipped"}
+
+
+def test_q_glitch_of_p2_up_in_the_settled_hold(tmp_path):
+    half = corner().vdd / 2
+    decks = {}
+    for tag, factor in (("below", BELOW), ("above", ABOVE)):
+        for d in (0, 1):
+            q = factor * GLITCH
+            decks[f"{tag}_d{d}"] = settled_deck(f"glitch p2 up {q * 1e15:.6g} fC, D {d}", d,
+                                                [("p2", "up", q)])
+    runs = simulate(tmp_path, decks)
+    for values in runs.values():
+        assert_settled(values)
+    low = {name: values["q_low"] for name, values in runs.items()}
+    verdicts = {name: verdict(values) for name, values in runs.items()}
+    assert all(v == "kept" for v in verdicts.values()), verdicts
+    assert low["below_d0"] >= half and low["below_d1"] >= half, low
+    assert low["above_d0"] < half or low["above_d1"] < half, low
+
+
+def test_p2_up_at_the_top_charge_in_the_settled_hold(tmp_path):
+    values = simulate(tmp_path, {"top": settled_deck(f"p2 up {TOP * 1e15:g} fC, D 0", 0,
+                                                     [("p2", "up", TOP)])})["top"]
+    assert_settled(values)
+    assert verdict(values) == "kept"
+
+
+def test_master_hit_at_the_top_charge_then_clk_falls(tmp_path):
+    values = simulate(tmp_path, {"top": edge_deck(TOP)})["top"]
+    assert_settled(values, FLOP_STORED)
+    assert verdict(values, SLAVE) == "kept"

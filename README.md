@@ -29,8 +29,8 @@ off.** `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with 
 
 | cell | state | what |
 |---|---|---|
-| hx_dlxp_1 | drawn, characterised at tt, ss, ff | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
-| hx_dfxp_1 | drawn, characterised at tt, ss, ff | hardened rising-edge flip-flop ([cells/hx_dfxp_1](cells/hx_dfxp_1/README.md)) |
+| hx_dlxp_1 | drawn, characterised and hit at tt, ss, ff | hardened latch, transparent while GATE = 1 ([cells/hx_dlxp_1](cells/hx_dlxp_1/README.md)) |
+| hx_dfxp_1 | drawn, characterised and hit at tt, ss, ff | hardened rising-edge flip-flop ([cells/hx_dfxp_1](cells/hx_dfxp_1/README.md)) |
 | hx_dfxp_2, hx_tapfill_1/2/4, hx_tie, hx_decap_4/8, hx_ant_1, hx_spare_1 | not built | listed in signoff/pending |
 
 Every cell is drawn by lclayout from netlists of parts (`cells/parts/`), assembled and joined in
@@ -187,8 +187,9 @@ states after a write; runs from the operating point are the references of the se
 A node that the reference holds at a rail (an n-half node at 0, a p-half node at 1) agrees when
 it is within 50 mV of the reference. A degraded node (an n-half node at 1, a p-half node at 0)
 agrees when it is within 50 mV of the reference, beyond it toward its rail, or on its value's
-side of VDD/2, because degraded levels creep for microseconds: 1 fC on a settled n-high node
-leaves it 65 mV low after 1 us. The run is decided, kept or flipped, at the first check at
+side of VDD/2, because degraded levels creep for microseconds: 1 fC on n1 of the settled
+extracted hx_dlxp_1 storing 1 (tt) leaves it at 0.879 V 1 us later, 68 mV below its settled
+0.947 V. The run is decided, kept or flipped, at the first check at
 which every node of the judged section agrees with one reference there and at the check before;
 the run stops at that check. A run still undecided at 1 us, an ngspice error, and a missing or
 garbled value fail the bench, naming the case.
@@ -224,6 +225,12 @@ decision rule at each of its thresholds, the picks, the figures, the failures of
 two runs against a hand calculation. The bench's current source, integrated in ngspice, gives
 the charge within 1% and peaks at ln(tau_r/tau_d) tau_r tau_d / (tau_r - tau_d) within 5%; a lone
 166.7 fF node with an ideal latch threshold at VDD/2 flips at C VDD/2 = 100 fC within 5%.
+`tests/test_qcrit_second_sim.py` checks five of the bench's figures at tt with decks of its own,
+each a continuous run that writes the state and hits it, after 100 us of hold for the settled
+figures. On hx_dlxp_1 the pair n1 + p2, the glitch of Q from p2 and p2 0.5 ns after a write
+each keep the state (or Q) at 0.95 times the bench's charge and flip (or cross) at 1.05 times,
+and p2 at 5 pC keeps it. On hx_dfxp_1, m_p2 at 5 pC with CLK falling 1 ns later leaves the
+slave holding its value.
 
 Not built: the search of the clock rate at which the flop stays hard (`hard_fmax_ghz`) and the
 spacing of the sensitive pairs in the layout (`sensitive_spacing_min_um`).
@@ -242,13 +249,19 @@ sign-off figures of 2026-12-21; later runs may differ.
 | assembly of hx_dfxp_1 | 6.1 s, arrangement 1 of 2, two stages, 16 joins (14 nets, ck and ckn in two pieces) | `python layout/assemble.py hx_dfxp_1` |
 | hx_dfxp_1 width and area | 70 sites, 33.6 x 3.78 um = 127.01 um2; 2.41 x sg13g2_dfrbp_1 (52.62 um2) | `make gds` |
 | characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
-| hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.23 GHz (tt), 1.17 against 1.96 GHz (ss): 0.566 and 0.600, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
+| hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
 | hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |
+| hx_dlxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold; pairs 18.07 / 15.30 / 20.65 fC; output glitch from 10.8 / 7.7 / 16.2 fC; least flipping charge 0.5 ns after a write 2176 / 80.8 fC / none | `signoff run`, qcrit_hx_dlxp_1 |
+| hx_dfxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold, none with CLK falling after a master hit; pairs 18.07 / 15.82 / 21.35 fC; output glitch from 12.3 / 8.8 / 17.4 fC; least flipping charge 0.5 ns after a write 37.6 / 16.4 / 191.8 fC | `signoff run`, qcrit_hx_dfxp_1 |
+| qcrit bench, one corner, run alone on 6 cores | hx_dlxp_1 91 / 125 / 75 core-seconds, hx_dfxp_1 462 / 493 / 369 (tt / ss / ff); about 2 ms a time point and 200 time points a hit run | `python -m persistcells.benches.qcrit` with signoff's environment |
 | characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 201 s on 2 | `make lib` (8 cores); the two `.ci/run` below (2 cores) |
 | the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |
 | `signoff run signoff/persistcells.toml` | SIGNOFF OPEN, every open item in signoff/pending; hx_dlxp_1 passes drc, abutment, lvs, pex, lef, original, rebuilt, liberty and logic at tt, ss and ff, and every arcs item but seven energy items ('tool:' rows); 63 to 69 s on 2 cores | `make check` |
 | `.ci/run` on a clean clone, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | hx_dlxp_1 alone: commit 8cc3386, 661 s; commit 4b52a57, 799 s. With hx_dfxp_1, commit 60a2407: 2872 s (venv 61 s, build 2003 s with characterisation 1961 s, tests 49 s, signoff 759 s with its spec benches 676 s) | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit 60a2407 | hx_dlxp_1 182, 153, 198 s; hx_dfxp_1 521, 468, 439 s (tt, ss, ff) | the `.ci/run` above |
+| `.ci/run` with the qcrit benches, commit defe771, same conditions | 2975 s: venv 53 s, build 1599 s, tests 45 s (448 passed), signoff 1277 s with its spec check 1266 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
+| characterisation on 2 cores, commit defe771 | hx_dlxp_1 164, 150, 128 s; hx_dfxp_1 393, 415, 314 s (tt, ss, ff) | the `.ci/run` above |
+| spec benches on 2 cores, commit defe771 | toggle_hx_dfxp_1 292 and 339 s (tt, ss), qcrit_hx_dfxp_1 425, 536, 337 s, qcrit_hx_dlxp_1 74, 93, 56 s (tt, ss, ff), side by side with the rest of signoff | the `.ci/run` above |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
 three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
@@ -258,6 +271,12 @@ options and 0.56 s to start each ngspice process. hx_dfxp_1 takes 24 minutes on 
 6 to 7 minutes estimated before it was drawn: its constraint trials run 1.2 s each (a capture
 before every trial and 20 ns after it), and its 14 events each run twice for 20 us, once beside
 a twin without the event's edge (signoff/pending project:budget:characterisation).
+
+The spec-bench line (12 minutes for toggle, clkcap and qcrit, before qcrit was measured) is
+rebuilt the same way. A hit run of hx_dfxp_1 takes about 200 time points at about 2 ms each;
+qcrit takes 1615 core-seconds for both cells at three corners, 13.5 minutes on 2 cores, and
+toggle 431 core-seconds at tt. Side by side in the CI run of commit defe771 the spec check took
+21 minutes and the whole CI 50 (signoff/pending project:budget:spec).
 
 A section in one lclayout run was tried first and dropped: routed in poly and Metal1 only it did
 not finish (1,000 router iterations, 7 minutes); with Metal2 it routed in 11 s but left Metal2

@@ -9,14 +9,14 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the stack depth is the step 5 sizing study |
 | R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
 | R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. Run: a copy of the project with one RECT of lef/hx_dlxp_1.lef moved by 0.05 um, `signoff run signoff/persistcells.toml --only rebuilt`: "FAIL rebuilt ... lef/hx_dlxp_1.lef: differs from build/lef/hx_dlxp_1.lef". | answered for LEF; Liberty and Verilog join [[rebuilt]] in step 2 |
-| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.566 at tt and 0.600 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); wiring is step 5a, sizing 5b |
-| R5 | run counts of the critical-charge search and characterisation | Characterisation: R12. Critical charge: every state is written and settled once per cell, corner, section, value and D level (4 for hx_dlxp_1, 8 for hx_dfxp_1), and each hit restarts from the saved node voltages (`.ic`) of the settled state or of one of six times after the write (`persistcells/benches/qcrit.py`). The runs of one state share one ngspice process and each bisection runs inside one process. `signoff run` (8 cores): hx_dlxp_1 47, 61 and 44 ngspice processes with 311, 466 and 284 hit runs, hx_dfxp_1 114, 129 and 94 processes with 1003, 1228 and 778 hit runs (tt, ss, ff). | answered; the CI minutes are R11 |
+| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.570 at tt and 0.605 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); wiring is step 5a, sizing 5b |
+| R5 | run counts of the critical-charge search and characterisation | Characterisation: R12. Critical charge: every state is written and settled once per cell, corner, section, value and D level (4 for hx_dlxp_1, 8 for hx_dfxp_1), and each hit restarts from the saved node voltages (`.ic`) of the settled state or of one of six times after the write (`persistcells/benches/qcrit.py`). The runs of one state share one ngspice process and each bisection runs inside one process. `signoff run` (2026-12-21, 6 cores): hx_dlxp_1 43, 57 and 40 ngspice processes with 311, 466 and 284 hit runs, hx_dfxp_1 110, 125 and 90 processes with 1003, 1228 and 778 hit runs (tt, ss, ff). | answered; the CI minutes are R11 |
 | R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15). `qcrit_hx_dfxp_1` prints the least flipping charge of every node 0.5, 1, 2, 5, 20 and 100 ns after the capturing edge, the data of the clock rate at which the flop stays hard; the search of that rate (`hard_fmax_ghz`) is not built. | open: hard_fmax_ghz (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
 | R7 | a hit judged at a fixed time reads a slow recovery as a flip | The bench compares the hit section's nodes with the run without a hit and the opposite state's run at checks from 2 ns to 1 us after the hit; a rail node must be within 50 mV, a degraded node within 50 mV, beyond it or on its side of VDD/2, at two checks in a row (README, "Critical charge"). An undecided run at 1 us, an ngspice error or a missing value fails the bench naming the case. `tests/test_qcrit.py::test_decision_at_each_threshold` puts each node just inside and just past its limit; `signoff run` decided every run of both cells at tt, ss and ff. | answered |
 | R8 | storage nodes vanish from the top cell under a layout fault | The fix-up labels n1 n2 p1 p2 on their Metal1 in the top cell with no pin shape; tests/test_layout.py checks the labels against storage.toml and fails on a node missing from the layout. `signoff run`: lvs matches 6 ports (D GATE Q Q_N VDD VSS), so the labels are not taken as ports. | answered |
 | R9 | layout time of three section variants | One half-section part is laid out once per build (3.6 to 4.1 s) and placed twice; input stage and buffers are separate parts; tries are counted (three). | answered for hx_dlxp_1 |
 | R10 | steps too large | This step ends with `signoff run` in CI and signoff/pending rows. | answered |
-| R11 | the critical-charge bench's run count overruns the CI budget | Each hit run stops at the check where it is decided (ngspice stop and resume), so a kept run ends 4 ns after the hit; hits after a write and pairs are screened at 5 pC and only flipping cases are bisected. Measured on 8 cores (`signoff run`, 2026-12-21): a hit run takes 0.25 s (settled) to 0.6 s (a master hit followed by a falling clock), about 2 ms a time point; 0.6 s to start each ngspice process; hx_dfxp_1 takes 383 to 591 core-seconds a corner and hx_dlxp_1 82 to 126. The spec line of the CI budget is rebuilt in the README ("Figures"). | answered; the CI total is in signoff/pending project:budget:qcrit |
+| R11 | the critical-charge bench's run count overruns the CI budget | Each hit run stops at the check where it is decided (ngspice stop and resume), so a kept run ends 4 ns after the hit; hits after a write and pairs are screened at 5 pC and only flipping cases are bisected. Measured on this machine (2026-12-21): a hit run of hx_dfxp_1 takes 200 time points on average at about 2 ms each, 0.25 s (settled) to 0.6 s (a master hit followed by a falling clock); each ngspice process takes 0.6 s to start. Run alone at each corner on 6 cores, the bench took 462 (tt), 493 (ss) and 369 (ff) core-seconds for hx_dfxp_1 and 91, 125 and 75 for hx_dlxp_1: 1615 core-seconds for both cells at three corners, 13.5 minutes on 2 cores. The spec line of the CI budget is rebuilt in the README ("Figures"). | answered; the CI total is in signoff/pending project:budget:qcrit |
 | R12 | characterisation on the kit's grids is about 4,500 runs for three cells at three corners | Delay tables on the kit's own 7x7 points; constraint tables 3x3 (D slew by GATE slew, 0.0186, 0.516 and 2.507 ns); the first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour; every round of searches runs as one batch, one deck per core. hx_dlxp_1: 628 to 640 ngspice runs a corner (README, "Characterisation", with the wall times on 8 and on 2 cores). | answered for hx_dlxp_1 |
 | R13 | single_flips would count master-hit-then-edge cases | Kept as the user's case 1 asks: `qcrit_hx_dfxp_1` repeats every settled master hit with CLK falling 0.25, 1 and 4 ns after it and judges the slave; a flip there counts in `single_flips` and is printed on its own as `edge_flips`. `tests/test_qcrit.py::test_an_edge_flip_counts_in_single_flips_and_edge_flips` shows both move for an edge flip, and `test_a_settled_flip_counts_in_single_flips_only` that a settled flip moves only the first. `signoff run`: no edge flip at tt, ss or ff. | answered |
 | R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |

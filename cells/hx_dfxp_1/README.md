@@ -105,8 +105,8 @@ both. `signoff run` (2026-12-21) gave:
 
 | corner | fmax (GHz) | sg13g2_dfrbp_1 (GHz) | ratio | CLK (fF) | sg13g2_dfrbp_1 (fF) | ratio |
 |---|---|---|---|---|---|---|
-| tt | 1.83 | 3.23 | 0.566 | 2.08 | 2.67 | 0.779 |
-| ss | 1.17 | 1.96 | 0.600 | 1.94 | 2.38 | 0.813 |
+| tt | 1.83 | 3.21 | 0.570 | 2.08 | 2.67 | 0.779 |
+| ss | 1.17 | 1.94 | 0.605 | 1.94 | 2.38 | 0.813 |
 | ff | not run | | | 2.26 | 3.01 | 0.748 |
 
 The specification asks a toggle ratio of at least 1.0 at tt and ss, so the row is a miss
@@ -114,8 +114,92 @@ The specification asks a toggle ratio of at least 1.0 at tt and ss, so the row i
 the kit's, and the extraction makes CLK to Q 1.5 to 1.7 times slower than the schematic. Run by
 hand on the schematic hx_dfxp_1 against the same extracted kit flop, the bench gave 4.15 GHz at
 tt (ratio 1.28) and 2.53 GHz at ss (1.29), with its first settings of 12 steps from a 2 ns
-bracket, a 10 ps step cap and a 40 ns settle. Its present settings are 10 steps from a 1.5 ns
-bracket, a 50 ps step cap and a 20 ns settle.
+bracket, a 10 ps step cap and a 40 ns settle. Its present settings are 8 steps from a 1.5 ns
+bracket, a 100 ps step cap and a 20 ns settle, taken to make room for the critical-charge bench
+in CI: at tt on 2 cores the bench took 431 core-seconds with a 100 ps cap against 472 with
+50 ps, with the same ratio (0.566). With 8 steps the passing end of the last bracket gives 0.570
+at tt and 0.605 at ss, against 0.566 and 0.600 with 10.
 
 The clock capacitance of the bench counts only the charge during the ramp. The Liberty's
 2.72 fF (tt) counts it over the whole event window.
+
+## Critical charge
+
+`qcrit_hx_dfxp_1` (`persistcells/benches/qcrit.py`; the project README, "Critical charge")
+hits every storage node of the extracted flop with the double-exponential current of 200 ps and
+50 ps. Figures of `signoff run signoff/persistcells.toml` of 2026-12-21 (6 cores), read from `build/signoff/persistcells/spec/qcrit_hx_dfxp_1/CORNER.../command.log`, in fC;
+"none" means that no charge up to 5 pC had the effect.
+
+No single storage-node hit up to 5 pC flips the settled flop at tt, ss or ff, in either value
+and with D equal or opposite, and no master hit followed by CLK falling 0.25, 1 or 4 ns later
+leaves the slave wrong or split (`single_flips` = 0, `edge_flips` = 0): both locked rows are
+met. Output glitch is the least charge at which Q or Q_N crosses VDD/2 while the flop keeps its
+state; master hits, made while CLK is high and the slave is transparent, move neither output
+across VDD/2.
+
+| node | settled, tt / ss / ff | output glitch, tt / ss / ff |
+|---|---|---|
+| m_n1 | none / none / none | none / none / none |
+| m_n2 | none / none / none | none / none / none |
+| m_p1 | none / none / none | none / none / none |
+| m_p2 | none / none / none | none / none / none |
+| s_n1 | none / none / none | 24.81 / 15.77 / 33.54 |
+| s_n2 | none / none / none | 23.59 / 15 / 32.71 |
+| s_p1 | none / none / none | 12.9 / 9.303 / 18.34 |
+| s_p2 | none / none / none | 12.27 / 8.847 / 17.44 |
+
+Right after a write the flop is far softer. The least flipping charge of each node at each time
+after the capturing edge (CLK rising for the master, CLK falling for the slave), over both
+values and both D levels:
+
+| node | 0.5 ns | 1 ns | 2 ns | 5 ns | 20 ns | 100 ns |
+|---|---|---|---|---|---|---|
+| m_n1 (tt) | 4678 | none | none | none | none | none |
+| m_n2 (tt) | 455.7 | 594.6 | 947.4 | 2840 | none | none |
+| m_p1 (tt) | 45.88 | 70.71 | 152 | 1321 | none | none |
+| m_p2 (tt) | 37.58 | 52.41 | 89.25 | 305.7 | none | none |
+| s_n1 (tt) | 40.17 | 66.16 | 162.4 | 1047 | none | none |
+| s_n2 (tt) | none | none | none | none | none | none |
+| s_p1 (tt) | 242.2 | 916.4 | none | none | none | none |
+| s_p2 (tt) | none | none | none | none | none | none |
+| m_n1 (ss) | 775.9 | 857.4 | 1082 | 1905 | none | none |
+| m_n2 (ss) | 167.9 | 173.6 | 212 | 349.2 | 1970 | none |
+| m_p1 (ss) | 19.32 | 22.81 | 29.77 | 57.91 | 503.5 | none |
+| m_p2 (ss) | 16.36 | 18.69 | 24.38 | 41.52 | 205 | none |
+| s_n1 (ss) | 27.86 | 32.9 | 45.88 | 120.4 | 1412 | none |
+| s_n2 (ss) | none | none | none | none | none | none |
+| s_p1 (ss) | 42.93 | 66.16 | 109 | 385.8 | none | none |
+| s_p2 (ss) | none | none | none | none | none | none |
+| m_n1 (ff) | none | none | none | none | none | none |
+| m_n2 (ff) | none | none | none | none | none | none |
+| m_p1 (ff) | none | none | none | none | none | none |
+| m_p2 (ff) | 2105 | none | none | none | none | none |
+| s_n1 (ff) | 191.8 | none | none | none | none | none |
+| s_n2 (ff) | none | none | none | none | none | none |
+| s_p1 (ff) | none | none | none | none | none | none |
+| s_p2 (ff) | none | none | none | none | none | none |
+
+The D level matters most here (case 2 of doc/design_review.rst): at tt, m_p1 hit 0.5 ns after a
+write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0.
+
+Pairs, the total charge split equally between the two nodes (the stretch row asks at least
+20 fC):
+
+| pair | tt | ss | ff |
+|---|---|---|---|
+| m_n1 + m_p2 | 18.07 | 15.82 | 21.35 |
+| m_n2 + m_p1 | 18.69 | 16.36 | 21.35 |
+| s_n1 + s_p2 | 18.69 | 15.82 | 22.07 |
+| s_n2 + s_p1 | 18.69 | 16.36 | 22.07 |
+
+Every other pair of a section keeps its state at 5 pC.
+
+| corner | ngspice runs | hit runs | wall time |
+|---|---|---|---|
+| tt | 110 | 1003 | 364 s |
+| ss | 125 | 1228 | 404 s |
+| ff | 90 | 778 | 296 s |
+
+The three corners, the three of hx_dlxp_1 and the rest of the signoff run shared 6 cores. An
+earlier run of the same code with 6 searches to a deck, `--only spec` on 8 cores, gave the same
+figures.

@@ -244,9 +244,56 @@ the states). Figures of the characterisation of 2026-12-21 (`make lib` on an 8-c
 - Signoff's energy items for Q and Q_N (and GATE at ff with D = Q = 0) take a window of
   nanoseconds and disagree: 'tool:' rows in signoff/pending.
 
+## Critical charge (extracted)
+
+`qcrit_hx_dlxp_1` (`persistcells/benches/qcrit.py`; the project README, "Critical charge")
+hits every storage node of the extracted latch with the double-exponential current of 200 ps
+and 50 ps. Figures of `signoff run signoff/persistcells.toml` of 2026-12-21 (6 cores), read
+from `build/signoff/persistcells/spec/qcrit_hx_dlxp_1/CORNER.../command.log`, in
+fC; "none" means that no charge up to 5 pC had the effect.
+
+No single storage-node hit up to 5 pC flips the settled latch at tt, ss or ff, in either value
+and with D equal or opposite (`single_flips` = 0): both locked rows are met. The outputs still
+glitch: Q or Q_N crosses VDD/2 at about 8 to 34 fC while the latch keeps its state.
+
+| node | settled, tt / ss / ff | output glitch, tt / ss / ff |
+|---|---|---|
+| n1 | none / none / none | 24.81 / 15.77 / 33.54 |
+| n2 | none / none / none | 23.59 / 15 / 32.71 |
+| p1 | none / none / none | 11.67 / 8.413 / 17.01 |
+| p2 | none / none / none | 10.82 / 7.744 / 16.18 |
+
+Right after a write, the least flipping charge of each node at each time after GATE falls,
+over both values and both D levels:
+
+| node | 0.5 ns | 1 ns | 2 ns | 5 ns | 20 ns | 100 ns |
+|---|---|---|---|---|---|---|
+| n1 (tt) | none | none | none | none | none | none |
+| n2 (tt) | none | none | none | none | none | none |
+| p1 (tt) | 3706 | none | none | none | none | none |
+| p2 (tt) | 2176 | 3244 | none | none | none | none |
+| n1 (ss) | 750.5 | 916.4 | 1278 | 2840 | none | none |
+| n2 (ss) | none | none | none | none | none | none |
+| p1 (ss) | 89.25 | 120.4 | 219.2 | 857.4 | none | none |
+| p2 (ss) | 80.78 | 89.25 | 109 | 191.8 | 1460 | none |
+| n1 (ff) | none | none | none | none | none | none |
+| n2 (ff) | none | none | none | none | none | none |
+| p1 (ff) | none | none | none | none | none | none |
+| p2 (ff) | none | none | none | none | none | none |
+
+Pairs, the total charge split equally between the two nodes:
+
+| pair | tt | ss | ff |
+|---|---|---|---|
+| n1 + p2 | 18.07 | 15.3 | 20.65 |
+| n2 + p1 | 18.07 | 15.3 | 20.65 |
+
+Every other pair keeps its state at 5 pC. The bench took 43, 57 and 40 ngspice runs with 311,
+466 and 284 hit runs, 38, 74 and 70 s at tt, ss and ff, sharing 6 cores with the rest of the
+signoff run.
+
 ## Not run
 
-- ff corner (the decks take it: `--corners ff`), and any hit at ss or ff.
-- The study in "Runs" is schematic only; the extracted netlist is characterised ("Liberty") but
-  not hit.
-- Hits on a stored 0, pair hits, hits at speed (hard_fmax), Monte Carlo.
+- The schematic study in "Runs" at ff (the decks take it: `--corners ff`), and its hits at ss or
+  ff; the extracted latch is hit at all three corners ("Critical charge (extracted)").
+- Hits at speed (hard_fmax), Monte Carlo.
