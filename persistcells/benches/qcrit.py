@@ -240,8 +240,8 @@ def write_waves(dut: Dut, state: State) -> Write:
 
 def time_points(write: Write) -> list[float]:
     """Times the write run must step on: every FINE_STEP until FINE_AFTER past the capture.
-    The nodes creep after every edge of the write, and 100 ps steps there moved the critical
-    charge after a write by 2.5 to 7 %."""
+    The nodes creep after every edge of the write, and 100 ps steps there moved the least
+    charge after a write by 2.6 %."""
     count = math.ceil((write.capture + FINE_AFTER) / FINE_STEP)
     return [k * FINE_STEP for k in range(1, count + 1)]
 

@@ -168,7 +168,8 @@ to the stored value or opposite). It is written through D and the clock: the clo
 the first section transparent and toggles at 2 and 4 ns, which writes the other value; D moves
 to the value at 5 ns; the clock toggles at 8 ns and every 4 ns until the section holds; D takes
 its hold level 0.3 ns after that capturing edge. The write steps at most 20 ps until 2 ns after
-the capture, because 100 ps steps there moved the charges after a write by 2.5 to 7%. The node
+the capture: steps of 100 ps there moved the least charge after a write by 2.6%, and steps of up
+to 10 ns by 7.8% (hx_dlxp_1, tt; 10 ps and 20 ps gave the same figures). The node
 voltages are read 0.5, 1, 2, 5, 20 and 100 ns after the capture, and the settled state is the
 operating point solved from node sets taken at 100 ns. Every hit starts from one of these saved
 states (`.ic` on every node of the cell) at time 0, with D and the clock at their levels.
@@ -181,7 +182,7 @@ states (`.ic` on every node of the cell) at time 0, with D and the clock at thei
 | pair | every pair of storage nodes of a holding section, the charge split equally | 5 pC | as after a write |
 
 A run is compared with two references at checks 2, 4, 8 ... 512 ns and 1 us after the hit (for
-an edge case from 1 ns after the clock edge): the run without a hit from the same state (kept)
+an edge case from 1 ns after the clock edge, and no earlier than 2 ns): the run without a hit from the same state (kept)
 and the run of the opposite state (flipped). The write run, continued, is the reference of the
 states after a write; runs from the operating point are the references of the settled states.
 A node that the reference holds at a rail (an n-half node at 0, a p-half node at 1) agrees when

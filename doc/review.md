@@ -24,7 +24,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
 | R17 | the assembler finds no joins at weak-stack depth 6 | Moved to the layout headroom step (5a). hx_dfxp_1 is drawn at the landed depth of 2. Its 14 joins were not found by one search, so the assembler now joins in stages: the first four parts as in the latch, then the rest with the first stage's wires kept. `cells/hx_dfxp_1/layout.toml` records this. | open: step 5a |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
-| case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. | answered |
+| case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
 | L2 | lclayout's spacing model misses a contact pad next to another pad (0.30 um pads on 0.42 um tracks: M1.b, Gat.b) | The tech file routes rows at pad + space (0.48 um) and widens each cut's conflict margin; parts pass the kit's DRC. | answered for the three parts |
 | L3 | one metal layer cannot join the two halves of a section (their nets cross) | Joins use Metal2 stubs and Metal3 trunks; the cell's LEF carries them as OBS. A block's router then finds Metal2 and Metal3 blocked over parts of the cell. | open: routability is shown in step 7 (shreg16) |

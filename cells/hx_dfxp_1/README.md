@@ -127,8 +127,9 @@ The clock capacitance of the bench counts only the charge during the ramp. The L
 
 `qcrit_hx_dfxp_1` (`persistcells/benches/qcrit.py`; the project README, "Critical charge")
 hits every storage node of the extracted flop with the double-exponential current of 200 ps and
-50 ps. Figures of `signoff run signoff/persistcells.toml` of 2026-12-21 (6 cores), read from `build/signoff/persistcells/spec/qcrit_hx_dfxp_1/CORNER.../command.log`, in fC;
-"none" means that no charge up to 5 pC had the effect.
+50 ps. Figures of `signoff run signoff/persistcells.toml` of 2026-12-21 (6 cores), read from
+`build/signoff/persistcells/spec/qcrit_hx_dfxp_1/CORNER.../command.log`, in fC; "none" means
+that no charge up to 5 pC had the effect.
 
 No single storage-node hit up to 5 pC flips the settled flop at tt, ss or ff, in either value
 and with D equal or opposite, and no master hit followed by CLK falling 0.25, 1 or 4 ns later
