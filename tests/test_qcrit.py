@@ -10,7 +10,7 @@ import pytest
 
 from bench_helpers import command, environment, fake_ngspice
 from persistcells import benches, ngspice
-from persistcells.benches import BenchError, Setting, hits, qcrit
+from persistcells.benches import BenchError, Setting, hits, qcrit, qcrit_screen
 from persistcells.characterise.cell import Section
 
 CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
@@ -397,3 +397,14 @@ def test_reference_must_end_in_its_state(tmp_path, levels, delay, message):
     else:
         with pytest.raises(BenchError, match=message):
             bench.keep_reference(origin, delay, values, "r", 2)
+
+
+# the screen study
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_study_names_only_flips_below_a_kept_top(order):
+    below = {q: outcome("flipped" if q == 200e-15 else "kept") for q in qcrit.CHARGES}
+    ladders = {"caught": {q: outcome("flipped") for q in qcrit.CHARGES},
+               "missed": dict(list(below.items())[::order]),
+               "kept": {q: outcome("kept") for q in qcrit.CHARGES}}
+    assert qcrit_screen.missed(ladders) == ["missed"]

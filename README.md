@@ -80,7 +80,7 @@ nodes.
 | `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
 | `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`) and sharing edge timing and measures (`events.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
 | `persistcells/wiring.py` | wiring capacitance of the storage and clock nets from the extracted netlist, and the clock-to-Q delay of the schematic beside the extracted netlist at tt |
-| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1), `clkcap.py` (CLK charge over its swing) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below) |
+| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1), `clkcap.py` (CLK charge over its swing) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below); `qcrit_screen.py`, a study of that bench's 5 pC screen |
 | `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
 | `persistcells/verilog.py` | Verilog models with specify blocks |
 | `persistcells/compare.py` | a cell beside the kit cell it replaces, from both Liberty files |
@@ -218,8 +218,10 @@ The bench prints, in fC, where 5000 means that no charge up to 5 pC had the effe
 It also writes the list of cases that flip, and the time of each round, to its log
 (`build/signoff/persistcells/spec/qcrit_CELL/CORNER.../command.log`). The cases after a write
 are screened at 5 pC only, as the pairs are, so a case that kept its state at 5 pC but would flip
-at a lower charge is not seen. At tt, a run of hx_dfxp_1 with all five charges after a write
-found flips in the same 27 cases as the screen.
+at a lower charge is not seen. `python -m persistcells.benches.qcrit_screen CELL`, in signoff's
+environment and not run by signoff, hits every case after a write and every pair at all five
+charges. On both cells at tt, ss and ff (2026-12-21) it found flips in the same cases as the
+screen: 35, 60 and 10 for hx_dfxp_1, 7, 24 and 4 for hx_dlxp_1.
 
 `tests/test_qcrit.py` checks the bench's own code: the direction of a hit from a netlist, the
 decision rule at each of its thresholds, the picks, the figures, the failures of the command, and
