@@ -116,6 +116,27 @@ def header(corner: Corner, kit: str = KIT) -> str:
     ]) + "\n"
 
 
+NODE_RE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def node_file(text: str) -> dict[str, float]:
+    """Node name -> voltage of a file that `wrnodev` wrote."""
+    out = {}
+    for line in text.splitlines():
+        line = line.strip()
+        m = NODE_RE.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise NgspiceError(f"garbled value in a node file: {line}") from None
+        elif line and not line.startswith("*"):
+            raise NgspiceError(f"unread line in a node file: {line}")
+    if not out:
+        raise NgspiceError("a node file holds no node")
+    return out
+
+
 def expected_names(deck: str) -> list[str]:
     """Lower-case names that DECK measures or echoes as `name = value`."""
     return [n.lower() for n in MEAS_RE.findall(deck) + ECHO_RE.findall(deck)]

@@ -22,6 +22,17 @@ class Subckt:
         self.ports = ports
         self.devices = []    # (name, [d, g, s, b], model, {param: value})
         self.instances = []  # (name, [nets], subckt name)
+        self.passives = []   # (name, [a, b], value), read only where asked
+
+    def nets(self):
+        """Every net of the subcircuit, ports first, then in the order they appear."""
+        out, seen = [], set()
+        groups = [self.ports] + [nets for _, nets, *_ in self.devices + self.instances + self.passives]
+        for net in (n for group in groups for n in group):
+            if key(net) not in seen:
+                seen.add(key(net))
+                out.append(net)
+        return out
 
 
 def logical_lines(path):
@@ -48,8 +59,9 @@ def logical_lines(path):
     return lines
 
 
-def read(path):
-    """{key(name): Subckt} of every subcircuit in the file and its includes."""
+def read(path, passives=False):
+    """{key(name): Subckt} of every subcircuit in the file and its includes. Capacitors and
+    resistors are an error unless PASSIVES asks for them (an extracted netlist's wiring)."""
     subckts, current = {}, None
     for line in logical_lines(path):
         words = line.split()
@@ -75,6 +87,8 @@ def read(path):
         elif head[0] == "x":
             nets = [w for w in words[1:] if "=" not in w]
             current.instances.append((words[0], nets[:-1], nets[-1]))
+        elif passives and head[0] in "cr" and len(words) >= 4:
+            current.passives.append((words[0], words[1:3], words[3]))
         else:
             raise SpiceError(f"{path}: unread line in {current.name}: {line}")
     if current is not None:

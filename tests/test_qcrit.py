@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from bench_helpers import command, environment, fake_ngspice
-from persistcells import benches, ngspice
+from persistcells import benches, ngspice, spice
 from persistcells.benches import BenchError, Setting, hits, qcrit, qcrit_screen
 from persistcells.characterise.cell import Section
 
@@ -40,10 +40,17 @@ def test_node_without_diffusion_or_net_fails(node, message):
 
 
 def test_missing_subckt_or_netlist_fails(tmp_path):
-    with pytest.raises(BenchError, match="no complete .subckt nothere"):
+    with pytest.raises(BenchError, match="no .subckt nothere"):
         hits.directions(CASES / "diffusion.spice", "nothere", ["nn"])
-    with pytest.raises(BenchError, match="no netlist"):
+    with pytest.raises(BenchError, match="cannot read"):
         hits.directions(tmp_path / "absent.spice", "diffusion", ["nn"])
+
+
+def test_wiring_is_read_only_where_asked():
+    with pytest.raises(spice.SpiceError, match="unread line in diffusion: C1 gg VSS 1f"):
+        spice.read(CASES / "diffusion.spice")
+    found = spice.read(CASES / "diffusion.spice", passives=True)["diffusion"]
+    assert found.passives == [("C1", ["gg", "VSS"], "1f")]
 
 
 def test_inner_nets_leave_out_the_ports():
@@ -260,9 +267,10 @@ def test_no_flip_reads_5000_and_the_range_is_the_top_charge():
 # node files
 
 @pytest.mark.parametrize("text, message", [
-    (".ic v(xdut.n1) = abc\n", "garbled line"),
-    (".ic v(xdut.n1) = 1.0\nsomething else\n", "unread line: something else"),
-    ("* Intermediate Transient Solution\n", "no voltage of xdut.n1"),
+    (".ic v(xdut.n1) = abc\n", "garbled value in a node file"),
+    (".ic v(xdut.n1) = 1.0\nsomething else\n", "unread line in a node file: something else"),
+    ("* Intermediate Transient Solution\n", "holds no node"),
+    (".ic v(xdut.n2) = 1.0\n", "no voltage of xdut.n1"),
 ])
 def test_bad_node_file_fails(tmp_path, text, message):
     (tmp_path / "op.nodes").write_text(text)

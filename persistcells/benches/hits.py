@@ -6,17 +6,14 @@ from time 0. A node whose net has n-type source/drain diffusion is pulled down, 
 diffusion is pulled up, and one with both is hit both ways.
 """
 
-import re
 from pathlib import Path
 
+from persistcells import spice
 from persistcells.benches import BenchError
 
 DOWN, UP = "down", "up"
 TOLERANCE = 0.05        # V, agreement of a node with its reference
 UNBOUNDED = 1e3         # V, the open end of a one-sided window
-
-# the kit's MOS devices by the type of their source/drain diffusion
-DIFFUSION = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_pmos": "p"}
 
 
 class HitError(BenchError):
@@ -35,51 +32,30 @@ def exp_vector(q: float, tau_r: float, tau_d: float) -> str:
 
 # direction
 
-def subckt_lines(netlist: Path, cell: str) -> list[str]:
-    """The lines of .subckt CELL in NETLIST, continuation lines joined."""
+def subckt(netlist: Path, cell: str) -> spice.Subckt:
+    """.subckt CELL of NETLIST, with its capacitors and resistors."""
     try:
-        text = re.sub(r"\n\+", " ", netlist.read_text())
-    except FileNotFoundError:
-        raise HitError(f"no netlist {netlist}") from None
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-        elif head == ".ends" and inside:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise HitError(f"{netlist}: no complete .subckt {cell}")
-
-
-def diffusions(netlist: Path, cell: str) -> dict[str, set[str]]:
-    """Net (lower case) -> the diffusion types of the MOS sources and drains on it."""
-    out: dict[str, set[str]] = {}
-    for line in subckt_lines(netlist, cell):
-        words = line.split()
-        if not words[0].lower().startswith(("x", "m")) or len(words) < 6:
-            continue
-        model = words[5].lower()
-        if model not in DIFFUSION:
-            continue
-        for net in (words[1], words[3]):
-            out.setdefault(net.lower(), set()).add(DIFFUSION[model])
-    return out
+        found = spice.read(netlist, passives=True).get(spice.key(cell))
+    except spice.SpiceError as err:
+        raise HitError(str(err)) from None
+    if found is None:
+        raise HitError(f"{netlist}: no .subckt {cell}")
+    return found
 
 
 def directions(netlist: Path, cell: str, nodes) -> dict[str, tuple[str, ...]]:
     """Each storage node's hit directions: down for n diffusion, up for p, both for both."""
-    found = diffusions(netlist, cell)
-    nets = {w.lower() for line in subckt_lines(netlist, cell) for w in line.split()[1:]}
+    found = subckt(netlist, cell)
+    diffusion: dict[str, set[str]] = {}
+    for _, (drain, _, source, _), model, _ in found.devices:
+        for net in (drain, source):
+            diffusion.setdefault(spice.key(net), set()).add(spice.KIT_DEVICES[model])
+    nets = {spice.key(n) for n in found.nets()}
     out = {}
     for node in nodes:
-        if node.lower() not in nets:
+        if spice.key(node) not in nets:
             raise HitError(f"{netlist}: {cell} has no net {node}")
-        kinds = found.get(node.lower())
+        kinds = diffusion.get(spice.key(node))
         if not kinds:
             raise HitError(f"{netlist}: net {node} of {cell} touches no source or drain")
         out[node] = tuple(d for d, kind in ((DOWN, "n"), (UP, "p")) if kind in kinds)

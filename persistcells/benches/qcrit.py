@@ -249,20 +249,7 @@ def time_points(write: Write) -> list[float]:
 def inner_nets(netlist: Path, cell: str, ports) -> list[str]:
     """The nets of .subckt CELL that are not its ports, in the order they first appear."""
     outside = {p.lower() for p in ports} | {"0"}
-    nets = []
-    for line in hits.subckt_lines(netlist, cell):
-        words = line.split()
-        kind = words[0][0].lower()
-        if kind == "x":
-            ends = [w for w in words[1:] if "=" not in w][:-1]
-        elif kind in "crl":
-            ends = words[1:3]
-        elif kind == "m":
-            ends = words[1:5]
-        else:
-            continue
-        nets += [w.lower() for w in ends if w.lower() not in outside and w.lower() not in nets]
-    return nets
+    return [n.lower() for n in hits.subckt(netlist, cell).nets() if n.lower() not in outside]
 
 
 def restart_nodes(dut: Dut) -> list[str]:
@@ -322,26 +309,14 @@ def pwl(wave: Wave, vdd: float) -> str:
     return text if len(wave.points) > 1 else f"{text} 1 {wave.level * vdd:g}"
 
 
-NODE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-
-
 def read_nodes(path: Path, wanted: list[str]) -> dict[str, float]:
     """The voltages of the WANTED nodes in a wrnodev file."""
     try:
-        text = path.read_text()
+        nodes = {n.lower(): v for n, v in ngspice.node_file(path.read_text()).items()}
     except FileNotFoundError:
         raise BenchError(f"no node file {path}") from None
-    nodes = {}
-    for line in text.splitlines():
-        line = line.strip()
-        m = NODE_LINE.match(line)
-        if m:
-            try:
-                nodes[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                raise BenchError(f"{path}: garbled line: {line}") from None
-        elif line and not line.startswith("*"):
-            raise BenchError(f"{path}: unread line: {line}")
+    except ngspice.NgspiceError as err:
+        raise BenchError(f"{path}: {err}") from None
     missing = [n for n in wanted if n not in nodes]
     if missing:
         raise BenchError(f"{path}: no voltage of {', '.join(missing)}")
@@ -621,6 +596,13 @@ class Bench:
             extremes[p] = (lo, hi)
         return Outcome(verdict, at, levels, extremes)
 
+    def ladders(self, trials: list[tuple[Case, float]]) -> dict[Case, dict[float, Outcome]]:
+        """The outcome of each (case, charge) of TRIALS, by case and charge."""
+        out: dict[Case, dict[float, Outcome]] = {}
+        for (case, q), outcome in zip(trials, self.ladder(trials)):
+            out.setdefault(case, {})[q] = outcome
+        return out
+
     def ladder(self, trials: list[tuple[Case, float]]) -> list[Outcome]:
         """Run each (case, charge), a deck per origin and at most TRIALS_PER_DECK runs."""
         self.rounds += 1
@@ -736,10 +718,8 @@ def measure(cell: str) -> dict[str, float]:
     # settled and edge cases at each charge; cases after a write and pairs at 5 pC only
     singles = every["settled"] + every["edge"]
     screened = every["after"] + every["pair"]
-    trials = [(c, q) for c in singles for q in CHARGES] + [(c, CHARGES[0]) for c in screened]
-    ladders: dict[Case, dict[float, Outcome]] = {}
-    for (case, q), outcome in zip(trials, bench.ladder(trials)):
-        ladders.setdefault(case, {})[q] = outcome
+    ladders = bench.ladders([(c, q) for c in singles for q in CHARGES]
+                            + [(c, CHARGES[0]) for c in screened])
 
     brackets = []
     for c in singles:

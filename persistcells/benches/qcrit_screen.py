@@ -27,10 +27,7 @@ def measure(cell: str) -> dict[str, float]:
     every = qcrit.cases(bench.dut)
     bench.write_states()
     screened = every["after"] + every["pair"]
-    trials = [(case, q) for case in screened for q in qcrit.CHARGES]
-    ladders: dict = {}
-    for (case, q), outcome in zip(trials, bench.ladder(trials)):
-        ladders.setdefault(case, {})[q] = outcome
+    ladders = bench.ladders([(case, q) for case in screened for q in qcrit.CHARGES])
     lost = missed(ladders)
     for case in lost:
         print(f"qcrit_screen_{cell}: missed: {case.kind}: {case.describe()}", file=sys.stderr)

@@ -7,7 +7,6 @@ and right after a write the buffers gated by the creeping degraded levels draw s
 their settled current, so neither gives the leakage of the state.
 """
 
-import re
 from pathlib import Path
 
 from persistcells import ngspice
@@ -19,7 +18,6 @@ from persistcells.characterise.events import PREP_GAP
 
 CONTINUE = 200e-9       # continued transient from the operating point
 CURRENT_AGREES = 0.05   # the continued transient's current, as a share of the point's
-IC_RE = re.compile(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class LeakageError(RuntimeError):
@@ -47,21 +45,10 @@ def write_trial(cell: Cell, key: str, state: dict, nodes_file: str) -> Trial:
 
 def nodesets(text: str) -> list[str]:
     """The .ic lines of a wrnodev file as .nodeset lines."""
-    out = []
-    for line in text.splitlines():
-        line = line.strip()
-        m = IC_RE.match(line)
-        if m:
-            try:
-                float(m.group(2))
-            except ValueError:
-                raise LeakageError(f"garbled value in a node file: {line}") from None
-            out.append(f".nodeset {m.group(1)}={m.group(2)}")
-        elif line and not line.startswith("*"):
-            raise LeakageError(f"unread line in a node file: {line}")
-    if not out:
-        raise LeakageError("a node file holds no node")
-    return out
+    try:
+        return [f".nodeset v({node})={value!r}" for node, value in ngspice.node_file(text).items()]
+    except ngspice.NgspiceError as err:
+        raise LeakageError(str(err)) from None
 
 
 def point_deck(cell: Cell, corner: ngspice.Corner, state: dict, sets: list[str]) -> str:
