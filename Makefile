@@ -2,6 +2,8 @@
 #   make          layout (parts, cells), LEF, extraction, characterisation, Liberty, Verilog, wiring -> build/
 #   make check    pytest, then `signoff run` on every configuration; prints signoff/pending
 #   make views    (developer) copy build/lef, build/lib and build/verilog into lef/, lib/, verilog/
+#   make variants (developer) the section variants of cells/variants.toml -> build/variants/;
+#                 `signoff run signoff/variants.toml` judges their drawn checks
 # Every build step writes only under build/, so a stale committed view shows in [[rebuilt]].
 
 SHELL := /bin/bash
@@ -38,7 +40,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 
 WIRING   := $(CELLS:%=build/report/%.wiring.md)
 
-.PHONY: all venv rules gds lef extract char lib verilog wiring views check test signoff pending clean
+.PHONY: all venv rules gds lef extract char lib verilog wiring views variants variant-wiring check test signoff pending clean
 all: rules gds lef extract lib verilog wiring
 
 $(STAMP): requirements.txt
@@ -55,13 +57,14 @@ rules: $(STAMP)
 	$(PY) -m persistcells.template
 
 TECH_SRC := tech/rules.toml tech/template.toml persistcells/layers.py
+LAYOUT_SRC := layout/assemble.py layout/fixup.py $(TECH_SRC) persistcells/spice.py
 build/parts/%.gds: cells/parts/%.spice tech/sg13g2_lclayout.py $(TECH_SRC) persistcells/spice.py layout/run_lclayout.py | $(STAMP)
 	@start=$$(date +%s)
 	$(PY) layout/run_lclayout.py $* --out build/parts
 	echo "time: lclayout $* $$(( $$(date +%s) - start )) s"
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml layout/assemble.py layout/fixup.py $(TECH_SRC) persistcells/spice.py $(PART_GDS)
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/layout.toml cells/$$*/storage.toml $(LAYOUT_SRC) $(PART_GDS)
 	$(PY) layout/assemble.py $* --parts build/parts --out build/gds
 
 build/lef/%.lef: build/gds/%.gds persistcells/lef.py persistcells/layers.py persistcells/files.py
@@ -110,6 +113,33 @@ views: lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Section variants (cells/variants.toml): netlists, parts, cells and LEF under build/variants/,
+# each a counted, deterministic run like the committed cells'. Not part of `make`.
+VARIANT_CELLS := $(shell python3 layout/variants.py --list cells)
+VARIANT_PARTS := $(shell python3 layout/variants.py --list parts)
+VDIR := build/variants
+VNETLISTS := $(VDIR)/netlists.stamp
+$(VNETLISTS): cells/variants.toml layout/variants.py $(wildcard cells/parts/*.spice) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) | $(STAMP)
+	$(PY) layout/variants.py --out $(VDIR)
+	touch $@
+$(VDIR)/parts/%.gds: $(VNETLISTS) tech/sg13g2_lclayout.py $(TECH_SRC) persistcells/spice.py layout/run_lclayout.py
+	$(PY) layout/run_lclayout.py $* --netlist $(VDIR)/parts/$*.spice --out $(VDIR)/parts
+variant_source = $(firstword $(filter $(CELLS),$(foreach c,$(CELLS),$(if $(filter $(c)_%,$(1)),$(c)))))
+define variant_rule
+$(VDIR)/gds/$(1).gds: $(VNETLISTS) cells/$(call variant_source,$(1))/layout.variants.toml cells/$(call variant_source,$(1))/storage.toml $(LAYOUT_SRC) $(VARIANT_PARTS:%=$(VDIR)/parts/%.gds)
+	$(PY) layout/assemble.py $(1) --source $(call variant_source,$(1)) --layout cells/$(call variant_source,$(1))/layout.variants.toml --netlist $(VDIR)/cells/$(1).spice --parts $(VDIR)/parts --out $(VDIR)/gds
+$(VDIR)/lef/$(1).lef: $(VDIR)/gds/$(1).gds persistcells/lef.py persistcells/layers.py persistcells/files.py
+	mkdir -p $(VDIR)/lef
+	$(PY) -m persistcells.lef $$< $(1) $$@ $(foreach d,$(DIRS_$(call variant_source,$(1))),--dir $(d))
+endef
+$(foreach v,$(VARIANT_CELLS),$(eval $(call variant_rule,$(v))))
+variants: $(VARIANT_CELLS:%=$(VDIR)/lef/%.lef)
+
+# wiring of every variant from signoff's extraction of signoff/variants.toml
+variant-wiring: variants
+	signoff extract signoff/variants.toml $(VARIANT_CELLS)
+	$(PY) -m persistcells.wiring --variants $(VARIANT_CELLS) --out $(VDIR)/wiring.md
 
 # The tests read build/ (labels, pins, a second build to compare), so they build first.
 test: $(STAMP) $(CELL_GDS) $(CELL_LEF) $(LIBS) $(VERILOG)

@@ -1,6 +1,7 @@
 """Assemble a cell from its lclayout parts (klayout.db), join them, and fix it up.
 
     python layout/assemble.py CELL [--parts build/parts] [--out build/gds]
+    python layout/assemble.py CELL_VARIANT --source CELL --netlist build/variants/cells/CELL_VARIANT.spice ...
 
 cells/CELL/layout.toml lists arrangements of the cell's part instances (of cells/CELL/CELL.spice)
 from left to right, tried in order. Each part's raw GDS (build/parts/PART.gds) is copied in flat
@@ -15,6 +16,8 @@ import sys
 import tomllib
 
 import klayout.db as db
+import numpy as np
+from ortools.sat.python import cp_model
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -26,7 +29,7 @@ from persistcells import spice  # noqa: E402
 import fixup  # noqa: E402
 
 
-PIECE = "#"     # joins a net's name to the stage of a later piece of it
+PIECE = "#"     # joins a net's name to the stage of a later piece of it (landed search)
 
 
 class AssemblyError(Exception):
@@ -128,17 +131,22 @@ class Joiner:
     horizontal Metal3 trunk, with a Via2 where they meet, as in two-layer channel routing (one
     layer alone cannot cross the section's cross-coupled nets). Different nets keep M2.b and
     M3.b apart, and all Metal2 and Metal3 keeps half of that space inside the cell, so that
-    copies abut in any flip.
+    copies abut in any flip. Metal2 and Metal3 also keep their space from the rail bands, where
+    a block's power grid lands the Metal2 and Metal3 pads of its via stacks on the rails.
     """
 
     STEP = 5            # the kit's grid
     SAMPLE = 20         # drop heights sampled this far apart
-    MAX_TRIES = 24      # placements tried per net before backing up
-    OPTIONS = 3         # drops tried per pin at one trunk height
+    OPTIONS = 6         # drops tried per pin at one trunk height
+    LANDED_OPTIONS = 3  # the same in the landed search
+    MAX_TRIES = 24      # landed search: placements tried per net before backing up
+    BUDGET = 20000      # landed search: placements tried in all
     PAD = 400           # a pin no larger than this each way is a pad
-    BUDGET = 20000      # placements tried in all, a count so that builds repeat
+    WORK = 20.0         # the solver's deterministic time limit, a count so that builds repeat
+    HOP = 4320          # the longest join drawn in Metal2 alone (a router runs Metal2 across it)
 
-    def __init__(self, rules, m1, width, height, track_pitch):
+    def __init__(self, rules, m1, width, height, track_pitch, rail_width=None):
+        """With rail_width None, Metal2 and Metal3 may enter the rail bands (the landed cells)."""
         self.via = nm(rules["V1.a"])
         self.half_patch = self.via // 2 + nm(rules["V1.c1"])
         self.m1_space = nm(rules["M1.b"])
@@ -151,11 +159,14 @@ class Joiner:
         self.m3_end = self.via2 // 2 + nm(rules["M3.c1"])
         self.m3_space = nm(rules["M3.b"])
         self.m3_min_len = -(-int(round(rules["M3.d"] * 1e6)) // self.m3_width)
-        edge = -(-max(self.m2_space, self.m3_space) // 2)
-        self.inside = db.Box(edge, edge, width - edge, height - edge)
+        space = max(self.m2_space, self.m3_space)
+        edge = -(-space // 2)
+        band = edge if rail_width is None else rail_width // 2 + space
+        self.inside = db.Box(edge, band, width - edge, height - band)
         # Trunks run on the row's horizontal tracks, where a block's Metal3 runs too.
         lo, hi = self.inside.bottom + self.m3_width // 2, self.inside.top - self.m3_width // 2
         self.tracks = [y for y in range(track_pitch // 2, height, track_pitch) if lo <= y <= hi]
+        self.pitch = track_pitch
         self.m1 = m1.merged()
         self.base_errors = self.m1_errors(self.m1)
 
@@ -228,35 +239,77 @@ class Joiner:
                 stubs.append(db.Box(x - pad, v - w2, x + pad, v + w2))
         return stubs, trunk
 
+    def bar(self, drops, y):
+        """Metal2 alone for a short hop: a leg from each drop to height y and a bar along it,
+        each via with its end-cap pad sideways."""
+        xs = [x for x, _ in drops]
+        w2, pad = self.m2_width // 2, self.m2_end
+        boxes = [db.Box(min(xs) - pad, y - w2, max(xs) + pad, y + w2)]
+        for x, yd in drops:
+            boxes.append(db.Box(x - w2, min(yd, y) - w2, x + w2, max(yd, y) + w2))
+            boxes.append(db.Box(x - pad, yd - w2, x + pad, yd + w2))
+        return boxes
+
     def clean_with(self, patches):
         """True when the patches add no Metal1 space or notch error."""
         region = (self.m1 + region_of(patches)).merged()
         return self.m1_errors(region) <= self.base_errors
 
 
+class Piece:
+    """One way to join two neighbouring pins of a net: a Metal3 trunk on one track, a Metal2
+    stub from each pin's drop up or down to it, and a Metal1 patch under each Via1; or, for a
+    short hop, a Metal2 bar and legs with no trunk (trunk None, y the bar's height)."""
+
+    def __init__(self, drops, stubs, trunk, patches, y=None):
+        self.drops, self.stubs, self.trunk, self.patches = drops, stubs, trunk, patches
+        y = trunk.center().y if trunk is not None else y
+        self.y = y
+        span = max(x for x, _ in drops) - min(x for x, _ in drops)
+        self.length = span + sum(abs(yd - y) for _, yd in drops)
+        extent = stubs[0]
+        for box in stubs + patches + ([trunk] if trunk is not None else []):
+            extent = extent + box
+        self.extent = extent
+
+
+class Join:
+    """The wiring of one net: the drop on each of its pins and the pieces between them."""
+
+    def __init__(self, drops, pieces):
+        self.drops = drops          # {pin index: (x, y)}
+        self.pieces = pieces
+        self.stubs = [b for p in pieces for b in p.stubs]
+
+
 def same_net(a, b):
     return a.split(PIECE)[0] == b.split(PIECE)[0]
 
 
-def join_nets(nets, joiner, earlier=None, anchors=None, by_demand=False):
-    """Give each net {name: [pin regions]} its stubs and trunk: every net's placements first,
+def drop_sites(name, pins, joiner):
+    """Where each pin of a net can take a drop, and the mean x of those places."""
+    own = db.Region()
+    for p in pins:
+        own += joiner.m1.interacting(p)
+    others = joiner.m1 - own.merged()
+    sites = [joiner.legal_centres(joiner.m1.interacting(p), others) for p in pins]
+    if any(s.is_empty() for s in sites):
+        raise AssemblyError(f"net {name}: a pin has no room for a Via1 drop")
+    return sites, sum(s.bbox().center().x for s in sites) // len(sites)
+
+
+def join_nets_landed(nets, joiner, earlier=None, anchors=None, by_demand=False):
+    """The search of the landed cells, kept so that they keep their joins: one trunk a net on
+    all nine tracks, found by a counted search. Give each net {name: [pin regions]} its stubs and trunk: every net's placements first,
     then a counted search with forward checking, the net with the fewest placements first.
     EARLIER holds the drops and trunk height of nets placed by an earlier stage, whose pins
     come first in their lists; those keep them and only add their new pins. ANCHORS holds, for
     a later piece of a net, the drop it shares with the earlier piece on its first pin. BY_DEMAND
     lets a net that can take many tracks try first those that the other nets need least."""
     earlier, anchors = earlier or {}, anchors or {}
-    all_m1 = joiner.m1
     plans = []
     for name, pins in sorted(nets.items()):
-        own = db.Region()
-        for p in pins:
-            own += all_m1.interacting(p)
-        others = all_m1 - own.merged()
-        sites = [joiner.legal_centres(all_m1.interacting(p), others) for p in pins]
-        if any(s.is_empty() for s in sites):
-            raise AssemblyError(f"net {name}: a pin has no room for a Via1 drop")
-        centre = sum(s.bbox().center().x for s in sites) // len(sites)
+        sites, centre = drop_sites(name, pins, joiner)
         plans.append((name, [joiner.drops(s, centre) for s in sites]))
     chosen = {}
 
@@ -285,7 +338,7 @@ def join_nets(nets, joiner, earlier=None, anchors=None, by_demand=False):
                     continue
                 ranked = sorted(pin, key=lambda d: (abs(d[1] - y), d[1], d[0]))
                 near = abs(ranked[0][1] - y)
-                options.append([d for d in ranked if abs(d[1] - y) <= near + joiner.SAMPLE][:joiner.OPTIONS])
+                options.append([d for d in ranked if abs(d[1] - y) <= near + joiner.SAMPLE][:joiner.LANDED_OPTIONS])
             for pick in itertools.product(*options):
                 pick = list(pick)
                 stubs, trunk = joiner.wire(pick, y)
@@ -372,16 +425,169 @@ def join_nets(nets, joiner, earlier=None, anchors=None, by_demand=False):
     return chosen
 
 
+def box_array(boxes, count):
+    """Boxes as rows (left, bottom, right, top, 1), padded to `count` rows marked 0."""
+    rows = [(b.left, b.bottom, b.right, b.top, 1) for b in boxes]
+    rows += [(0, 0, 0, 0, 0)] * (count - len(rows))
+    return np.array(rows, dtype=np.int64)
+
+
+def close(a, b, space, touching_ok=False):
+    """Pairs of boxes (rows broadcast against rows) nearer than `space` in x or y; with
+    touching_ok, boxes that touch or overlap are not near (shapes of one net merge)."""
+    gap = np.maximum(np.maximum(b[..., 0] - a[..., 2], a[..., 0] - b[..., 2]),
+                     np.maximum(b[..., 1] - a[..., 3], a[..., 1] - b[..., 3]))
+    near = gap < space
+    if a.shape[-1] > 4:
+        near &= (a[..., 4] > 0) & (b[..., 4] > 0)
+    if touching_ok:
+        near &= gap > 0
+    return near
+
+
+class Domain:
+    """The pieces one pair of neighbouring pins can take, with their shapes as arrays."""
+
+    def __init__(self, net, pins, pieces, sizes):
+        self.net, self.pins, self.pieces = net, pins, pieces
+        self.extent = np.array([[p.extent.left, p.extent.bottom, p.extent.right, p.extent.top] for p in pieces])
+        self.rows = {"trunk": np.stack([box_array([p.trunk] if p.trunk is not None else [], 1) for p in pieces]),
+                     "stubs": np.stack([box_array(p.stubs, sizes[0]) for p in pieces]),
+                     "patches": np.stack([box_array(p.patches, sizes[1]) for p in pieces])}
+
+
+def conflicts(a, b, joiner):
+    """Index pairs (i, j) of pieces of two domains that cannot both be drawn; pieces of one net
+    may touch but must keep the spaces where they do not."""
+    one_net = a.net == b.net
+    widest = max(joiner.m1_space, joiner.m2_space, joiner.m3_space)
+    ia, ib = np.nonzero(close(a.extent[:, None, :], b.extent[None, :, :], widest))
+    if ia.size == 0:
+        return []
+    bad = np.zeros(ia.size, dtype=bool)
+    for layer, space in (("trunk", joiner.m3_space), ("stubs", joiner.m2_space), ("patches", joiner.m1_space)):
+        ra, rb = a.rows[layer][ia], b.rows[layer][ib]
+        bad |= close(ra[:, :, None, :], rb[:, None, :, :], space, touching_ok=one_net).any(axis=(1, 2))
+    return list(zip(ia[bad].tolist(), ib[bad].tolist()))
+
+
+def join_nets(nets, joiner, clear=()):
+    """Give each net {name: [pin regions]} its wiring: the pins in order of x, each pair of
+    neighbours joined by a piece on a track of its own choosing (so a net may step from one
+    track to another at a pin), the drops shared between neighbouring pieces, and the
+    shortest wiring in all that keeps every rule between the nets (CP-SAT, one worker, a fixed
+    seed and a counted limit). CLEAR lists (port, pin region) of the ports that no join
+    reaches, which no stub may cover."""
+    clean = {}
+
+    def clean_drop(d):
+        if d not in clean:
+            clean[d] = joiner.clean_with([joiner.patch(*d)])
+        return clean[d]
+
+    # a port pin that is one small pad is a router's only way in: no stub may cover it
+    pads = []
+    for name, pin in clear:
+        box = pin.bbox()
+        if max(box.width(), box.height()) <= joiner.PAD:
+            pads.append(box.enlarged(joiner.m2_space, joiner.m2_space))
+
+    def near_drops(drops, y):
+        """The clean drops nearest height y, at as many x positions as allowed."""
+        ranked, xs = [], set()
+        for d in sorted(drops, key=lambda d: (abs(d[1] - y), d[1], d[0])):
+            if d[0] not in xs and len(ranked) < joiner.OPTIONS:
+                xs.add(d[0])
+                ranked.append(d)
+        return ranked
+
+    def pieces(drops_a, drops_b):
+        """Every piece between two pins that is legal on its own."""
+        bars = sorted(set(joiner.tracks) | {y + joiner.pitch // 2 for y in joiner.tracks[:-1]})
+        for y, m2_only in [(y, False) for y in joiner.tracks] + [(y, True) for y in bars]:
+            for pick in itertools.product(near_drops(drops_a, y), near_drops(drops_b, y)):
+                if m2_only:
+                    if abs(pick[0][0] - pick[1][0]) > joiner.HOP:
+                        continue
+                    stubs, trunk = joiner.bar(list(pick), y), None
+                else:
+                    stubs, trunk = joiner.wire(list(pick), y)
+                if not all(joiner.inside.contains(b.p1) and joiner.inside.contains(b.p2)
+                           for b in stubs + ([trunk] if trunk is not None else [])):
+                    continue
+                if any(b.overlaps(box) for b in stubs for box in pads):
+                    continue
+                own = region_of(stubs).merged()
+                if own.space_check(joiner.m2_space).count() or own.notch_check(joiner.m2_space).count():
+                    continue
+                patches = [joiner.patch(x, yd) for x, yd in pick]
+                # two patches of one net near each other can make a notch together
+                if patches[0].enlarged(joiner.m1_space, joiner.m1_space).overlaps(patches[1]) \
+                        and not joiner.clean_with(patches):
+                    continue
+                yield Piece(list(pick), stubs, trunk, patches, y)
+
+    domains = []
+    for name, pins in sorted(nets.items()):
+        sites, centre = drop_sites(name, pins, joiner)
+        drops = [[d for d in joiner.drops(s, centre) if clean_drop(d)] for s in sites]
+        order = sorted(range(len(pins)), key=lambda k: (sites[k].bbox().center().x, k))
+        for k_a, k_b in zip(order, order[1:]):
+            found = sorted(pieces(drops[k_a], drops[k_b]), key=lambda p: (p.length, p.trunk is None, p.y, p.drops))
+            if not found:
+                raise AssemblyError(f"net {name}: no piece between pins {k_a} and {k_b} fits on its own")
+            domains.append((name, (k_a, k_b), found))
+    sizes = (max(len(p.stubs) for *_, found in domains for p in found),
+             max(len(p.patches) for *_, found in domains for p in found))
+    domains = [Domain(name, pins, found, sizes) for name, pins, found in domains]
+
+    model = cp_model.CpModel()
+    take = [[model.NewBoolVar(f"{d.net}_{d.pins}_{i}") for i in range(len(d.pieces))] for d in domains]
+    drop_vars = {}
+    for d, vars_ in zip(domains, take):
+        model.AddExactlyOne(vars_)
+        for piece, v in zip(d.pieces, vars_):
+            for k, drop in zip(d.pins, piece.drops):
+                key = (d.net, k, drop)
+                if key not in drop_vars:
+                    drop_vars[key] = model.NewBoolVar(f"{d.net}_{k}_{drop}")
+                model.AddImplication(v, drop_vars[key])
+    for net, k in {(net, k) for net, k, _ in drop_vars}:
+        model.AddAtMostOne([v for (n, kk, _), v in drop_vars.items() if (n, kk) == (net, k)])
+    for i, a in enumerate(domains):
+        for j in range(i + 1, len(domains)):
+            for ia, ib in conflicts(a, domains[j], joiner):
+                model.AddBoolOr([take[i][ia].Not(), take[j][ib].Not()])
+    model.Minimize(sum(p.length // joiner.STEP * v for d, vars_ in zip(domains, take) for p, v in zip(d.pieces, vars_)))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = joiner.WORK
+    status = solver.Solve(model)
+    names = ", ".join(sorted(nets))
+    if status == cp_model.INFEASIBLE:
+        raise AssemblyError(f"no joins exist for nets {names} among {sum(len(d.pieces) for d in domains)} pieces")
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise AssemblyError(f"no joins found for nets {names} within the solver's count")
+    chosen = {}
+    for d, vars_ in zip(domains, take):
+        piece = next(p for p, v in zip(d.pieces, vars_) if solver.Value(v))
+        drops, parts = chosen.setdefault(d.net, ({}, []))
+        drops.update(zip(d.pins, piece.drops))
+        parts.append(piece)
+    return {name: Join(drops, parts) for name, (drops, parts) in chosen.items()}
+
+
 def draw_joins(ly, top, chosen, joiner):
     layers = {n: fixup.layer(ly, n) for n in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
     h1, h2 = joiner.via // 2, joiner.via2 // 2
-    for name, (pick, stubs, trunk, patches, _) in sorted(chosen.items()):
-        top.shapes(layers["Metal3"]).insert(trunk)
-        top.shapes(layers["Metal2"]).insert(region_of(stubs).merged())
-        for (x, y), patch in zip(pick, patches):
+    for name, join in sorted(chosen.items()):
+        top.shapes(layers["Metal2"]).insert(region_of(join.stubs).merged())
+        top.shapes(layers["Metal3"]).insert(region_of([p.trunk for p in join.pieces if p.trunk is not None]).merged())
+        for x, y in sorted(set(join.drops.values())):
             top.shapes(layers["Via1"]).insert(db.Box(x - h1, y - h1, x + h1, y + h1))
-            top.shapes(layers["Metal1"]).insert(patch)
-            yt = trunk.center().y
+            top.shapes(layers["Metal1"]).insert(joiner.patch(x, y))
+        for x, yt in sorted({(x, p.y) for p in join.pieces if p.trunk is not None for x, _ in p.drops}):
             top.shapes(layers["Via2"]).insert(db.Box(x - h2, yt - h2, x + h2, yt + h2))
 
 
@@ -404,8 +610,10 @@ def pins_by_net(parts):
     return by_net
 
 
-def build(cell, arrangement, subckts, storage, rules, parts_dir):
-    """Place one arrangement, join its parts and fix it up; returns (layout, width, joins)."""
+def build(cell, arrangement, subckts, storage, rules, parts_dir, search="bands"):
+    """Place one arrangement, join its parts and fix it up; returns (layout, width, joins).
+    SEARCH "bands" is the CP-SAT search between the rail bands, "landed" the counted search that
+    drew the landed cells."""
     parts = []
     for inst in arrangement["parts"]:
         name, conn = spice.connections(subckts, cell, inst)
@@ -421,27 +629,37 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
 
     m1 = db.Region(top.shapes(fixup.layer(ly, "Metal1")))
     row = fixup.load_template()["row"]
-    joiner = Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"]))
-    # each stage joins the pins of the parts so far and keeps what earlier stages placed; a net
-    # that gains pins gets a new piece with its own trunk, from the last pin it had
-    chosen, pieces, anchors = {}, {}, {}
-    for stage, count in enumerate([*arrangement.get("stages", []), len(parts)]):
-        by_net = pins_by_net(parts[:count])
-        covered = {}
-        for piece, pins in pieces.items():
-            net = piece.split(PIECE)[0]
-            covered[net] = max(covered.get(net, 0), pins[1])
-        for net, pins in by_net.items():
-            done = covered.get(net, 0)
-            if done == 0 and len(pins) > 1:
-                pieces[net] = (0, len(pins))
-            elif 0 < done < len(pins):
-                last = max((p for p in pieces if same_net(p, net)), key=lambda p: pieces[p][1])
-                pieces[f"{net}{PIECE}{stage}"] = (done - 1, len(pins))
-                anchors[f"{net}{PIECE}{stage}"] = chosen[last][0][-1]
-        joins = {piece: by_net[piece.split(PIECE)[0]][lo:hi] for piece, (lo, hi) in pieces.items()}
-        chosen = join_nets(joins, joiner, {n: (m[0], m[2].center().y) for n, m in chosen.items()}, anchors,
-                           arrangement.get("order") == "demand")
+    if search == "landed":
+        joiner = Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"]))
+        # each stage joins the pins of the parts so far and keeps what earlier stages placed; a net
+        # that gains pins gets a new piece with its own trunk, from the last pin it had
+        chosen, pieces, anchors = {}, {}, {}
+        for stage, count in enumerate([*arrangement.get("stages", []), len(parts)]):
+            by_net = pins_by_net(parts[:count])
+            covered = {}
+            for piece, pins in pieces.items():
+                net = piece.split(PIECE)[0]
+                covered[net] = max(covered.get(net, 0), pins[1])
+            for net, pins in by_net.items():
+                done = covered.get(net, 0)
+                if done == 0 and len(pins) > 1:
+                    pieces[net] = (0, len(pins))
+                elif 0 < done < len(pins):
+                    last = max((p for p in pieces if same_net(p, net)), key=lambda p: pieces[p][1])
+                    pieces[f"{net}{PIECE}{stage}"] = (done - 1, len(pins))
+                    anchors[f"{net}{PIECE}{stage}"] = chosen[last][0][-1]
+            joins = {piece: by_net[piece.split(PIECE)[0]][lo:hi] for piece, (lo, hi) in pieces.items()}
+            chosen = join_nets_landed(joins, joiner, {n: (m[0], m[2].center().y) for n, m in chosen.items()}, anchors,
+                               arrangement.get("order") == "demand")
+        chosen = {name: Join(dict(enumerate(m[0])), [Piece(m[0], m[1], m[2], m[3])]) for name, m in chosen.items()}
+        by_net = pins_by_net(parts)
+    else:
+        joiner = Joiner(rules, m1, width, nm(row["height"]), nm(row["track_pitch"]), nm(fixup.load_template()["rails"]["width"]))
+        port_keys = {spice.key(p) for p in subckts[spice.key(cell)].ports if p.upper() not in ("VDD", "VSS")}
+        by_net = pins_by_net(parts)
+        joins = {net: pins for net, pins in by_net.items() if len(pins) > 1}
+        clear = [(net, pins[0]) for net, pins in by_net.items() if net in port_keys and len(pins) == 1]
+        chosen = join_nets(joins, joiner, clear)
     draw_joins(ly, top, chosen, joiner)
 
     ports, ports2 = {}, {}
@@ -457,9 +675,9 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
         # Metal1, its Metal2 stub is pin too: the router lands there, not on the covered pad.
         ports[port] = pins[0]
         if spice.key(port) in chosen:
-            pick, stubs = chosen[spice.key(port)][:2]
-            x, y = pick[0]
-            ports2[port] = region_of(stubs).merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+            join = chosen[spice.key(port)]
+            x, y = join.drops[0]
+            ports2[port] = region_of(join.stubs).merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
     nodes = {}
     for name in storage_nodes(storage):
         pins = by_net.get(spice.key(name))
@@ -470,13 +688,22 @@ def build(cell, arrangement, subckts, storage, rules, parts_dir):
     return ly, width, joins
 
 
-def assemble(cell, parts_dir, out_dir):
-    cell_dir = os.path.join(ROOT, "cells", cell)
-    spec = read_toml(os.path.join(cell_dir, "layout.toml"))
+def assemble(cell, parts_dir, out_dir, source=None, netlist=None, layout=None):
+    """Lay out CELL from the netlist (cells/CELL/CELL.spice unless named) with the storage.toml
+    of cells/SOURCE (SOURCE = CELL unless named: a variant of a cell) and the arrangements of
+    LAYOUT (cells/SOURCE/layout.toml unless named)."""
+    cell_dir = os.path.join(ROOT, "cells", source or cell)
+    if not os.path.isdir(cell_dir):
+        raise AssemblyError(f"cell {source or cell}: no folder {cell_dir}")
+    spec = read_toml(layout or os.path.join(cell_dir, "layout.toml"))
+    search = spec.get("search", "bands")
+    if search not in ("bands", "landed"):
+        raise AssemblyError(f"cell {cell}: search {search!r} is not bands or landed")
     storage = read_toml(os.path.join(cell_dir, "storage.toml"))
-    subckts = spice.read(os.path.join(cell_dir, f"{cell}.spice"))
+    netlist = netlist or os.path.join(cell_dir, f"{cell}.spice")
+    subckts = spice.read(netlist)
     if spice.key(cell) not in subckts:
-        raise AssemblyError(f"cell {cell}: {cell}.spice has no .subckt {cell}")
+        raise AssemblyError(f"cell {cell}: {netlist} has no .subckt {cell}")
     rules = rules_mod.load(os.path.join(ROOT, "tech", "rules.toml"))
     arrangements = spec.get("arrangement")
     if not arrangements:
@@ -484,7 +711,7 @@ def assemble(cell, parts_dir, out_dir):
     misses = []
     for n, arrangement in enumerate(arrangements, 1):
         try:
-            ly, width, joins = build(cell, arrangement, subckts, storage, rules, parts_dir)
+            ly, width, joins = build(cell, arrangement, subckts, storage, rules, parts_dir, search)
         except AssemblyError as e:
             misses.append(f"arrangement {n}: {e}")
             print(f"assemble: {cell}: arrangement {n}/{len(arrangements)} does not fit: {e}")
@@ -504,9 +731,12 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("--parts", default=os.path.join(ROOT, "build", "parts"))
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
+    ap.add_argument("--source", help="the cell whose layout.toml and storage.toml to use (default CELL)")
+    ap.add_argument("--netlist", help="the cell's netlist (default cells/CELL/CELL.spice)")
+    ap.add_argument("--layout", help="the arrangements (default cells/SOURCE/layout.toml)")
     args = ap.parse_args(argv)
     try:
-        assemble(args.cell, args.parts, args.out)
+        assemble(args.cell, args.parts, args.out, args.source, args.netlist, args.layout)
     except (AssemblyError, spice.SpiceError, fixup.FixupError, rules_mod.RuleError) as e:
         print(f"assemble: {args.cell}: {e}", file=sys.stderr)
         return 1

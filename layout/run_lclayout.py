@@ -1,8 +1,8 @@
 """Lay out one part with lclayout 0.0.18, through a fixed list of tries; its own LVS stays off.
 
-    python layout/run_lclayout.py PART [--out build/parts]
+    python layout/run_lclayout.py PART [--out build/parts] [--netlist cells/parts/PART.spice]
 
-The part's netlist is cells/parts/PART.spice, written with the kit's device names; lclayout
+The part's netlist (cells/parts/PART.spice unless named) is written with the kit's device names; lclayout
 picks n or p from a model name's first letter, so a copy with nmos/pmos goes to lclayout.
 Each try is a separate process with PYTHONHASHSEED fixed and address-space randomisation off
 (`setarch -R`): lclayout's placer and router iterate over sets of strings and of objects hashed
@@ -62,8 +62,8 @@ def lclayout_netlist(text):
     return "\n".join(out) + "\n"
 
 
-def write_input(part, out_dir):
-    src = part_netlist(part)
+def write_input(part, out_dir, src=None):
+    src = src or part_netlist(part)
     try:
         with open(src, encoding="utf-8") as f:
             text = f.read()
@@ -102,9 +102,9 @@ def one_try(part, netlist, out_dir, placer, candidates, signal_router):
         writer.write_layout(layout=layout, pin_geometries=pins, top_cell=cell, output_dir=out_dir)
 
 
-def run_part(part, out_dir):
+def run_part(part, out_dir, src=None):
     os.makedirs(out_dir, exist_ok=True)
-    netlist = write_input(part, out_dir)
+    netlist = write_input(part, out_dir, src)
     gds = os.path.join(out_dir, f"{part}.gds")
     log = os.path.join(out_dir, f"{part}.lclayout.log")
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
@@ -132,6 +132,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("part")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "parts"))
+    ap.add_argument("--netlist", help="the part's netlist (default cells/parts/PART.spice)")
     ap.add_argument("--one-try", nargs=3, metavar=("PLACER", "CANDIDATES", "ROUTER"))
     ap.add_argument("--tech", default=TECH, help=argparse.SUPPRESS)  # read by the tech file
     args = ap.parse_args(argv)
@@ -141,7 +142,7 @@ def main(argv=None):
         one_try(args.part, netlist, args.out, placer, int(candidates), signal_router)
         return 0
     try:
-        run_part(args.part, args.out)
+        run_part(args.part, args.out, args.netlist)
     except LayoutError as e:
         print(f"lclayout: {e}", file=sys.stderr)
         return 1

@@ -16,6 +16,7 @@ sys.path.insert(0, str(REPO / "layout"))
 import assemble  # noqa: E402
 import fixup  # noqa: E402
 import run_lclayout  # noqa: E402
+from persistcells import rules as rules_mod  # noqa: E402
 from persistcells import spice  # noqa: E402
 
 CELL = "hx_dlxp_1"
@@ -233,3 +234,77 @@ def test_a_moved_shape_is_seen_as_a_difference(tmp_path):
         ly.write(str(tmp_path / f"{name}.gds"))
     assert same_geometry(tmp_path / "a.gds", tmp_path / "b.gds", "c") == "8/0 differs"
     assert same_geometry(tmp_path / "a.gds", tmp_path / "a.gds", "c") is None
+
+
+def joiner(width=6000, height=3780):
+    rules = rules_mod.load(REPO / "tech" / "rules.toml")
+    tpl = fixup.load_template()
+    return assemble.Joiner(rules, db.Region(), width, height, round(tpl["row"]["track_pitch"] * 1000),
+                           round(tpl["rails"]["width"] * 1000))
+
+
+def piece(net, stubs=(), trunk=None, patches=(), y=1470):
+    """A hand-made piece: its shapes as given, one drop at the first stub's centre."""
+    shapes = list(stubs) or [db.Box(0, y - 100, 200, y + 100)]
+    drop = shapes[0].center()
+    p = assemble.Piece([(drop.x, drop.y)], shapes, trunk, list(patches), y)
+    return assemble.Domain(net, (0, 1), [p], (4, 2))
+
+
+def rule_nm(name):
+    return round(rules_mod.load(REPO / "tech" / "rules.toml")[name] * 1000)
+
+
+@pytest.mark.parametrize("layer, rule", [("stubs", "M2.b"), ("trunk", "M3.b"), ("patches", "M1.b")])
+def test_two_nets_at_the_rule_space_fit_and_one_grid_step_closer_do_not(layer, rule):
+    j = joiner()
+    space = rule_nm(rule)
+    for gap, fits in ((space, True), (space - j.STEP, False)):
+        a_box, b_box = db.Box(1000, 1000, 1200, 2000), db.Box(1200 + gap, 1000, 1400 + gap, 2000)
+        kw = {"stubs": {"stubs": [a_box]}, "trunk": {"trunk": a_box}, "patches": {"patches": [a_box]}}[layer]
+        kb = {"stubs": {"stubs": [b_box]}, "trunk": {"trunk": b_box}, "patches": {"patches": [b_box]}}[layer]
+        if layer != "stubs":
+            kw["stubs"], kb["stubs"] = [db.Box(0, 0, 10, 10)], [db.Box(5000, 0, 5010, 10)]
+        a, b = piece("a", **kw), piece("b", **kb)
+        assert (assemble.conflicts(a, b, j) == []) is fits, f"{rule} at {gap} nm"
+        assert (assemble.conflicts(b, a, j) == []) is fits, f"{rule} at {gap} nm, other order"
+
+
+def test_pieces_of_one_net_may_touch_but_keep_the_space_where_they_do_not():
+    j = joiner()
+    space = rule_nm("M2.b")
+    touching = piece("a", stubs=[db.Box(1000, 1000, 1200, 2000)]), piece("a", stubs=[db.Box(1200, 1000, 1400, 2000)])
+    assert assemble.conflicts(*touching, j) == []
+    near = piece("a", stubs=[db.Box(1000, 1000, 1200, 2000)]), piece("a", stubs=[db.Box(1200 + space - j.STEP, 1000, 1400 + space, 2000)])
+    assert assemble.conflicts(*near, j) == [(0, 0)]
+
+
+def stacked_nets(names):
+    """Nets whose left pins stand one above the other in one narrow column, M1.b apart, each
+    with a right pin 8 um away (too far for a Metal2 hop); their joiner and pin regions."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("c")
+    m1 = top.shapes(fixup.layer(ly, "Metal1"))
+    pins, y = {}, 1300
+    for name in names:
+        pins[name] = [db.Box(1000, y, 1290, y + 290), db.Box(9000, y, 9290, y + 290)]
+        for b in pins[name]:
+            m1.insert(b)
+        y += 290 + rule_nm("M1.b") + 2 * fixup_step()
+    j = assemble.Joiner(rules_mod.load(REPO / "tech" / "rules.toml"), db.Region(m1), 10560, 3780, 420, 440)
+    return j, {n: [db.Region(b) for b in boxes] for n, boxes in pins.items()}
+
+
+def fixup_step():
+    return assemble.Joiner.STEP
+
+
+def test_join_search_joins_two_stacked_nets_and_proves_three_do_not_fit():
+    """Two stacked nets leave their column up and down; a third between them has no way out,
+    and the search says that no joins exist (a proof, not a count running out)."""
+    j, nets = stacked_nets(["a", "b"])
+    assert sorted(assemble.join_nets(nets, j)) == ["a", "b"]
+    j, nets = stacked_nets(["a", "c", "b"])
+    with pytest.raises(assemble.AssemblyError, match="no joins exist"):
+        assemble.join_nets(nets, j)

@@ -38,3 +38,13 @@ def test_unit_suffixes():
     assert wiring.value("2p", "x") == pytest.approx(2e-12)
     assert wiring.value("1.5e-16", "x") == pytest.approx(1.5e-16)
     assert wiring.value("30a", "x") == pytest.approx(3e-17)
+
+
+def test_a_variant_of_an_unknown_cell_or_without_its_netlist_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="not a variant"):
+        wiring.variant("nokit_k6s10sg", tmp_path, tmp_path)
+    (tmp_path / "lef").mkdir()
+    with pytest.raises(wiring.WiringError, match="no netlist"):
+        wiring.variant("hx_dlxp_1_k6s10sg", tmp_path, tmp_path)
+    assert wiring.main(["--variants", "nokit_k6s10sg", "--out", str(tmp_path / "w.md")]) == 1
+    assert not (tmp_path / "w.md").exists()

@@ -51,20 +51,55 @@ klayout.db script of its own yet.
 - Parts: `hx_half` (one half of a hardened section; a section is two halves, the second mirrored,
   so n1/p1 and n2/p2 sit in different halves), `hx_inputs` (DN, CKN, CK), `hx_outbuf` (the
   split-gate Q and Q_N buffers). Each is laid out once per build and reused.
-- `layout/assemble.py`: places the parts of a cell in the first arrangement of
-  `cells/CELL/layout.toml` whose joins fit, joins each net that spans parts with Metal2 stubs and
-  a Metal3 trunk (one layer alone cannot cross the section's cross-coupled nets), then calls the
-  fix-up. Parts route in poly and Metal1 only. An arrangement may join its nets in stages
-  (`stages`): each stage joins the pins of the parts so far and keeps the wires of the stages
-  before, and a net that gains pins gets a second trunk from its last pin. With
-  `order = "demand"`, a net that can take many tracks tries first the tracks that the other nets
-  need least.
+- `layout/assemble.py`: places the parts of a cell in the first arrangement of its
+  `layout.toml` whose joins fit, joins the nets that span parts, then calls the fix-up. Parts
+  route in poly and Metal1 only. Joins are Metal3 trunks on the row's tracks with Metal2 stubs
+  down to Via1 drops on the pins (one layer alone cannot cross the section's cross-coupled
+  nets). Two searches find them, named by `search` in `layout.toml`:
+  - `bands`, for the section variants and new cells: the pins of a net are joined in order of
+    x, each pair of neighbours by a piece of its own, a trunk on one track or, for a hop of up
+    to 4.32 um, a Metal2 bar alone. Neighbouring pieces share their drop, so a net may step
+    from one track to another at a pin. Metal2 and Metal3 keep the rail's half width plus their
+    spacing (0.43 um) from each row edge, where a block's power grid lands the pads of its via
+    stacks on the rails, which leaves seven of the nine tracks. The choice of pieces is one
+    CP-SAT model (OR-Tools, one worker, seed 1, a deterministic work limit): one piece for each
+    pair of neighbours, no two pieces of different nets nearer than M1.b, M2.b or M3.b, and the
+    shortest total wire length found within the limit. An infeasible model is reported as
+    such, and the next arrangement is tried.
+  - `landed`, kept for hx_dlxp_1 and hx_dfxp_1 so that they keep their landed joins: one trunk a
+    net on all nine tracks, rail bands included, found by a counted search with forward
+    checking. An arrangement may join its nets in stages (`stages`): each stage joins the pins
+    of the parts so far and keeps the wires of the stages before, and a net that gains pins
+    gets a second trunk from its last pin. With `order = "demand"`, a net that can take many
+    tracks tries first the tracks that the other nets need least. Joined by `bands`, both
+    cells lost toggle rate and arcs items (signoff/pending project:layout:rail-bands).
 - `layout/fixup.py`: NWell, pSD, tap strips and their Cont, prBoundary, pins (Metal1 pin 8/2 with
   labels 8/25) and one label with no pin shape on each storage node of `storage.toml`. Where a
   join drops onto a port's Metal1 pad (D of hx_dlxp_1), the join's Metal2 stub there is a
   Metal2 pin too (10/2, 10/25), so that a router lands on it rather than on the covered pad.
 - `persistcells/lef.py`: LEF from the fixed-up GDS (SITE CoreSite referenced; pins on Metal1 and
   Metal2; OBS for all other metal, Metal2 and Metal3 included; antenna areas through the whole net).
+
+### Section variants
+
+The sizing study draws the section in twelve variants, every combination of the axes in
+`cells/variants.toml`: weak stacks of 2, 4 or 6 minimum devices, strong cross-coupled devices
+of 1 or 1.5 times the committed widths, and split-gate (`sg`) or C-element (`ce`) output
+stages. A variant is named after its values (k6s15ce: stacks of 6, strong 1.5 times, C-element
+stages), and the first of each axis (k2s10sg) is the committed sizing. `layout/variants.py`
+writes each variant's parts and cells under `build/variants/` from the committed netlists, with
+the variant's half and output part in place of the committed ones; the cells keep the
+committed `storage.toml` and take their arrangements from `layout.variants.toml` (search
+`bands`). The variants are not part of `make`:
+
+    make variants                  # netlists, parts, cells and LEF of every variant
+    signoff run signoff/variants.toml --only drc,abutment,lvs,lef
+    make variant-wiring            # extraction and build/variants/wiring.md
+
+`signoff/variants.toml` is written by `python layout/variants.py --config
+signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
+twice and compares the geometry. The results of the variant runs are in
+`cells/hx_dfxp_1/README.md` ("Section variants").
 
 ## Characterisation
 

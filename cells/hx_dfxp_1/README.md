@@ -67,6 +67,26 @@ The same run measured clock to output at tt, slew 0.0966 ns and load 0.0234 pF:
 The ck and ckn nets span the whole cell on Metal3, and each storage node carries 4 to 6 fF of
 wiring.
 
+## Section variants
+
+`make variants` builds the twelve section variants of `cells/variants.toml` in both cells
+(project README, "Section variants"), joined between the rail bands. The run of 2026-12-21,
+checked by `signoff run signoff/variants.toml --only drc,abutment,lvs,lef`:
+
+| variant | hx_dlxp_1 | hx_dfxp_1 |
+|---|---|---|
+| k2s10sg (the committed sizing) | 40 sites; drc, lvs, lef pass | 70 sites; drc, lvs, lef pass |
+| k2s10ce | 44 sites; drc, lvs, lef pass | 78 sites; drc, lvs, lef pass |
+| k4s10sg, k4s10ce | 48 and 52 sites; drc, lvs, lef pass | no joins fit |
+| k6s10sg, k6s10ce | 56 and 60 sites; drc, lvs, lef pass | no joins fit |
+| k2s15sg, k2s15ce | 40 and 44 sites; drc fails | no joins fit; 78 sites, drc fails |
+| k4s15, k6s15 (both stages) | 48 to 60 sites; drc fails | no joins fit |
+
+The drc failures are NW.c, NW.d and pSD.c where the 1.5 um strong pMOS reaches the NWell edge.
+The flop at depths 4 and 6 does not fit on the seven tracks between the rail bands because ck
+and ckn cross every section. Both are in signoff/pending (project:layout:variants), as is the
+abutment of the variant rows. Wiring and clock-to-Q ratios of the variants were not measured.
+
 ## Liberty
 
 `make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-21 this took 622, 625
