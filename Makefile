@@ -8,6 +8,7 @@
 
 SHELL := /bin/bash
 .ONESHELL:
+.DELETE_ON_ERROR:
 .SHELLFLAGS := -eu -o pipefail -c
 
 VENV     := .venv
@@ -136,10 +137,12 @@ endef
 $(foreach v,$(VARIANT_CELLS),$(eval $(call variant_rule,$(v))))
 variants: $(VARIANT_CELLS:%=$(VDIR)/lef/%.lef)
 
-# wiring of every variant from signoff's extraction of signoff/variants.toml
-variant-wiring: variants
-	signoff extract signoff/variants.toml $(VARIANT_CELLS)
-	$(PY) -m persistcells.wiring --variants $(VARIANT_CELLS) --out $(VDIR)/wiring.md
+# wiring of every variant that `make variants` built, from signoff's extraction
+BUILT_VARIANTS = $(sort $(notdir $(basename $(wildcard $(VDIR)/gds/*.gds))))
+variant-wiring:
+	test -n "$(BUILT_VARIANTS)" || { echo "variant-wiring: no variant built; run make variants" >&2; exit 1; }
+	signoff extract signoff/variants.toml $(BUILT_VARIANTS)
+	$(PY) -m persistcells.wiring --variants $(BUILT_VARIANTS) --out $(VDIR)/wiring.md
 
 # The tests read build/ (labels, pins, a second build to compare), so they build first.
 test: $(STAMP) $(CELL_GDS) $(CELL_LEF) $(LIBS) $(VERILOG)

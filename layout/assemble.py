@@ -123,7 +123,7 @@ def region_of(boxes):
 
 
 class Joiner:
-    """Two-layer joins between the parts' own Metal1: Metal2 stubs up, one Metal3 trunk a net.
+    """Two-layer joins between the parts' own Metal1: Metal2 stubs up to Metal3 trunks.
 
     A drop sits on its net's Metal1 with a Metal1 patch around its Via1 (the end-cap enclosure
     V1.c1 on every side); a patch keeps M1.b from every other net's Metal1 and makes no new
@@ -131,8 +131,8 @@ class Joiner:
     horizontal Metal3 trunk, with a Via2 where they meet, as in two-layer channel routing (one
     layer alone cannot cross the section's cross-coupled nets). Different nets keep M2.b and
     M3.b apart, and all Metal2 and Metal3 keeps half of that space inside the cell, so that
-    copies abut in any flip. Metal2 and Metal3 also keep their space from the rail bands, where
-    a block's power grid lands the Metal2 and Metal3 pads of its via stacks on the rails.
+    copies abut in any flip. Given the rail width, Metal2 and Metal3 also keep their space from
+    the rail bands, where a block's power grid lands the pads of its via stacks on the rails.
     """
 
     STEP = 5            # the kit's grid
@@ -708,6 +708,10 @@ def assemble(cell, parts_dir, out_dir, source=None, netlist=None, layout=None):
     arrangements = spec.get("arrangement")
     if not arrangements:
         raise AssemblyError(f"cell {cell}: layout.toml has no [[arrangement]]")
+    # a cell that no longer fits must not leave an earlier build's GDS behind
+    path = os.path.join(out_dir, f"{cell}.gds")
+    if os.path.exists(path):
+        os.remove(path)
     misses = []
     for n, arrangement in enumerate(arrangements, 1):
         try:
@@ -717,7 +721,6 @@ def assemble(cell, parts_dir, out_dir, source=None, netlist=None, layout=None):
             print(f"assemble: {cell}: arrangement {n}/{len(arrangements)} does not fit: {e}")
             continue
         os.makedirs(out_dir, exist_ok=True)
-        path = os.path.join(out_dir, f"{cell}.gds")
         ly.write(path)
         row = fixup.load_template()["row"]
         print(f"assemble: {cell}: arrangement {n}/{len(arrangements)}, {width / nm(row['site_width']):g} sites, "

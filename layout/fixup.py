@@ -16,6 +16,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
 
 from persistcells import layers as layers_mod  # noqa: E402
+from persistcells import rules as rules_mod  # noqa: E402
 
 LAYERS = layers_mod.LAYERS
 
@@ -90,6 +91,37 @@ def rail_boxes(ly, width, tpl):
             "VDD": db.Box(0, um(ly, r["vdd_y"]) - half, width, um(ly, r["vdd_y"]) + half)}
 
 
+def gap_box(a, b):
+    """The box between two parallel horizontal edges over the run they share (empty if none)."""
+    if a.dy() or b.dy():
+        return db.Box()
+    left, right = max(min(a.x1, a.x2), min(b.x1, b.x2)), min(max(a.x1, a.x2), max(b.x1, b.x2))
+    if left >= right:
+        return db.Box()
+    return db.Box(left, min(a.y1, b.y1), right, max(a.y1, b.y1))
+
+
+def fill_rail_notches(ly, cell, width, tpl, space):
+    """Fill each Metal1 notch narrower than SPACE (M1.e) that opens onto a rail: lclayout ties
+    the sources of two fingers with a strap that runs along the rail 0.18 um below it, and M1.e
+    asks 0.22 um where the run is over 1 um. The strap and the rail are one net."""
+    m1 = db.Region(cell.begin_shapes_rec(layer(ly, "Metal1"))).merged()
+    rails = db.Region()
+    for box in rail_boxes(ly, width, tpl).values():
+        rails.insert(box)
+    fills = db.Region()
+    for pair in m1.notch_check(space).each():
+        gap = db.Region(gap_box(pair.first, pair.second))
+        if gap.is_empty() or not gap.interacting(rails).count():
+            continue
+        owner = m1.interacting(rails)
+        if not (gap & (m1 - owner)).is_empty():
+            raise FixupError(f"{cell.name}: a Metal1 notch at {pair.bbox()} holds another net")
+        fills += gap
+    if not fills.is_empty():
+        cell.shapes(layer(ly, "Metal1")).insert(fills.merged())
+
+
 def add_pin(ly, cell, name, region, metal="Metal1"):
     """Pin shapes on the metal's pin layer, with one label inside the largest piece."""
     if region.is_empty():
@@ -127,6 +159,7 @@ def fixup(ly, cell, width, ports, nodes, tpl=None, ports2=None):
     draw_boundary(ly, cell, width, tpl)
     draw_wells(ly, cell, width, tpl)
     draw_taps(ly, cell, width, tpl)
+    fill_rail_notches(ly, cell, width, tpl, um(ly, rules_mod.load(os.path.join(ROOT, "tech", "rules.toml"))["M1.e"]))
     rails = rail_boxes(ly, width, tpl)
     for name in sorted(ports):
         region = ports[name] if name not in rails else db.Region(rails[name])

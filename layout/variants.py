@@ -10,6 +10,7 @@ cells/CELL/CELL.spice) with the part and cell names of the variant. Files go to 
 OUT/cells/, each with a header that names this generator.
 """
 import argparse
+import math
 import os
 import re
 import shutil
@@ -97,9 +98,16 @@ def half_netlist(v):
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     lines = header(f"{v.half}: half section, weak stacks of {v.weak_stack}, strong devices x{v.strong:g}")
     lines.append(f".subckt {v.half} D CK CKN na pa nb pb VDD VSS")
-    lines.append(f"XMstrong_n na nb VSS VSS {n} w={width(STRONG_N_W * v.strong)}u l={width(L)}u")
+    # wider than the committed devices, a strong device is drawn as fingers no wider than them:
+    # lclayout draws one finger of 1.5 um down to the well edge (NW.c). Two fingers in every
+    # width let the flop's joins fit at depths 4 and 6, but the fingers of 0.42 and 0.5 um left
+    # M1.b errors in lclayout's halves, so narrower devices stay one finger.
+    fingers = math.ceil(v.strong - 1e-9)
+    for k in range(fingers):
+        lines.append(f"XMstrong_n{k + 1 if k else ''} na nb VSS VSS {n} w={width(STRONG_N_W * v.strong / fingers)}u l={width(L)}u")
     lines += stack("weak_n", n, "VDD", "pa", "na", "VSS", v.weak_stack, "wn")
-    lines.append(f"XMstrong_p pa pb VDD VDD {p} w={width(STRONG_P_W * v.strong)}u l={width(L)}u")
+    for k in range(fingers):
+        lines.append(f"XMstrong_p{k + 1 if k else ''} pa pb VDD VDD {p} w={width(STRONG_P_W * v.strong / fingers)}u l={width(L)}u")
     lines += stack("weak_p", p, "pa", "na", "VSS", "VDD", v.weak_stack, "wp")
     lines.append(f"XMpass_n D CK na VSS {n} w={width(PASS_N_W)}u l={width(L)}u")
     lines.append(f"XMpass_p D CKN pa VDD {p} w={width(PASS_P_W)}u l={width(L)}u")

@@ -116,10 +116,12 @@ def variant(name: str, variants_dir: Path = VARIANTS, extracted_dir: Path = REPO
 
 
 def variant_rows(names: list[str], folder: Path) -> str:
-    """The table of every variant cell: width, area, wiring and clock-to-Q ratio at tt."""
+    """The table of every variant cell (width, area, wiring and clock-to-Q ratio at tt) and the
+    cells whose delay could not be measured."""
     corner = ngspice.corners()["tt"]
     lines = ["| cell | sites | area (um2) | x kit | storage nodes (fF) | ck, ckn, dn (fF) | "
              "CLK to Q, extracted over schematic |", "|---|---|---|---|---|---|---|"]
+    missed = []
     for name in names:
         source, extracted, drawn = variant(name)
         caps = net_capacitance(extracted.netlist, name)
@@ -127,16 +129,22 @@ def variant_rows(names: list[str], folder: Path) -> str:
         missing = [net for net in nets if net not in caps]
         if missing:
             raise WiringError(f"{extracted.netlist}: no capacitance on {', '.join(missing)}")
-        slow = clock_to_q(extracted, corner, folder / name / "extracted")
-        fast = clock_to_q(drawn, corner, folder / name / "schematic")
-        ratios = [slow[k] / fast[k] for k in sorted(slow)]
+        try:
+            slow = clock_to_q(extracted, corner, folder / name / "extracted")
+            fast = clock_to_q(drawn, corner, folder / name / "schematic")
+            ratio = " to ".join(f"{r:.2f}" for r in sorted({min(slow[k] / fast[k] for k in slow),
+                                                             max(slow[k] / fast[k] for k in slow)}))
+        except ngspice.NgspiceError as err:
+            # the row keeps its wiring; the delay is reported as not measured, and the run fails
+            ratio = "not measured: " + str(err).split("|")[0].rsplit(":", 1)[-1].strip()
+            missed.append(name)
         sites = round(extracted.area / 3.78 / SITE)
         kit, kit_area = KIT_AREA[source]
         nodes = " ".join(f"{caps[n] * 1e15:.2f}" for n in extracted.storage_nodes())
         clocks = " ".join(f"{caps[n] * 1e15:.2f}" for n in (*CLOCK_NETS, "dn"))
         lines.append(f"| {name} | {sites} | {extracted.area:.2f} | {extracted.area / kit_area:.2f} x {kit} | "
-                     f"{nodes} | {clocks} | {min(ratios):.2f} to {max(ratios):.2f} |")
-    return "\n".join(lines) + "\n"
+                     f"{nodes} | {clocks} | {ratio} |")
+    return "\n".join(lines) + "\n", missed
 
 
 def report(cell: cells.Cell, caps: dict[str, float], extracted: dict, drawn: dict) -> str:
@@ -164,7 +172,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     if args.variants:
         try:
-            text = variant_rows(args.variants, Path(args.runs or VARIANTS / "wiring"))
+            text, missed = variant_rows(args.variants, Path(args.runs or VARIANTS / "wiring"))
         except (WiringError, cells.CellError, ngspice.NgspiceError, ValueError, KeyError) as err:
             print(f"wiring: error: {err}", file=sys.stderr)
             return 1
@@ -174,6 +182,9 @@ def main(argv=None) -> int:
                   "CLK to Q at tt, slew 0.0966 ns, load 0.0234 pF, least and greatest over Q, Q_N and both values.", ""]
         files.write_whole(Path(args.out or VARIANTS / "wiring.md"), "\n".join(header) + "\n" + text)
         print(text, end="")
+        if missed:
+            print(f"wiring: error: no clock-to-Q delay for {', '.join(missed)}", file=sys.stderr)
+            return 1
         return 0
     if not args.cell:
         parser.error("a cell, or --variants")

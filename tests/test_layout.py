@@ -308,3 +308,42 @@ def test_join_search_joins_two_stacked_nets_and_proves_three_do_not_fit():
     j, nets = stacked_nets(["a", "c", "b"])
     with pytest.raises(assemble.AssemblyError, match="no joins exist"):
         assemble.join_nets(nets, j)
+
+
+def test_a_cell_that_does_not_fit_leaves_no_earlier_gds(tmp_path):
+    out = tmp_path / "gds"
+    out.mkdir()
+    stale = out / f"{CELL}.gds"
+    stale.write_bytes(b"an earlier build")
+    with pytest.raises(assemble.AssemblyError):
+        assemble.assemble(CELL, str(tmp_path / "noparts"), str(out))
+    assert not stale.exists()
+
+
+def strap_under_rail(other=False):
+    """A cell with the VDD rail and a same-net strap 0.18 um below it over 1.5 um, tied to the
+    rail at its left end; with OTHER, a wire of another net sits in the gap."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("c")
+    m1 = top.shapes(fixup.layer(ly, "Metal1"))
+    m1.insert(db.Box(0, 3560, 2880, 4000))
+    m1.insert(db.Box(300, 3220, 1800, 3380))
+    m1.insert(db.Box(300, 3220, 460, 3560))
+    if other:
+        m1.insert(db.Box(900, 3400, 1500, 3540))
+    return ly, top
+
+
+def test_fixup_fills_a_notch_under_a_rail_narrower_than_m1e():
+    ly, top = strap_under_rail()
+    fixup.fill_rail_notches(ly, top, 2880, fixup.load_template(), rule_nm("M1.e"))
+    m1 = db.Region(top.shapes(fixup.layer(ly, "Metal1"))).merged()
+    assert m1.notch_check(rule_nm("M1.e")).count() == 0
+    assert m1.count() == 1 and m1.area() == 2880 * 440 + 1500 * 340
+
+
+def test_fixup_refuses_a_rail_notch_that_holds_another_net():
+    ly, top = strap_under_rail(other=True)
+    with pytest.raises(fixup.FixupError, match="another net"):
+        fixup.fill_rail_notches(ly, top, 2880, fixup.load_template(), rule_nm("M1.e"))

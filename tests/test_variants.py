@@ -54,8 +54,13 @@ def test_a_weak_stack_is_that_many_minimum_devices_in_series(tmp_path):
     assert len(weak_n) == 6 and all(d[1:3] == (0.15, 0.13) for d in weak_n)
     chain = [weak_n[0][3][0]] + [d[3][2] for d in weak_n]
     assert chain[0] == "VDD" and chain[-1] == "na" and len(set(chain)) == 7
-    strong = {d[3][0]: d[1] for d in devs if d[3][0] in ("na", "pa") and d[3][1] in ("nb", "pb")}
-    assert strong == {"na": pytest.approx(1.26), "pa": pytest.approx(1.5)}
+    strong = {}
+    for d in devs:
+        if d[3][0] in ("na", "pa") and d[3][1] in ("nb", "pb"):
+            strong.setdefault(d[3][0], []).append(d[1])
+    # 1.5 times the committed widths, in two fingers
+    assert {k: sum(v) for k, v in strong.items()} == {"na": pytest.approx(1.26), "pa": pytest.approx(1.5)}
+    assert {k: len(v) for k, v in strong.items()} == {"na": 2, "pa": 2}
 
 
 def test_a_celement_stage_pulls_each_output_through_two_series_devices(tmp_path):
@@ -153,3 +158,11 @@ def test_assembly_refuses_a_variant_of_an_unknown_cell(tmp_path):
     import assemble
     with pytest.raises(assemble.AssemblyError, match="nokit"):
         assemble.assemble("hx_dlxp_1_k6s10sg", str(tmp_path), str(tmp_path), source="nokit")
+
+
+def test_strong_devices_wider_than_the_committed_ones_are_two_fingers(tmp_path):
+    for v, count, total in ((variants.Variant(4, 1.0, "sg"), 1, 0.84), (variants.Variant(4, 1.5, "sg"), 2, 1.26)):
+        path = tmp_path / f"{v.half}.spice"
+        path.write_text(variants.half_netlist(v))
+        widths = [d[1] for d in devices(path, v.half) if d[3][0] == "na" and d[3][1] == "nb"]
+        assert len(widths) == count and sum(widths) == pytest.approx(total)

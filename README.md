@@ -96,8 +96,11 @@ committed `storage.toml` and take their arrangements from `layout.variants.toml`
     signoff run signoff/variants.toml --only drc,abutment,lvs,lef
     make variant-wiring            # extraction and build/variants/wiring.md
 
-`signoff/variants.toml` is written by `python layout/variants.py --config
-signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
+Strong devices wider than the committed ones are drawn as two fingers: in one finger, lclayout
+draws the 1.5 um pMOS down to the NWell edge. `make variant-wiring` extracts the variants that
+were built and writes `build/variants/wiring.md`; it exits with an error where a clock-to-Q
+delay could not be measured, and keeps that row. `signoff/variants.toml` is written by
+`python layout/variants.py --config signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
 twice and compares the geometry. The results of the variant runs are in
 `cells/hx_dfxp_1/README.md` ("Section variants").
 

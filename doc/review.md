@@ -22,7 +22,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
 | R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. `signoff run` runs it as toggle_hx_dfxp_1 at tt and ss. | answered |
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
-| R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make variants` (2026-12-21) built every hx_dlxp_1 variant, weak stacks of 2, 4 and 6 with both strong widths and both output stages, and hx_dfxp_1 at depth 2 but for k2s15sg; the flop at depths 4 and 6 does not fit (signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry, and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for the latch; open for the flop at depths 4 and 6 |
+| R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21): every hx_dlxp_1 variant is built, weak stacks of 2, 4 and 6 included, and the six with strong devices 1x and the two k2s15 pass drc, lvs and lef; hx_dfxp_1 is built at depth 2 (1x) and at depths 4 and 6 (1.5x); the 1.5x variants at depths 4 and 6 fail drc on M1.e in lclayout's halves; six flop variants find no joins (cells/hx_dfxp_1/README.md, "Section variants"; signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for the latch; open for the flop and the 1.5x variants |
 | L4 | the latch's ss leakage write lands on the other state after its joins change | Joined by the `bands` search, hx_dlxp_1 failed `make lib` at ss: the operating point of state !D&!GATE&Q, solved from node sets taken 4 ns after the write, came out with n1 at 0 V, while the transient held n1 at 0.76 V and a 20 us transient held it at 0.81 V; from node sets taken after 20 us the solver landed on the state written (the decks of build/char/runs run directly with ngspice). A 20 us hold before the node sets passed `make lib` for both re-joined cells at tt, ss and ff. The landed cells kept their joins, so the characteriser keeps its 4 ns node sets for now (signoff/pending project:characterise:leakage-node-sets). | open |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
 | case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |

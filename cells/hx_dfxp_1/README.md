@@ -70,22 +70,52 @@ wiring.
 ## Section variants
 
 `make variants` builds the twelve section variants of `cells/variants.toml` in both cells
-(project README, "Section variants"), joined between the rail bands. The run of 2026-12-21,
-checked by `signoff run signoff/variants.toml --only drc,abutment,lvs,lef`:
+(project README, "Section variants"), joined between the rail bands. Strong devices 1.5 times
+the committed width are drawn as two fingers. `signoff run signoff/variants.toml --only
+drc,abutment,lvs,lef` and `make variant-wiring` (2026-12-21) gave the table below. Area is
+against sg13g2_dlhq_1 (30.84 um2) for the latch and sg13g2_dfrbp_1 (52.62 um2) for the flop.
+Wiring is the extracted capacitance of each storage node (n1 n2 p1 p2, the master's then the
+slave's for the flop) and of ck, ckn and dn. The ratio is the clock-to-Q delay of the extracted
+cell over its schematic at tt (slew 0.0966 ns, load 23.4 fF), least and greatest over the four
+arcs.
 
-| variant | hx_dlxp_1 | hx_dfxp_1 |
-|---|---|---|
-| k2s10sg (the committed sizing) | 40 sites; drc, lvs, lef pass | 70 sites; drc, lvs, lef pass |
-| k2s10ce | 44 sites; drc, lvs, lef pass | 78 sites; drc, lvs, lef pass |
-| k4s10sg, k4s10ce | 48 and 52 sites; drc, lvs, lef pass | no joins fit |
-| k6s10sg, k6s10ce | 56 and 60 sites; drc, lvs, lef pass | no joins fit |
-| k2s15sg, k2s15ce | 40 and 44 sites; drc fails | no joins fit; 78 sites, drc fails |
-| k4s15, k6s15 (both stages) | 48 to 60 sites; drc fails | no joins fit |
+| cell | sites | x kit | drawn checks | storage nodes (fF) | ck, ckn, dn (fF) | ratio |
+|---|---|---|---|---|---|---|
+| hx_dlxp_1_k2s10ce | 44 | 2.59 | pass | 4.22 4.07 6.28 6.48 | 3.18 5.12 3.96 | 1.17 to 1.20 |
+| hx_dlxp_1_k2s10sg | 40 | 2.35 | pass | 5.05 5.25 5.29 6.53 | 4.17 5.25 3.77 | 1.44 to 1.64 |
+| hx_dlxp_1_k4s10ce | 52 | 3.06 | pass | 9.64 5.38 9.72 8.59 | 6.10 7.69 5.28 | 1.27 to 1.32 |
+| hx_dlxp_1_k4s10sg | 48 | 2.82 | pass | 8.71 7.07 6.83 8.81 | 6.65 5.19 8.04 | 1.48 to 1.67 |
+| hx_dlxp_1_k6s10ce | 60 | 3.53 | pass | 11.40 7.46 10.80 7.96 | 8.34 8.70 6.29 | 1.31 to 1.41 |
+| hx_dlxp_1_k6s10sg | 56 | 3.29 | pass | 9.86 10.42 8.16 7.83 | 7.88 9.08 5.95 | 1.64 to 1.98 |
+| hx_dlxp_1_k2s15ce | 44 | 2.59 | pass | 5.07 6.94 6.92 6.58 | 4.88 5.77 4.00 | 1.19 to 1.33 |
+| hx_dlxp_1_k2s15sg | 40 | 2.35 | pass | 6.78 6.83 5.26 6.96 | 5.36 4.05 6.56 | 1.36 to 1.50 |
+| hx_dlxp_1_k4s15ce | 52 | 3.06 | drc fails (M1.e) | 6.63 7.66 9.16 8.71 | 4.12 5.30 7.80 | 1.24 to 1.39 |
+| hx_dlxp_1_k4s15sg | 48 | 2.82 | drc fails (M1.e) | 7.14 7.36 7.91 8.38 | 3.40 7.43 8.25 | 1.52 to 1.81 |
+| hx_dlxp_1_k6s15ce | 60 | 3.53 | drc fails (M1.e) | 7.87 9.83 10.19 9.39 | 8.69 3.18 7.73 | not measured (ngspice stopped) |
+| hx_dlxp_1_k6s15sg | 56 | 3.29 | drc fails (M1.e) | 9.34 8.80 8.66 8.50 | 7.04 3.35 7.09 | 1.58 to 1.73 |
+| hx_dfxp_1_k2s10ce | 78 | 2.69 | pass | 5.74 4.47 5.81 6.40, 4.59 5.57 6.16 5.78 | 12.67 12.56 4.94 | not measured (Q did not fall) |
+| hx_dfxp_1_k2s10sg | 70 | 2.41 | pass | 4.68 5.63 6.84 4.93, 5.11 4.03 6.73 5.20 | 12.29 10.38 5.47 | 1.49 to 1.99 |
+| hx_dfxp_1_k4s15ce | 94 | 3.24 | drc fails (M1.e) | 5.54 7.87 10.02 7.62, 6.26 7.74 9.06 7.91 | 15.16 13.30 8.25 | not measured (Q did not rise) |
+| hx_dfxp_1_k4s15sg | 86 | 2.97 | drc fails (M1.e) | 7.38 7.57 8.53 9.12, 5.35 6.02 9.15 7.11 | 13.76 9.50 7.53 | 1.50 to 1.65 |
+| hx_dfxp_1_k6s15ce | 110 | 3.79 | drc fails (M1.e) | 10.39 10.67 10.25 9.29, 9.86 9.89 8.42 7.10 | 14.75 12.18 7.22 | not measured (Q did not fall) |
+| hx_dfxp_1_k6s15sg | 102 | 3.52 | drc fails (M1.e) | 9.79 10.80 9.77 7.10, 9.67 7.92 5.83 7.65 | 13.07 11.66 10.89 | 1.52 to 1.95 |
+| hx_dfxp_1_k2s15sg, _k2s15ce, _k4s10sg, _k4s10ce, _k6s10sg, _k6s10ce | | | no joins fit | | | |
 
-The drc failures are NW.c, NW.d and pSD.c where the 1.5 um strong pMOS reaches the NWell edge.
-The flop at depths 4 and 6 does not fit on the seven tracks between the rail bands because ck
-and ckn cross every section. Both are in signoff/pending (project:layout:variants), as is the
-abutment of the variant rows. Wiring and clock-to-Q ratios of the variants were not measured.
+The M1.e failures lie in lclayout's halves with strong devices in two fingers, where a Metal1
+wire of another net runs 0.18 um from the VDD rail for more than 1 um (M1.e asks 0.22 um).
+Where that wire is the rail's own strap, `layout/fixup.py` fills the notch, which cleared the
+k2s15 latches. For the flops that do not fit, the solver proves every arrangement of
+`layout.variants.toml` infeasible on the seven tracks between the rail bands, because ck and
+ckn cross every section. In the C-element flops the trial that measures the delay writes D
+2 ns before the clock edge, and Q did not switch within the 4.6 ns after it, in the schematic
+or the extracted run. This was not analysed further. A C-element stage between master and
+slave switches only once both halves of the master hold the new value, so a short setup may
+not reach it. Deeper stacks make the cell wider and add 2 to 5 fF to each storage node.
+Everything not clean is listed in signoff/pending (project:layout:variants).
+
+The committed flop keeps its landed joins, on all nine tracks (signoff/pending
+project:layout:rail-bands). Joined between the bands (the row k2s10sg above), its ck wiring is
+12.3 fF against 8.1 fF landed, and its slowest clock-to-Q ratio 1.99 against 1.74.
 
 ## Liberty
 
