@@ -552,7 +552,7 @@ def join_nets(nets, joiner, clear=()):
                 if key not in drop_vars:
                     drop_vars[key] = model.NewBoolVar(f"{d.net}_{k}_{drop}")
                 model.AddImplication(v, drop_vars[key])
-    for net, k in {(net, k) for net, k, _ in drop_vars}:
+    for net, k in sorted({(net, k) for net, k, _ in drop_vars}):
         model.AddAtMostOne([v for (n, kk, _), v in drop_vars.items() if (n, kk) == (net, k)])
     for i, a in enumerate(domains):
         for j in range(i + 1, len(domains)):
@@ -566,7 +566,8 @@ def join_nets(nets, joiner, clear=()):
     status = solver.Solve(model)
     names = ", ".join(sorted(nets))
     if status == cp_model.INFEASIBLE:
-        raise AssemblyError(f"no joins exist for nets {names} among {sum(len(d.pieces) for d in domains)} pieces")
+        raise AssemblyError(f"no joins exist for nets {names} among their {sum(len(d.pieces) for d in domains)} "
+                            "candidate pieces")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise AssemblyError(f"no joins found for nets {names} within the solver's count")
     chosen = {}

@@ -39,8 +39,10 @@ class Variant:
     def __init__(self, weak_stack, strong, output, committed=False):
         if output not in OUTPUT_PART:
             raise VariantError(f"output {output!r}: not one of {', '.join(OUTPUT_PART)}")
-        if weak_stack < 1:
-            raise VariantError(f"weak_stack {weak_stack}: at least one device")
+        if not isinstance(weak_stack, int) or weak_stack < 1:
+            raise VariantError(f"weak_stack {weak_stack!r}: a whole number of devices, at least one")
+        if not isinstance(strong, (int, float)) or strong <= 0:
+            raise VariantError(f"strong {strong!r}: a positive width factor")
         self.weak_stack, self.strong, self.output = weak_stack, strong, output
         self.committed = committed
         size = "" if committed else f"_k{weak_stack}s{round(strong * 10)}"

@@ -300,9 +300,10 @@ def fixup_step():
     return assemble.Joiner.STEP
 
 
-def test_join_search_joins_two_stacked_nets_and_proves_three_do_not_fit():
+def test_join_search_joins_two_stacked_nets_and_finds_three_do_not_fit():
     """Two stacked nets leave their column up and down; a third between them has no way out,
-    and the search says that no joins exist (a proof, not a count running out)."""
+    and the search says that no joins exist among its candidates (the model has no solution,
+    not a count running out)."""
     j, nets = stacked_nets(["a", "b"])
     assert sorted(assemble.join_nets(nets, j)) == ["a", "b"]
     j, nets = stacked_nets(["a", "c", "b"])
@@ -315,7 +316,7 @@ def test_a_cell_that_does_not_fit_leaves_no_earlier_gds(tmp_path):
     out.mkdir()
     stale = out / f"{CELL}.gds"
     stale.write_bytes(b"an earlier build")
-    with pytest.raises(assemble.AssemblyError):
+    with pytest.raises(assemble.AssemblyError, match="part hx_inputs: cannot read"):
         assemble.assemble(CELL, str(tmp_path / "noparts"), str(out))
     assert not stale.exists()
 

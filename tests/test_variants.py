@@ -95,6 +95,9 @@ def test_a_missing_or_incomplete_table_fails(tmp_path):
     bad.write_text('weak_stack = [2]\nstrong = [1.0]\ncells = ["hx_dlxp_1"]\n')
     with pytest.raises(variants.VariantError, match="output"):
         variants.read_table(str(bad))
+    bad.write_text('weak_stack = ["six"]\nstrong = [1.0]\noutput = ["sg"]\ncells = ["hx_dlxp_1"]\n')
+    with pytest.raises(variants.VariantError, match="'six'"):
+        variants.read_table(str(bad))
 
 
 def test_the_drawn_checks_configuration_lists_every_variant_cell():

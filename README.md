@@ -64,8 +64,9 @@ klayout.db script of its own yet.
     stacks on the rails, which leaves seven of the nine tracks. The choice of pieces is one
     CP-SAT model (OR-Tools, one worker, seed 1, a deterministic work limit): one piece for each
     pair of neighbours, no two pieces of different nets nearer than M1.b, M2.b or M3.b, and the
-    shortest total wire length found within the limit. An infeasible model is reported as
-    such, and the next arrangement is tried.
+    shortest total wire length found within the limit. A model with no solution among the
+    candidate pieces (six drops a pin at each track, bars at tracks and half tracks) is
+    reported as such, and the next arrangement is tried.
   - `landed`, kept for hx_dlxp_1 and hx_dfxp_1 so that they keep their landed joins: one trunk a
     net on all nine tracks, rail bands included, found by a counted search with forward
     checking. An arrangement may join its nets in stages (`stages`): each stage joins the pins
@@ -289,6 +290,9 @@ sign-off figures of 2026-12-21; later runs may differ.
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
 | assembly of hx_dfxp_1 | 6.1 s, arrangement 1 of 2, two stages, 16 joins (14 nets, ck and ckn in two pieces) | `python layout/assemble.py hx_dfxp_1` |
 | hx_dfxp_1 width and area | 70 sites, 33.6 x 3.78 um = 127.01 um2; 2.41 x sg13g2_dfrbp_1 (52.62 um2) | `make gds` |
+| section variants | 2.6 min on 8 cores for lclayout of 9 parts and 24 assemblies (18 fit) | `make -k -j8 variants`, 2026-12-21 |
+| bands search, one cell | 12.6 s for hx_dlxp_1_k6s10sg (arrangement 1), 51 s for hx_dfxp_1_k6s15sg (arrangement 1), 87 s for hx_dfxp_1_k4s10sg (no solution in any of four arrangements); run beside a CI run | `python layout/assemble.py ... --layout cells/CELL/layout.variants.toml` |
+| drawn checks of the variants | drc, lvs and lef pass for 10 of 24 cells (cells/hx_dfxp_1/README.md, "Section variants") | `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` |
 | characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
 | hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
 | hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |

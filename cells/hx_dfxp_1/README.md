@@ -104,9 +104,9 @@ arcs.
 The M1.e failures lie in lclayout's halves with strong devices in two fingers, where a Metal1
 wire of another net runs 0.18 um from the VDD rail for more than 1 um (M1.e asks 0.22 um).
 Where that wire is the rail's own strap, `layout/fixup.py` fills the notch, which cleared the
-k2s15 latches. For the flops that do not fit, the solver proves every arrangement of
-`layout.variants.toml` infeasible on the seven tracks between the rail bands, because ck and
-ckn cross every section. In the C-element flops the trial that measures the delay writes D
+k2s15 latches. For the flops that do not fit, the solver finds no solution among its candidate pieces in any
+arrangement of `layout.variants.toml` on the seven tracks between the rail bands; ck and ckn
+cross every section. In the C-element flops the trial that measures the delay writes D
 2 ns before the clock edge, and Q did not switch within the 4.6 ns after it, in the schematic
 or the extracted run. This was not analysed further. A C-element stage between master and
 slave switches only once both halves of the master hold the new value, so a short setup may
