@@ -305,6 +305,7 @@ sign-off figures of 2026-12-21; later runs may differ.
 | `.ci/run` on a clean clone, empty HOME, pinned to 2 cores (`taskset -c 0,1`) | hx_dlxp_1 alone: commit 8cc3386, 661 s; commit 4b52a57, 799 s. With hx_dfxp_1, commit 60a2407: 2872 s (venv 61 s, build 2003 s with characterisation 1961 s, tests 49 s, signoff 759 s with its spec benches 676 s) | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit 60a2407 | hx_dlxp_1 182, 153, 198 s; hx_dfxp_1 521, 468, 439 s (tt, ss, ff) | the `.ci/run` above |
 | `.ci/run` with the qcrit benches, commit defe771, same conditions | 2975 s: venv 53 s, build 1599 s, tests 45 s (448 passed), signoff 1277 s with its spec check 1266 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
+| `.ci/run` with the section variants (one depth-6 variant built in the tests), commit 321cdc5, same conditions | 1723 s: venv 38 s, build 942 s, tests 88 s (482 passed), signoff 653 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit defe771 | hx_dlxp_1 164, 150, 128 s; hx_dfxp_1 393, 415, 314 s (tt, ss, ff) | the `.ci/run` above |
 | spec benches on 2 cores, commit defe771 | toggle_hx_dfxp_1 292 and 339 s (tt, ss), qcrit_hx_dfxp_1 425, 536, 337 s, qcrit_hx_dlxp_1 74, 93, 56 s (tt, ss, ff), side by side with the rest of signoff | the `.ci/run` above |
 
