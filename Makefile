@@ -105,7 +105,7 @@ build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/ve
 verilog: $(VERILOG)
 
 # wiring capacitance of the storage and clock nets, and clock to Q of schematic and extraction
-build/report/%.wiring.md: build/extracted/%.spice cells/$$*/$$*.spice cells/$$*/storage.toml persistcells/wiring.py $(CHAR_SRC) | $(STAMP)
+build/report/%.wiring.md: build/extracted/%.spice cells/$$*/$$*.spice cells/$$*/storage.toml persistcells/wiring.py $(CHAR_SRC) tech/template.toml | $(STAMP)
 	$(PY) -m persistcells.wiring $* --out $@
 wiring: $(WIRING)
 
@@ -126,7 +126,7 @@ $(VNETLISTS): cells/variants.toml layout/variants.py $(wildcard cells/parts/*.sp
 	touch $@
 $(VDIR)/parts/%.gds: $(VNETLISTS) tech/sg13g2_lclayout.py $(TECH_SRC) persistcells/spice.py layout/run_lclayout.py
 	$(PY) layout/run_lclayout.py $* --netlist $(VDIR)/parts/$*.spice --out $(VDIR)/parts
-variant_source = $(firstword $(filter $(CELLS),$(foreach c,$(CELLS),$(if $(filter $(c)_%,$(1)),$(c)))))
+variant_source = $(firstword $(foreach c,$(CELLS),$(if $(filter $(c)_%,$(1)),$(c))))
 define variant_rule
 $(VDIR)/gds/$(1).gds: $(VNETLISTS) cells/$(call variant_source,$(1))/layout.variants.toml cells/$(call variant_source,$(1))/storage.toml $(LAYOUT_SRC) $(VARIANT_PARTS:%=$(VDIR)/parts/%.gds)
 	$(PY) layout/assemble.py $(1) --source $(call variant_source,$(1)) --layout cells/$(call variant_source,$(1))/layout.variants.toml --netlist $(VDIR)/cells/$(1).spice --parts $(VDIR)/parts --out $(VDIR)/gds

@@ -1,9 +1,10 @@
 """Fix-up of an assembled cell (klayout.db): what lclayout cannot express, and nothing else.
 
 Draws NWell and pSD to the row template, the tap Activ strips and their Cont under the rails,
+fills the Metal1 notches under a rail that lclayout leaves narrower than M1.e,
 the prBoundary, pin shapes (Metal1 pin 8/2) with labels (Metal1 text 8/25) for the cell's ports,
 and one text with no pin shape on each storage node's Metal1 (review R8); it strips every text
-that lclayout left. All numbers come from tech/template.toml.
+that lclayout left. All numbers come from tech/template.toml and tech/rules.toml.
 """
 import os
 import sys
@@ -109,13 +110,13 @@ def fill_rail_notches(ly, cell, width, tpl, space):
     rails = db.Region()
     for box in rail_boxes(ly, width, tpl).values():
         rails.insert(box)
+    others = m1 - m1.interacting(rails)
     fills = db.Region()
     for pair in m1.notch_check(space).each():
         gap = db.Region(gap_box(pair.first, pair.second))
         if gap.is_empty() or not gap.interacting(rails).count():
             continue
-        owner = m1.interacting(rails)
-        if not (gap & (m1 - owner)).is_empty():
+        if not (gap & others).is_empty():
             raise FixupError(f"{cell.name}: a Metal1 notch at {pair.bbox()} holds another net")
         fills += gap
     if not fills.is_empty():

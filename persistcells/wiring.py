@@ -15,11 +15,12 @@ netlist alike.
 """
 
 import argparse
+import dataclasses
 import re
 import sys
 from pathlib import Path
 
-from persistcells import files, ngspice
+from persistcells import files, liberty, ngspice, template
 from persistcells.characterise import cell as cells
 from persistcells.characterise import deck as decks
 from persistcells.characterise import kinds
@@ -28,8 +29,7 @@ from persistcells.characterise.runner import Batches
 REPO = Path(__file__).resolve().parents[1]
 CLOCK_NETS = ("ck", "ckn")
 VARIANTS = REPO / "build" / "variants"
-KIT_AREA = {"hx_dlxp_1": ("sg13g2_dlhq_1", 30.84), "hx_dfxp_1": ("sg13g2_dfrbp_1", 52.62)}
-SITE = 0.48
+KIT_CELL = {"hx_dlxp_1": "sg13g2_dlhq_1", "hx_dfxp_1": "sg13g2_dfrbp_1"}   # the kit cell each replaces
 SLEW = 0.0966e-9     # the Verilog specify point
 LOAD = 0.0234e-12
 NUMBER_RE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
@@ -94,15 +94,23 @@ def schematic(cell: cells.Cell, cells_dir: Path) -> cells.Cell:
     path = (cells_dir / cell.name / f"{cell.name}.spice").resolve()
     if not path.is_file():
         raise WiringError(f"no schematic {path}")
-    return cells.Cell(cell.name, path, cell.ports, cell.kind, cell.clock, cell.data,
-                      cell.outputs, cell.sections, cell.area)
+    return dataclasses.replace(cell, netlist=path)
+
+
+def kit_area(name: str) -> float:
+    """The area (um2) of kit cell NAME in the kit's typical Liberty."""
+    path = liberty.kit_file("tt")
+    try:
+        return float(liberty.find_cell(liberty.kit_library(path), name).attrs["area"])
+    except (KeyError, ValueError) as err:
+        raise WiringError(f"{path}: no area for {name}") from err
 
 
 def variant(name: str, variants_dir: Path = VARIANTS, extracted_dir: Path = REPO / "build" / "extracted") -> tuple:
     """(source cell name, extracted variant cell, schematic variant cell) of CELL_VARIANT."""
-    source = next((base for base in KIT_AREA if name.startswith(base + "_")), None)
+    source = next((base for base in KIT_CELL if name.startswith(base + "_")), None)
     if source is None:
-        raise WiringError(f"{name}: not a variant of {' or '.join(KIT_AREA)}")
+        raise WiringError(f"{name}: not a variant of {' or '.join(KIT_CELL)}")
     base = cells.load(source)
     lef = variants_dir / "lef" / f"{name}.lef"
     netlist = extracted_dir / f"{name}.spice"
@@ -110,15 +118,15 @@ def variant(name: str, variants_dir: Path = VARIANTS, extracted_dir: Path = REPO
     for path in (netlist, drawn):
         if not path.is_file():
             raise WiringError(f"{name}: no netlist {path}")
-    make = lambda path: cells.Cell(name, path.resolve(), base.ports, base.kind, base.clock, base.data,  # noqa: E731
-                                   base.outputs, base.sections, cells.lef_area(lef, name))
-    return source, make(netlist), make(drawn)
+    variant_cell = dataclasses.replace(base, name=name, netlist=netlist.resolve(), area=cells.lef_area(lef, name))
+    return source, variant_cell, dataclasses.replace(variant_cell, netlist=drawn.resolve())
 
 
-def variant_rows(names: list[str], folder: Path) -> str:
+def variant_rows(names: list[str], folder: Path) -> tuple[str, list[str]]:
     """The table of every variant cell (width, area, wiring and clock-to-Q ratio at tt) and the
     cells whose delay could not be measured."""
     corner = ngspice.corners()["tt"]
+    row = template.load(REPO / "tech" / "template.toml")["row"]
     lines = ["| cell | sites | area (um2) | x kit | storage nodes (fF) | ck, ckn, dn (fF) | "
              "CLK to Q, extracted over schematic |", "|---|---|---|---|---|---|---|"]
     missed = []
@@ -138,11 +146,11 @@ def variant_rows(names: list[str], folder: Path) -> str:
             # the row keeps its wiring; the delay is reported as not measured, and the run fails
             ratio = "not measured: " + str(err).split("|")[0].rsplit(":", 1)[-1].strip()
             missed.append(name)
-        sites = round(extracted.area / 3.78 / SITE)
-        kit, kit_area = KIT_AREA[source]
+        sites = round(extracted.area / row["height"] / row["site_width"])
+        kit = KIT_CELL[source]
         nodes = " ".join(f"{caps[n] * 1e15:.2f}" for n in extracted.storage_nodes())
         clocks = " ".join(f"{caps[n] * 1e15:.2f}" for n in (*CLOCK_NETS, "dn"))
-        lines.append(f"| {name} | {sites} | {extracted.area:.2f} | {extracted.area / kit_area:.2f} x {kit} | "
+        lines.append(f"| {name} | {sites} | {extracted.area:.2f} | {extracted.area / kit_area(kit):.2f} x {kit} | "
                      f"{nodes} | {clocks} | {ratio} |")
     return "\n".join(lines) + "\n", missed
 
@@ -173,7 +181,8 @@ def main(argv=None) -> int:
     if args.variants:
         try:
             text, missed = variant_rows(args.variants, Path(args.runs or VARIANTS / "wiring"))
-        except (WiringError, cells.CellError, ngspice.NgspiceError, ValueError, KeyError) as err:
+        except (WiringError, cells.CellError, ngspice.NgspiceError, liberty.LibertyError,
+                template.TemplateError, ValueError, KeyError) as err:
             print(f"wiring: error: {err}", file=sys.stderr)
             return 1
         header = ["# Section variants: wiring", "", "Generated by `make variant-wiring` "
