@@ -8,6 +8,9 @@ Each try is a separate process with PYTHONHASHSEED fixed and address-space rando
 (`setarch -R`): lclayout's placer and router iterate over sets of strings and of objects hashed
 by address, and with both fixed two builds give equal GDS. A router assertion moves on to the
 next try. signoff's LVS judges the result, so lclayout's own LVS (which can crash) is not run.
+The router's graph loses the horizontal Metal1 edges too near a rail for M1.e and the diffusion
+contacts too near a tap strip for Act.b, the latter in every part but LANDED_PARTS
+(keep_off_rails; tech/sg13g2_lclayout.py, rail_clear_y and diffusion_contact_y).
 """
 import argparse
 import os
@@ -32,6 +35,12 @@ TRIES = [
     ("meta", 4, "dijkstra"),
     ("meta", 4, "steiner"),
 ]
+
+# The parts of the landed cells, drawn before diffusion contacts were held off the tap strips.
+# With that restriction lclayout routes hx_half differently (its contacts stay where they are),
+# so these keep the graph that drew them until the sizing study's layout replaces them; the
+# Metal1 restriction leaves all three unchanged and applies to every part.
+LANDED_PARTS = ("hx_half", "hx_inputs", "hx_outbuf")
 
 # lclayout takes n or p from a model name's first letter.
 KIT_TO_LCLAYOUT = {model: f"{kind}mos" for model, kind in spice.KIT_DEVICES.items()}
@@ -77,16 +86,48 @@ def write_input(part, out_dir, src=None):
     return path
 
 
+def edges_near_rails(graph, tech, metal1, diffusions):
+    """Edges of lclayout's routing graph that would draw too near a rail or its tap strip: a
+    horizontal Metal1 edge whose centre line is outside tech.rail_clear_y (M1.e, whatever the
+    wire's length; the rail lines themselves apart), and a diffusion contact whose centre is
+    outside tech.diffusion_contact_y (its active Act.b from the tap strip)."""
+    wire_lo, wire_hi = tech.rail_clear_y
+    cont_lo, cont_hi = tech.diffusion_contact_y
+    edges = []
+    for (l1, p1), (l2, p2) in graph.edges:
+        y = p1[1]
+        if l1 == l2 == metal1 and y == p2[1] and 0 < y < tech.unit_cell_height and not wire_lo <= y <= wire_hi:
+            edges.append(((l1, p1), (l2, p2)))
+        elif p1 == p2 and (l1 in diffusions or l2 in diffusions) and not cont_lo <= y <= cont_hi:
+            edges.append(((l1, p1), (l2, p2)))
+    return edges
+
+
+def keep_off_rails(router_module, metal1, diffusions):
+    """Make lclayout's router drop edges_near_rails after its own edge removal; this is the one
+    place where the flow changes lclayout 0.0.18's routing graph."""
+    remove_illegal = router_module.remove_illegal_routing_edges
+
+    def remove_illegal_and_near_rails(graph, shapes, tech):
+        remove_illegal(graph, shapes, tech)
+        graph.remove_edges_from(edges_near_rails(graph, tech, metal1, diffusions))
+
+    router_module.remove_illegal_routing_edges = remove_illegal_and_near_rails
+
+
 def one_try(part, netlist, out_dir, placer, candidates, signal_router):
     """Run in a child process: place, route and write the GDS, without lclayout's LVS."""
     import klayout.db as db
+    from lclayout import router as lc_router
     from lclayout import standalone as s
     from lclayout import tech_util
+    from lclayout.layout.layers import l_metal1, l_ndiffusion, l_pdiffusion
     from lclayout.graphrouter.hv_router import HVGraphRouter
     from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
     from lclayout.graphrouter.signal_router import ApproxSteinerTreeRouter, DijkstraRouter
 
     tech = tech_util.load_tech_file(TECH)
+    keep_off_rails(lc_router, l_metal1, () if part in LANDED_PARTS else (l_ndiffusion, l_pdiffusion))
     placers = {"meta": s.meta_placer.MetaTransistorPlacer, "flat": s.EulerPlacer}
     routers = {"dijkstra": DijkstraRouter, "steiner": ApproxSteinerTreeRouter}
     router = HVGraphRouter(PathFinderGraphRouter(routers[signal_router](), max_iterations=1000),

@@ -10,7 +10,6 @@ cells/CELL/CELL.spice) with the part and cell names of the variant. Files go to 
 OUT/cells/, each with a header that names this generator.
 """
 import argparse
-import math
 import os
 import re
 import shutil
@@ -100,11 +99,11 @@ def half_netlist(v):
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     lines = header(f"{v.half}: half section, weak stacks of {v.weak_stack}, strong devices x{v.strong:g}")
     lines.append(f".subckt {v.half} D CK CKN na pa nb pb VDD VSS")
-    # wider than the committed devices, a strong device is drawn as fingers no wider than them:
-    # lclayout draws one finger of 1.5 um down to the well edge (NW.c). Two fingers in every
-    # width let the flop's joins fit at depths 4 and 6, but the fingers of 0.42 and 0.5 um left
-    # M1.b errors in lclayout's halves, so narrower devices stay one finger.
-    fingers = math.ceil(v.strong - 1e-9)
+    # a variant draws each strong device as two fingers. One finger of 1.5 um runs down to the
+    # well edge (NW.c); with one finger of the committed width the flop's joins find no room at
+    # depths 4 and 6 (`make variants`, 2026-12-21), with two they fit. The committed sizing is
+    # the committed half, one finger each.
+    fingers = 1 if v.committed else 2
     for k in range(fingers):
         lines.append(f"XMstrong_n{k + 1 if k else ''} na nb VSS VSS {n} w={width(STRONG_N_W * v.strong / fingers)}u l={width(L)}u")
     lines += stack("weak_n", n, "VDD", "pa", "na", "VSS", v.weak_stack, "wn")

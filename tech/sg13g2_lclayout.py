@@ -116,6 +116,20 @@ grid_ys = [y for y in range(_first, unit_cell_height, routing_grid_pitch_y)
 grid_offset_y = grid_ys[0]
 # The rail centre lines too, so that the router reaches the rails.
 grid_ys = [0] + grid_ys + [unit_cell_height]
+# M1.e: a Metal1 line beside a rail (0.44 um wide) for over 1 um keeps 0.22 um from it, where
+# lclayout spaces wires by M1.b alone. lclayout adds a grid line at the edge of each device's
+# active (0.48 and 3.30 um here), on which a horizontal wire lies 0.18 um from a rail, so
+# layout/run_lclayout.py removes the horizontal Metal1 edges whose centre line is outside
+# rail_clear_y, whatever their length: (least, greatest) centre line of a horizontal wire.
+_rail_clear = _half_rail + rule("M1.e") + rule("M1.a") // 2
+rail_clear_y = (_rail_clear, unit_cell_height - _rail_clear)
+# lclayout grows a device's active around each diffusion contact it places, and does not see the
+# tap strips that layout/fixup.py draws under the rails, so it can place a contact on the lines
+# at 0.48 or 3.30 um whose active comes 0.18 um from a strip (Act.b asks 0.21 um). The same
+# script removes the diffusion contacts whose centre is outside diffusion_contact_y.
+_cont_active = rule("Cnt.a") // 2 + rule("Cnt.c")
+diffusion_contact_y = (_nm(_tpl["taps"]["ptap_top"]) + rule("Act.b") + _cont_active,
+                       _nm(_tpl["taps"]["ntap_bottom"]) - rule("Act.b") - _cont_active)
 
 # Devices sit clear of the tap strips: the NFET gate keeps pSD.j from the pSD over the ptap strip,
 # and the PFET gate keeps the pSD.i enclosure inside the pMOS pSD strip.
@@ -198,7 +212,10 @@ wire_width[l_ndiff_contact] = _pad_excess(l_ndiff_contact, [l_metal1])
 wire_width[l_pdiff_contact] = _pad_excess(l_pdiff_contact, [l_metal1])
 wire_width[l_poly_contact] = _pad_excess(l_poly_contact, [l_metal1, l_poly])
 
+# lclayout fills each polygon's notches narrower than these after routing; Metal1 too, where a
+# pad and a wire of one net can leave a gap of 0.10 um (M1.b).
 minimum_notch = {
+    l_metal1: rule("M1.b"),
     l_ndiffusion: rule("Act.b"),
     l_pdiffusion: rule("Act.b"),
     l_poly: rule("Gat.b"),

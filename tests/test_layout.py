@@ -348,3 +348,59 @@ def test_fixup_refuses_a_rail_notch_that_holds_another_net():
     ly, top = strap_under_rail(other=True)
     with pytest.raises(fixup.FixupError, match="another net"):
         fixup.fill_rail_notches(ly, top, 2880, fixup.load_template(), rule_nm("M1.e"))
+
+
+def lclayout_tech(monkeypatch):
+    from lclayout import tech_util
+    monkeypatch.setattr(sys, "argv", ["lclayout", "--tech", str(REPO / "tech" / "sg13g2_lclayout.py")])
+    return tech_util.load_tech_file(str(REPO / "tech" / "sg13g2_lclayout.py"))
+
+
+def test_rail_limits_of_the_tech_file_match_a_hand_calculation(monkeypatch):
+    tech = lclayout_tech(monkeypatch)
+    # rail half width 0.22 + M1.e 0.22 + half a 0.16 um wire; tap strip edge 0.15 + Act.b 0.21
+    # + half a 0.16 um contact + Cnt.c 0.07
+    assert tech.rail_clear_y == (520, 3780 - 520)
+    assert tech.diffusion_contact_y == (150 + 210 + 150, 3630 - 210 - 150)
+
+
+def rail_graph(tech, ys, layers):
+    import networkx as nx
+    g = nx.Graph()
+    for y in ys:
+        for layer in layers:
+            g.add_edge((layer, (480, y)), (layer, (960, y)))
+        g.add_edge(("ndiffusion", (480, y)), ("metal1", (480, y)))
+    return g
+
+
+@pytest.mark.parametrize("side", ["vss", "vdd"])
+def test_horizontal_metal1_at_the_rail_limit_stays_and_one_grid_step_nearer_goes(monkeypatch, side):
+    tech = lclayout_tech(monkeypatch)
+    least, greatest = tech.rail_clear_y
+    keep, drop = (least, least - 5) if side == "vss" else (greatest, greatest + 5)
+    g = rail_graph(tech, [keep, drop], ["metal1", "poly"])
+    gone = run_lclayout.edges_near_rails(g, tech, "metal1", ())
+    assert gone == [(("metal1", (480, drop)), ("metal1", (960, drop)))]
+
+
+def test_the_rail_lines_and_vertical_metal1_stay(monkeypatch):
+    import networkx as nx
+    tech = lclayout_tech(monkeypatch)
+    g = nx.Graph()
+    g.add_edge(("metal1", (480, 0)), ("metal1", (960, 0)))
+    g.add_edge(("metal1", (480, 3780)), ("metal1", (960, 3780)))
+    g.add_edge(("metal1", (480, 0)), ("metal1", (480, 630)))
+    assert run_lclayout.edges_near_rails(g, tech, "metal1", ()) == []
+
+
+@pytest.mark.parametrize("side", ["vss", "vdd"])
+def test_a_diffusion_contact_at_the_tap_limit_stays_and_one_grid_step_nearer_goes(monkeypatch, side):
+    tech = lclayout_tech(monkeypatch)
+    least, greatest = tech.diffusion_contact_y
+    keep, drop = (least, least - 5) if side == "vss" else (greatest, greatest + 5)
+    g = rail_graph(tech, [keep, drop], [])
+    assert run_lclayout.edges_near_rails(g, tech, "metal1", ("ndiffusion",)) == \
+        [(("ndiffusion", (480, drop)), ("metal1", (480, drop)))]
+    # the landed parts keep their diffusion contacts
+    assert run_lclayout.edges_near_rails(g, tech, "metal1", ()) == []

@@ -163,9 +163,9 @@ def test_assembly_refuses_a_variant_of_an_unknown_cell(tmp_path):
         assemble.assemble("hx_dlxp_1_k6s10sg", str(tmp_path), str(tmp_path), source="nokit")
 
 
-def test_strong_devices_wider_than_the_committed_ones_are_two_fingers(tmp_path):
-    for v, count, total in ((variants.Variant(4, 1.0, "sg"), 1, 0.84), (variants.Variant(4, 1.5, "sg"), 2, 1.26)):
+def test_strong_devices_of_a_variant_are_two_fingers_of_half_the_width(tmp_path):
+    for v, total in ((variants.Variant(4, 1.0, "sg"), 0.84), (variants.Variant(4, 1.5, "sg"), 1.26)):
         path = tmp_path / f"{v.half}.spice"
         path.write_text(variants.half_netlist(v))
         widths = [d[1] for d in devices(path, v.half) if d[3][0] == "na" and d[3][1] == "nb"]
-        assert len(widths) == count and sum(widths) == pytest.approx(total)
+        assert widths == [pytest.approx(total / 2)] * 2

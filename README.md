@@ -48,6 +48,14 @@ klayout.db script of its own yet.
 - `layout/run_lclayout.py`: lays out one part through a fixed list of three tries (counted), with
   PYTHONHASHSEED fixed and address randomisation off (`setarch -R`; lclayout iterates over sets
   hashed by address, and without it two builds differ); lclayout's own LVS is not run.
+  lclayout spaces a wire from a rail by M1.b alone and does not see the tap strips that the
+  fix-up draws, so the script removes from its routing graph the horizontal Metal1 edges that
+  would lie nearer a rail than M1.e allows, and the diffusion contacts whose active would come
+  nearer a tap strip than Act.b (`rail_clear_y` and `diffusion_contact_y` in the tech file).
+  The parts of the landed cells (hx_half, hx_inputs, hx_outbuf) keep their diffusion contacts:
+  with that removal lclayout routes hx_half differently. The tech file also has lclayout fill
+  each polygon's Metal1 notches narrower than M1.b. The three landed parts come out with the
+  geometry they had before either change (doc/review.md L6, L7).
 - Parts: `hx_half` (one half of a hardened section; a section is two halves, the second mirrored,
   so n1/p1 and n2/p2 sit in different halves), `hx_inputs` (DN, CKN, CK), `hx_outbuf` (the
   split-gate Q and Q_N buffers). Each is laid out once per build and reused.
@@ -97,11 +105,13 @@ committed `storage.toml` and take their arrangements from `layout.variants.toml`
     signoff run signoff/variants.toml --only drc,abutment,lvs,lef
     make variant-wiring            # extraction and build/variants/wiring.md
 
-Strong devices wider than the committed ones are drawn as two fingers: in one finger, lclayout
-draws the 1.5 um pMOS down to the NWell edge. `make variant-wiring` extracts the variants that
-were built and writes `build/variants/wiring.md`; it exits with an error where a clock-to-Q
-delay could not be measured, and keeps that row. `signoff/variants.toml` is written by
-`python layout/variants.py --config signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
+Every variant other than the committed sizing draws each strong device as two fingers of half
+its width: in one finger, lclayout draws the 1.5 um pMOS down to the NWell edge, and with one
+finger of the committed width the flop's joins find no room at depths 4 and 6. `make
+variant-wiring` extracts the variants that were built and writes `build/variants/wiring.md`; it
+exits with an error where a clock-to-Q delay could not be measured, and keeps that row.
+`signoff/variants.toml` is written by `python layout/variants.py --config
+signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
 twice and compares the geometry. The results of the variant runs are in
 `cells/hx_dfxp_1/README.md` ("Section variants").
 
@@ -290,9 +300,11 @@ sign-off figures of 2026-12-21; later runs may differ.
 | hx_dlxp_1 width and area | 40 sites, 19.2 x 3.78 um = 72.58 um2; 2.35 x sg13g2_dlhq_1 (30.84 um2) | `make gds` |
 | assembly of hx_dfxp_1 | 6.1 s, arrangement 1 of 2, two stages, 16 joins (14 nets, ck and ckn in two pieces) | `python layout/assemble.py hx_dfxp_1` |
 | hx_dfxp_1 width and area | 70 sites, 33.6 x 3.78 um = 127.01 um2; 2.41 x sg13g2_dfrbp_1 (52.62 um2) | `make gds` |
-| section variants | 2.6 min on 8 cores for lclayout of 9 parts and 24 assemblies (18 fit) | `make -k -j8 variants`, 2026-12-21 |
+| section variants | 2.8 min on 8 cores for lclayout of 9 parts and 24 assemblies (22 fit), from an empty build/variants | `make -k -j8 variants`, 2026-12-21 |
 | bands search, one cell | 12.6 s for hx_dlxp_1_k6s10sg (arrangement 1), 51 s for hx_dfxp_1_k6s15sg (arrangement 1), 87 s for hx_dfxp_1_k4s10sg (no solution in any of four arrangements); run beside a CI run | `python layout/assemble.py ... --layout cells/CELL/layout.variants.toml` |
-| drawn checks of the variants | drc, lvs and lef pass for 10 of 24 cells (cells/hx_dfxp_1/README.md, "Section variants") | `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` |
+| drawn checks of the variants | drc, abutment, lvs and lef pass for 22 of 24 cells, 1.5 min (cells/hx_dfxp_1/README.md, "Section variants") | `signoff run signoff/variants.toml --only drc,abutment,lvs,lef`, 2026-12-21 |
+| variant wiring | 47 s on 8 cores for 22 cells, five C-element flops with no clock-to-Q delay | `make variant-wiring`, 2026-12-21 |
+| arrangements of hx_dfxp_1_k2s15sg | no solution in any of 512 (either half of each section first, each part mirrored or not), 23 to 28 s each with six probes side by side; a probe script, not in the repository | `build` of layout/assemble.py called per arrangement, 2026-12-21 |
 | characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
 | hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
 | hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |

@@ -22,13 +22,15 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
 | R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. `signoff run` runs it as toggle_hx_dfxp_1 at tt and ss. | answered |
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
-| R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21): every hx_dlxp_1 variant is built, weak stacks of 2, 4 and 6 included, and the six with strong devices 1x and the two k2s15 pass drc, lvs and lef; hx_dfxp_1 is built at depth 2 (1x) and at depths 4 and 6 (1.5x); the 1.5x variants at depths 4 and 6 fail drc on M1.e in lclayout's halves; six flop variants find no joins (cells/hx_dfxp_1/README.md, "Section variants"; signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for the latch; open for the flop and the 1.5x variants |
-| L4 | the latch's ss leakage write lands on the other state after its joins change | Joined by the `bands` search, hx_dlxp_1 failed `make lib` at ss: the operating point of state !D&!GATE&Q, solved from node sets taken 4 ns after the write, came out with n1 at 0 V, while the transient held n1 at 0.76 V and a 20 us transient held it at 0.81 V; from node sets taken after 20 us the solver landed on the state written (the decks of build/char/runs run directly with ngspice). A 20 us hold before the node sets passed `make lib` for both re-joined cells at tt, ss and ff. The landed cells kept their joins, so the characteriser keeps its 4 ns node sets for now (signoff/pending project:characterise:leakage-node-sets). | open |
+| R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make -k -j8 variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21, with the lclayout limits of L6 and L7 and two-finger strong devices in every variant but the committed sizing): 22 of the 24 variant cells pass drc, abutment, lvs and lef, every hx_dlxp_1 variant and hx_dfxp_1 at depths 2, 4 and 6 included; hx_dfxp_1_k2s15sg and _k2s15ce find no joins (cells/hx_dfxp_1/README.md, "Section variants"; signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for depth 6; open for hx_dfxp_1_k2s15 |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
 | case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
 | L2 | lclayout's spacing model misses a contact pad next to another pad (0.30 um pads on 0.42 um tracks: M1.b, Gat.b) | The tech file routes rows at pad + space (0.48 um) and widens each cut's conflict margin; parts pass the kit's DRC. | answered for the three parts |
 | L3 | one metal layer cannot join the two halves of a section (their nets cross) | Joins use Metal2 stubs and Metal3 trunks; the cell's LEF carries them as OBS. A block's router then finds Metal2 and Metal3 blocked over parts of the cell. | open: routability is shown in step 7 (shreg16) |
 | L4 | the kit's transistors are subcircuits in its ngspice models, so an M-line netlist does not simulate | Netlists write XM... sg13_lv_nmos, as the kit's spice does; lvs still matches. | answered |
+| L5 | the latch's ss leakage write lands on the other state after its joins change | Joined by the `bands` search, hx_dlxp_1 failed `make lib` at ss: the operating point of state !D&!GATE&Q, solved from node sets taken 4 ns after the write, came out with n1 at 0 V, while the transient held n1 at 0.76 V and a 20 us transient held it at 0.81 V; from node sets taken after 20 us the solver landed on the state written (the decks of build/char/runs run directly with ngspice). A 20 us hold before the node sets passed `make lib` for both re-joined cells at tt, ss and ff. The landed cells kept their joins, so the characteriser keeps its 4 ns node sets for now (signoff/pending project:characterise:leakage-node-sets). | open |
+| L6 | lclayout 0.0.18 spaces a wire from a rail by M1.b alone (M1.e asks 0.22 um beside a rail for over 1 um), and grows a device's active around a contact on the lines at 0.48 and 3.30 um, 0.18 um from the tap strips that the fix-up draws (Act.b, pSD.d) | `layout/run_lclayout.py` removes from lclayout's routing graph the horizontal Metal1 edges outside `rail_clear_y` and the diffusion contacts outside `diffusion_contact_y` (`tech/sg13g2_lclayout.py`, from M1.e, Act.b and the template); the landed parts keep their diffusion contacts, because with that removal lclayout routes hx_half differently. The three landed parts come out with equal geometry (tests/test_layout.py, two builds). `make variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21): the eight variants that failed M1.e pass drc; the first try of the removal gave Act.b and pSD.d errors in the k4s15 halves, which the contact limit cleared. tests/test_layout.py: an edge at each limit stays and one grid step nearer goes, on both rails. | answered |
+| L7 | lclayout leaves a notch of 0.10 um between a pad and a wire of one net (M1.b) in halves with two-finger strong devices | `minimum_notch` of the tech file has Metal1 at M1.b, so lclayout fills such a notch in each polygon after routing; the landed parts have none and come out equal. With it the flop variants at depths 4 and 6 with strong devices 1x, drawn in two fingers, pass drc (`signoff run signoff/variants.toml`, 2026-12-21). | answered |
 | C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). A D buffer is a lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-d-capacitance) |
 | C2 | after every write the split-gate buffers draw about 12 uA (tt) that decays over microseconds: 0.57 to 0.61 pJ per write in the Liberty (tt) | Measured by the characteriser's long runs. A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |

@@ -70,48 +70,59 @@ wiring.
 ## Section variants
 
 `make variants` builds the twelve section variants of `cells/variants.toml` in both cells
-(project README, "Section variants"), joined between the rail bands. Strong devices 1.5 times
-the committed width are drawn as two fingers. `signoff run signoff/variants.toml --only
-drc,abutment,lvs,lef` and `make variant-wiring` (2026-12-21) gave the table below. Area is
-against sg13g2_dlhq_1 (30.84 um2) for the latch and sg13g2_dfrbp_1 (52.62 um2) for the flop.
-Wiring is the extracted capacitance of each storage node (n1 n2 p1 p2, the master's then the
-slave's for the flop) and of ck, ckn and dn. The ratio is the clock-to-Q delay of the extracted
-cell over its schematic at tt (slew 0.0966 ns, load 23.4 fF), least and greatest over the four
-arcs.
+(project README, "Section variants"), joined between the rail bands. Every variant but the
+committed sizing draws each strong device as two fingers of half its width. After
+`make -k -j8 variants`, `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` and
+`make variant-wiring` (2026-12-21, the tech file's rail and notch limits in place) gave the
+table below. Area is against sg13g2_dlhq_1 (30.84 um2) for the latch and sg13g2_dfrbp_1
+(52.62 um2) for the flop. Wiring is the extracted capacitance of each storage node (n1 n2 p1
+p2, the master's then the slave's for the flop) and of ck, ckn and dn. The ratio is the
+clock-to-Q delay of the extracted cell over its schematic at tt (slew 0.0966 ns, load 23.4 fF),
+least and greatest over the four arcs, D written 2 ns before the edge.
 
 | cell | sites | x kit | drawn checks | storage nodes (fF) | ck, ckn, dn (fF) | ratio |
 |---|---|---|---|---|---|---|
 | hx_dlxp_1_k2s10ce | 44 | 2.59 | pass | 4.22 4.07 6.28 6.48 | 3.18 5.12 3.96 | 1.17 to 1.20 |
 | hx_dlxp_1_k2s10sg | 40 | 2.35 | pass | 5.05 5.25 5.29 6.53 | 4.17 5.25 3.77 | 1.44 to 1.64 |
-| hx_dlxp_1_k4s10ce | 52 | 3.06 | pass | 9.64 5.38 9.72 8.59 | 6.10 7.69 5.28 | 1.27 to 1.32 |
-| hx_dlxp_1_k4s10sg | 48 | 2.82 | pass | 8.71 7.07 6.83 8.81 | 6.65 5.19 8.04 | 1.48 to 1.67 |
-| hx_dlxp_1_k6s10ce | 60 | 3.53 | pass | 11.40 7.46 10.80 7.96 | 8.34 8.70 6.29 | 1.31 to 1.41 |
-| hx_dlxp_1_k6s10sg | 56 | 3.29 | pass | 9.86 10.42 8.16 7.83 | 7.88 9.08 5.95 | 1.64 to 1.98 |
-| hx_dlxp_1_k2s15ce | 44 | 2.59 | pass | 5.07 6.94 6.92 6.58 | 4.88 5.77 4.00 | 1.19 to 1.33 |
-| hx_dlxp_1_k2s15sg | 40 | 2.35 | pass | 6.78 6.83 5.26 6.96 | 5.36 4.05 6.56 | 1.36 to 1.50 |
-| hx_dlxp_1_k4s15ce | 52 | 3.06 | drc fails (M1.e) | 6.63 7.66 9.16 8.71 | 4.12 5.30 7.80 | 1.24 to 1.39 |
-| hx_dlxp_1_k4s15sg | 48 | 2.82 | drc fails (M1.e) | 7.14 7.36 7.91 8.38 | 3.40 7.43 8.25 | 1.52 to 1.81 |
-| hx_dlxp_1_k6s15ce | 60 | 3.53 | drc fails (M1.e) | 7.87 9.83 10.19 9.39 | 8.69 3.18 7.73 | not measured (ngspice stopped) |
-| hx_dlxp_1_k6s15sg | 56 | 3.29 | drc fails (M1.e) | 9.34 8.80 8.66 8.50 | 7.04 3.35 7.09 | 1.58 to 1.73 |
-| hx_dfxp_1_k2s10ce | 78 | 2.69 | pass | 5.74 4.47 5.81 6.40, 4.59 5.57 6.16 5.78 | 12.67 12.56 4.94 | not measured (Q did not fall) |
+| hx_dlxp_1_k2s15ce | 44 | 2.59 | pass | 6.45 5.06 6.70 6.93 | 4.72 6.07 4.37 | 1.20 to 1.29 |
+| hx_dlxp_1_k2s15sg | 40 | 2.35 | pass | 6.38 7.03 5.26 6.69 | 5.25 4.28 6.28 | 1.34 to 1.47 |
+| hx_dlxp_1_k4s10ce | 52 | 3.06 | pass | 9.22 8.16 7.54 5.68 | 7.49 4.26 6.35 | 1.02 to 1.46 |
+| hx_dlxp_1_k4s10sg | 48 | 2.82 | pass | 6.85 7.82 7.69 7.34 | 6.59 3.25 8.98 | 1.44 to 1.68 |
+| hx_dlxp_1_k4s15ce | 52 | 3.06 | pass | 4.45 6.23 9.40 9.26 | 2.74 8.04 6.60 | 1.21 to 1.39 |
+| hx_dlxp_1_k4s15sg | 48 | 2.82 | pass | 5.85 6.51 8.10 8.54 | 2.98 6.30 6.28 | 1.45 to 1.59 |
+| hx_dlxp_1_k6s10ce | 60 | 3.53 | pass | 7.59 6.30 11.37 10.48 | 6.21 6.31 9.52 | 1.27 to 1.48 |
+| hx_dlxp_1_k6s10sg | 56 | 3.29 | pass | 8.80 8.51 9.81 8.79 | 5.36 5.31 8.07 | 1.68 to 1.91 |
+| hx_dlxp_1_k6s15ce | 60 | 3.53 | pass | 10.04 9.31 7.29 8.54 | 5.35 4.67 6.65 | 1.01 to 1.34 |
+| hx_dlxp_1_k6s15sg | 56 | 3.29 | pass | 9.37 8.60 7.55 7.80 | 6.83 3.87 6.72 | 1.55 to 1.72 |
+| hx_dfxp_1_k2s10ce | 78 | 2.69 | pass | 5.74 4.47 5.81 6.40, 4.59 5.57 6.16 5.78 | 12.67 12.56 4.94 | not measured (Q did not fall within 4.6 ns) |
 | hx_dfxp_1_k2s10sg | 70 | 2.41 | pass | 4.68 5.63 6.84 4.93, 5.11 4.03 6.73 5.20 | 12.29 10.38 5.47 | 1.49 to 1.99 |
-| hx_dfxp_1_k4s15ce | 94 | 3.24 | drc fails (M1.e) | 5.54 7.87 10.02 7.62, 6.26 7.74 9.06 7.91 | 15.16 13.30 8.25 | not measured (Q did not rise) |
-| hx_dfxp_1_k4s15sg | 86 | 2.97 | drc fails (M1.e) | 7.38 7.57 8.53 9.12, 5.35 6.02 9.15 7.11 | 13.76 9.50 7.53 | 1.50 to 1.65 |
-| hx_dfxp_1_k6s15ce | 110 | 3.79 | drc fails (M1.e) | 10.39 10.67 10.25 9.29, 9.86 9.89 8.42 7.10 | 14.75 12.18 7.22 | not measured (Q did not fall) |
-| hx_dfxp_1_k6s15sg | 102 | 3.52 | drc fails (M1.e) | 9.79 10.80 9.77 7.10, 9.67 7.92 5.83 7.65 | 13.07 11.66 10.89 | 1.52 to 1.95 |
-| hx_dfxp_1_k2s15sg, _k2s15ce, _k4s10sg, _k4s10ce, _k6s10sg, _k6s10ce | | | no joins fit | | | |
+| hx_dfxp_1_k4s10ce | 94 | 3.24 | pass | 9.28 9.66 6.66 8.06, 8.33 7.64 6.85 6.18 | 13.08 16.13 5.56 | not measured (Q did not rise within 4.6 ns) |
+| hx_dfxp_1_k4s10sg | 86 | 2.97 | pass | 9.45 9.37 8.63 6.31, 7.81 8.14 6.45 5.70 | 8.55 15.75 8.92 | 1.67 to 1.83 |
+| hx_dfxp_1_k4s15ce | 94 | 3.24 | pass | 7.05 7.26 9.87 6.81, 5.32 6.62 9.33 8.40 | 15.32 12.21 6.36 | not measured (Q did not rise within 4.6 ns) |
+| hx_dfxp_1_k4s15sg | 86 | 2.97 | pass | 7.20 7.56 7.09 8.31, 7.21 6.50 7.63 8.30 | 13.28 12.15 6.41 | 1.63 to 1.80 |
+| hx_dfxp_1_k6s10ce | 110 | 3.79 | pass | 8.65 6.40 12.04 10.93, 8.01 6.16 9.86 9.31 | 18.07 13.53 8.52 | not measured (Q did not rise within 4.6 ns) |
+| hx_dfxp_1_k6s10sg | 102 | 3.52 | pass | 9.19 8.90 11.42 9.99, 8.59 7.43 8.57 10.23 | 10.42 16.10 8.09 | 1.86 to 1.97 |
+| hx_dfxp_1_k6s15ce | 110 | 3.79 | pass | 10.04 9.76 9.07 8.77, 10.82 9.60 7.59 7.24 | 13.64 11.91 6.69 | not measured (Q did not fall within 4.6 ns) |
+| hx_dfxp_1_k6s15sg | 102 | 3.52 | pass | 9.67 10.57 6.73 8.52, 10.14 7.63 6.59 7.32 | 12.28 18.31 7.00 | 1.79 to 2.10 |
+| hx_dfxp_1_k2s15sg, _k2s15ce | | | no joins fit | | | |
 
-The M1.e failures lie in lclayout's halves with strong devices in two fingers, where a Metal1
-wire of another net runs 0.18 um from the VDD rail for more than 1 um (M1.e asks 0.22 um).
-Where that wire is the rail's own strap, `layout/fixup.py` fills the notch, which cleared the
-k2s15 latches. For the flops that do not fit, the solver finds no solution among its candidate pieces in any
-arrangement of `layout.variants.toml` on the seven tracks between the rail bands; ck and ckn
-cross every section. In the C-element flops the trial that measures the delay writes D
-2 ns before the clock edge, and Q did not switch within the 4.6 ns after it, in the schematic
-or the extracted run. This was not analysed further. A C-element stage between master and
-slave switches only once both halves of the master hold the new value, so a short setup may
-not reach it. Deeper stacks make the cell wider and add 2 to 5 fF to each storage node.
-Everything not clean is listed in signoff/pending (project:layout:variants).
+22 of the 24 cells pass drc, abutment, lvs and lef. Before the tech file's limits, the eight
+variants with strong devices 1.5 times wide at depths 4 and 6 failed M1.e in lclayout's halves
+(a wire of another net 0.18 um from the VDD rail for over 1 um), and the flop at depths 4 and 6
+found no joins with strong devices 1x in one finger (doc/review.md L6, L7). For
+hx_dfxp_1_k2s15, whose half puts all seven signal pins within four sites, the solver finds no
+solution among its candidate pieces on the seven tracks between the rail bands
+(signoff/pending project:layout:variants).
+
+In the C-element flops the bench's trial writes D 2 ns before the clock edge, and Q did not
+switch within the 4.6 ns after it. A probe deck of the schematic hx_dfxp_1_k2s10ce at tt (D
+falling 2 ns before the edge, Q and Q_N loaded with 23.4 fF) shows why. When the slave opens,
+the master's C-element stage (two devices in series) fights the slave's strong devices through
+the pass devices: m_q read 0.65 to 0.73 V at samples from 0.4 to 3.9 ns after the edge, and
+Q fell between the samples at 3.9 and 11.9 ns after it. Writing 1, Q crossed VDD/2 between the
+samples at 0.9 and 1.9 ns after the edge. The probe deck is the wiring bench's schematic deck
+run to 40 ns with the internal nodes sampled; it is not in the repository. Deeper stacks make the
+cell wider and add 2 to 5 fF to each storage node.
 
 The committed flop keeps its landed joins, on all nine tracks (signoff/pending
 project:layout:rail-bands). Joined between the bands (the row k2s10sg above), its ck wiring is
