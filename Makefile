@@ -80,9 +80,13 @@ build/extracted/%.spice: build/gds/%.gds
 
 # signoff's extraction (the netlist that characterisation and the benches simulate), for the
 # kit's flops too: they are the baselines of the toggle and clock-capacitance benches.
+# Each netlist is a file target, so that `make -j` never rewrites one while a characterisation
+# reads it; the kit's two flops come from one run.
 KIT_BASELINES := sg13g2_dfrbp_1 sg13g2_dfrbp_2
-extract: $(CELL_GDS)
-	signoff extract signoff/persistcells.toml $(CELLS) $(KIT_BASELINES)
+KIT_EXTRACTED := $(KIT_BASELINES:%=build/extracted/%.spice)
+$(KIT_EXTRACTED) &: signoff/persistcells.toml
+	signoff extract signoff/persistcells.toml $(KIT_BASELINES)
+extract: $(CELLS:%=build/extracted/%.spice) $(KIT_EXTRACTED)
 
 # Characterisation from the extracted netlist; each run uses every core, so corners run one
 # after another.

@@ -34,7 +34,8 @@ A hit that drives p2 past VDD turns on its pass device, which drains p2 into DN.
 to the held value DN sits at the rail the hit pushes away from and drains hard; with D opposite
 DN is at the hit's own side and drains less, so the node rises further.
 
-Run (schematic, tt, first sizing, ngspice 45; ``cells/hx_dlxp_1/bench/run.py hit_d_side``):
+Run (schematic, tt, first sizing, ngspice 45; ``cells/hx_dlxp_1/bench/run.py hit_d_side``, a bench
+removed since, when ``qcrit_hx_dlxp_1`` took over its hits):
 hx_dlxp_1 holding 1, hit 5 ns after GATE falls. Critical charge of p2 pulled up: 1696 fC with D
 equal, 1343 fC with D opposite (21 % lower); n1 pulled down: 3410 against 3299 fC (within the
 bisection's step). The case holds: D opposite is the harder side.

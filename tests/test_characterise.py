@@ -1,7 +1,6 @@
 """persistcells/characterise: verdicts, bisection, constraint tables, energy sums, decks and the
 runner on made-up values, the error paths of the cell files and the command, and one real run."""
 
-import math
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ import pytest
 
 from persistcells import liberty, ngspice
 from persistcells.characterise import cell as cells
-from persistcells.characterise import constraints, energy, judge, latch, leakage
+from persistcells.characterise import constraints, energy, events, flop, judge, latch, leakage
 from persistcells.characterise import deck as decks
 from persistcells.characterise.__main__ import CharacteriseError, capacitances, main
 from persistcells.characterise.runner import Batches
@@ -322,98 +321,72 @@ def test_solve_finds_every_boundary():
 
 # energy
 
-LEAK = 1e-9
+def test_energy_window_ends_two_ns_after_the_input_ramp_when_the_outputs_settle_before_it():
+    # a 31 ps ramp from 5 ns; both outputs settled before the ramp's end plus nothing
+    values = {"q_settled": 5.02e-9, "q_n_settled": 5.031e-9}
+    assert energy.window_end(values, ["Q", "Q_N"], 5e-9, 31e-12) == pytest.approx(5.031e-9 + 2e-9)
 
 
-def curve(currents):
-    """Cumulative charge at the sample times from the mean current of each interval."""
-    times = (0.0, *energy.SAMPLES)
-    total, out = 0.0, []
-    for k, current in enumerate(currents):
-        total += current * (times[k + 1] - times[k])
-        out.append(total)
-    return out
+@pytest.mark.parametrize("order", [1, -1])
+def test_energy_window_ends_two_ns_after_the_later_output(order):
+    pins = ["Q", "Q_N"][::order]
+    values = {"q_settled": 5.4e-9, "q_n_settled": 5.7e-9}
+    assert energy.window_end(values, pins, 5e-9, 31e-12) == pytest.approx(7.7e-9)
+    # one grid step of ngspice's time past the ramp's end, the output binds
+    values = {"q_settled": 5.031e-9 + 1e-15, "q_n_settled": 5.0e-9}
+    assert energy.window_end(values, pins, 5e-9, 31e-12) == pytest.approx(5.031e-9 + 1e-15 + 2e-9, abs=1e-18)
 
 
-def test_back_near_is_the_start_of_the_last_near_stretch():
-    currents = [100 * LEAK] * 4 + [1.99 * LEAK] + [100 * LEAK] * 4 + [2.01 * LEAK]
-    currents += [1.99 * LEAK, 0.01 * LEAK] * 5
-    currents = currents[:len(energy.SAMPLES)]
-    near = energy.back_near(curve(currents), LEAK, "t")
-    assert (0.0, *energy.SAMPLES)[near] == 50e-9
+def test_window_lines_compute_the_same_end_in_ngspice():
+    lines = energy.window_lines("c0x0x1", ["Q", "Q_N"], 5e-9, 31e-12)
+    assert lines[0] == "let c0x0x1_tend = 7.031e-09"
+    assert lines[1] == ("let c0x0x1_tend = (c0x0x1_tend + (c0x0x1_q_settled + 2e-09) "
+                        "+ abs(c0x0x1_tend - (c0x0x1_q_settled + 2e-09))) / 2")
+    assert lines[-2:] == ["meas tran c0x0x1_supply INTEG i(vvdd) FROM=5e-09 TO=$&c0x0x1_tend",
+                          "meas tran c0x0x1_end_current FIND i(vvdd) AT=$&c0x0x1_tend"]
 
 
-SAMPLED = len(energy.SAMPLES)
+def test_write_trial_settles_its_outputs_before_the_energy_window_ends():
+    cell = cells.load("hx_dfxp_1")
+    trial = flop.write_trial(cell, "c0x0x1", "c", 18.6e-12, 1e-15, 1, VDD)
+    settled = [m for m in trial.measures if m.startswith("meas") and "_settled " in m]
+    assert sorted(m.split()[2] for m in settled) == ["c0x0x1_q_n_settled", "c0x0x1_q_settled"]
+    assert f"v(q)={0.98 * VDD:.6g} RISE=1" in " ".join(settled) and f"v(q_n)={0.02 * VDD:.6g} FALL=1" in " ".join(settled)
+    # the settling is measured before the lines that use it
+    names = [m.split()[2] if m.startswith("meas") else m.split()[1] for m in trial.measures]
+    assert max(names.index(n) for n in ("c0x0x1_q_settled", "c0x0x1_q_n_settled")) < names.index("c0x0x1_tend")
+    assert trial.marks["ramp"] == pytest.approx(decks.ramp(18.6e-12))
 
 
-@pytest.mark.parametrize("currents", [[100 * LEAK] * SAMPLED, [100 * LEAK] * (SAMPLED - 1) + [LEAK]],
-                         ids=["never", "last interval"])
-def test_current_not_back_near_fails(currents):
-    with pytest.raises(energy.EnergyError, match="t: the supply current is not back near"):
-        energy.back_near(curve(currents), LEAK, "t")
+def test_a_missing_settling_time_fails():
+    with pytest.raises(KeyError):
+        energy.window_end({"q_settled": 1e-9}, ["Q", "Q_N"], 0.0, 31e-12)
 
 
-def test_leakage_that_is_not_positive_fails():
-    with pytest.raises(energy.EnergyError, match="not positive"):
-        energy.back_near(curve([LEAK] * SAMPLED), 0.0, "t")
+def test_event_energy_by_hand():
+    # 300 fC drawn over 2 ns while 50 nA still flows at the end (100 fC over the window), 1 fF
+    # charged: (300 - 100) fC x 1.2 V - 1 fF x 1.44 V2
+    assert energy.internal(300e-15, 50e-9, 2e-9, 1.2, 1e-15) == pytest.approx(240e-15 - 1.44e-15)
 
 
-def test_tail_is_the_integral_of_the_excess_current():
-    amplitude, tau = 1e-6, 100e-9
-    charge = [LEAK * t + amplitude * tau * (1 - math.exp(-t / tau)) for t in energy.SAMPLES]
-    tail = energy.Tail(charge, LEAK, VDD, "t")
-    # the excess mean current is 1.3 nA from 0.5 to 1 us and 4.5 pA from 1 to 2 us
-    assert tail.end == 1e-6
-    for window in (10e-9, 12e-9, 200e-9):
-        by_hand = VDD * amplitude * tau * (math.exp(-window / tau) - math.exp(-tail.end / tau))
-        assert tail.after(window) == pytest.approx(by_hand, rel=0.01)
-    assert tail.after(1e-6) == 0.0 and tail.after(3e-6) == 0.0
+def test_event_energy_at_a_larger_end_current_is_smaller_and_may_be_negative():
+    assert energy.internal(300e-15, 100e-9, 2e-9, 1.2, 0.0) == pytest.approx(120e-15)
+    assert energy.internal(100e-15, 100e-9, 2e-9, 1.2, 0.0) == pytest.approx(-120e-15)
 
 
-def test_internal_energy_by_hand():
-    # (100 fC - 100 nA x 10 ns) x 1.2 V - 10 fF x 1.44 V^2 + 2 fJ = 118.8 - 14.4 + 2 fJ
-    assert energy.internal(100e-15, 10e-9, 100e-9, 1.2, 10e-15, 2e-15) == pytest.approx(106.4e-15)
+def test_an_input_event_ends_its_window_two_ns_after_its_ramp():
+    trial = events.pin_event_trial("pdrise1x0", "D", {"D": decks.Wave(0).edge(1e-9, 18.6e-12)}, 0.9845e-9, 18.6e-12)
+    assert trial.measures[1] == f"let pdrise1x0_tend = {0.9845e-9 + decks.ramp(18.6e-12) + 2e-9:.6g}"
+    assert trial.measures[-1] == "meas tran pdrise1x0_end_current FIND i(vvdd) AT=$&pdrise1x0_tend"
 
 
-def test_event_energy_is_counted_beyond_its_quiet_twin_by_hand():
-    # 300 fC drawn beside a twin's 100 fC, 1 fF charged: (300 - 100) fC x 1.2 V - 1 fF x 1.44 V2
-    assert energy.internal_beyond(300e-15, 100e-15, 1.2, 1e-15, 5e-15) == pytest.approx(240e-15 - 1.44e-15 + 5e-15)
-
-
-def test_difference_below_its_twin_is_negative():
-    assert energy.internal_beyond(100e-15, 300e-15, 1.2, 0.0, 0.0) == pytest.approx(-240e-15)
-
-
-def test_beyond_adds_the_leakage_back():
-    charge = [(k + 1) * 1e-15 for k in range(len(energy.SAMPLES))]
-    quiet = [k * 1e-15 for k in range(len(energy.SAMPLES))]
-    got = energy.beyond(charge, quiet, 2e-9)
-    assert got == pytest.approx([1e-15 + 2e-9 * t for t in energy.SAMPLES])
-
-
-def test_beyond_fails_on_a_short_run():
-    with pytest.raises(ValueError):
-        energy.beyond([1e-15], [0.0, 0.0], 1e-9)
-
-
-def test_quiet_twin_loses_only_the_last_edge_of_its_pin():
-    d = decks.Wave(0).edge(1e-9, 0.1e-9).edge(3e-9, 0.1e-9)
-    gate = decks.Wave(1).edge(2e-9, 0.1e-9)
-    quiet = energy.without_last_edge({"D": d, "GATE": gate}, "D")
-    assert quiet["D"].points == d.points[:-2] and quiet["D"].level == 1
-    assert quiet["GATE"].points == gate.points and len(d.points) == 5
-
-
-def test_quiet_twin_of_a_pin_with_no_edge_fails():
-    with pytest.raises(energy.EnergyError, match="no edge"):
-        energy.without_last_edge({"D": decks.Wave(0)}, "D")
-
-
-def test_baseline_trial_measures_each_window_from_the_event():
-    trial = energy.baseline_trial("b0", {"D": decks.Wave(0)}, 2e-9, [3e-9, 5e-9], 1e-10)
-    assert trial.tstop == pytest.approx(7e-9) and trial.names() == ["b0_w0", "b0_w1"]
-    assert "FROM=2e-09 TO=7e-09" in trial.measures[1]
-    assert energy.window_charges(trial, {"w0": -1e-15, "w1": -2e-15}) == {3e-9: 1e-15, 5e-9: 2e-15}
+def test_tail_currents_are_the_mean_over_the_last_tenth_before_each_time():
+    trial = energy.tail_trial("l0", {"D": decks.Wave(0)}, 2e-9)
+    assert trial.tstop == pytest.approx(2e-9 + 30e-6)
+    assert "FROM=9.2e-08 TO=1.02e-07" in trial.measures[0]
+    # 1 uA for the 10 ns before 0.1 us, then 0.1 uA, 10 nA and 1 nA
+    values = {"t0": -1e-6 * 10e-9, "t1": -0.1e-6 * 0.1e-6, "t2": -10e-9 * 1e-6, "t3": -1e-9 * 3e-6}
+    assert energy.tail_currents(values) == pytest.approx([1e-6, 0.1e-6, 10e-9, 1e-9])
 
 
 # input capacitances

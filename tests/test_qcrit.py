@@ -261,7 +261,32 @@ def test_no_flip_reads_5000_and_the_range_is_the_top_charge():
     assert flips == []
     assert figures["single_flips"] == 0 and figures["q_max_fc"] == 5000.0
     assert figures["pair_min_fc"] == figures["after_write_min_fc"] == figures["q_glitch_min_fc"] == 5000.0
-    assert figures["after_500ps_m_p2_fc"] == 5000.0
+    assert figures["after_500ps_m_p2_fc"] == figures["after_glitch_500ps_m_p2_fc"] == 5000.0
+    assert figures["after_glitch_min_fc"] == 5000.0
+
+
+def test_a_master_glitch_after_a_write_is_searched_and_reported():
+    """A master hit 0.5 ns after a write that moves Q across VDD/2 through the transparent
+    slave gets a glitch search and its figure."""
+    every, ladders = state_cases()
+    after = every["after"][0]
+    held = {"Q": 1.2}
+    assert qcrit.glitch_at_top(outcome("kept", (0.599, 1.2)), held, VDD)
+    assert not qcrit.glitch_at_top(outcome("kept", (0.601, 1.2)), held, VDD)
+    # a hit that flips the cell at the top charge may cross below it while the cell keeps
+    assert qcrit.glitch_at_top(outcome("flipped", (0.0, 1.2)), held, VDD)
+    figures, flips = qcrit.tally(every, ladders, [bracket(after, 28e-15, "cross")])
+    assert figures["after_glitch_500ps_m_p2_fc"] == figures["after_glitch_min_fc"] == 28.0
+    assert figures["after_500ps_m_p2_fc"] == 5000.0 and figures["single_flips"] == 0 and flips == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_after_write_flip_below_the_glitch_stands_in_for_it(order):
+    every, ladders = state_cases()
+    after = every["after"][0]
+    brackets = [bracket(after, 300e-15, "cross"), bracket(after, 100e-15, "flip")][::order]
+    figures, _ = qcrit.tally(every, ladders, brackets)
+    assert figures["after_glitch_500ps_m_p2_fc"] == 100.0 and figures["after_500ps_m_p2_fc"] == 100.0
 
 
 # node files

@@ -4,7 +4,9 @@ The figures are those of the qcrit bench on the extracted hx_dlxp_1 and hx_dfxp_
 hold, and a hit right after a write. The bench's last bracket is within 3.4 % of each, so 0.95
 times a figure must miss the effect and 1.05 times it must give it. The other two say that no
 hit up to 5 pC has the effect: a single hit in the latch's settled hold, and a master hit of the
-flop followed by CLK falling. Each of these is checked at 5 pC."""
+flop followed by CLK falling. Each of these is checked at 5 pC. The last is of the flop at ss:
+a master hit 100 ns after a write whose glitch reaches Q_N through the transparent slave, with
+the deck tests/cases/qcrit/master_glitch.sp."""
 
 from pathlib import Path
 
@@ -227,3 +229,61 @@ def test_master_hit_at_the_top_charge_then_clk_falls(tmp_path):
     values = simulate(tmp_path, {"top": edge_deck(TOP)})["top"]
     assert_settled(values, FLOP_STORED)
     assert verdict(values, SLAVE) == "kept"
+
+
+# a master hit of the flop whose glitch reaches an output through the transparent slave
+# (qcrit_hx_dfxp_1 at ss, 2026-12-21: after_glitch_100000ps_m_p2_fc, the least over both values
+# and both D levels; the flop stores 1 there, so p2 is the low p-node that the hit pulls up)
+MASTER_GLITCH_SS = 27.8554e-15
+MASTER_GLITCH_AFTER = 100e-9        # from the capturing edge to the hit
+CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
+
+
+def master_glitch_deck(d: int, q: float) -> str:
+    c = ngspice.corners()["ss"]
+    vdd = c.vdd
+
+    def pwl(level, middles, ramp):
+        points = [f"0 {level * vdd:g}"]
+        for middle in middles:
+            points.append(f"{middle - ramp / 2:.9g} {level * vdd:g}")
+            level = 1 - level
+            points.append(f"{middle + ramp / 2:.9g} {level * vdd:g}")
+        return f"pwl({' '.join(points)})"
+
+    start = CLK_EDGES[-1] + MASTER_GLITCH_AFTER
+    vector = exp_vector(q, TAU_R, TAU_D).split()
+    vector[2] = vector[4] = f"{start:.9g}"
+    corners = " ".join(f"{start + k * MARK_STEP:.12g} 0" for k in range(round(GLITCH_WINDOW / MARK_STEP) + 1))
+    d_edges = [FLOP_D_RISE] if d else [FLOP_D_RISE, FLOP_D_FALL]
+    fields = {"header": ngspice.header(c).rstrip(), "netlist": EXTRACTED / f"{FLOP}.spice", "vdd": f"{vdd:g}",
+              "after": f"{MASTER_GLITCH_AFTER * 1e9:g} ns", "stored": 1, "d": d,
+              "charge": f"{q * 1e15:.6g} fC", "node": "m_p2", "direction": "pulled up",
+              "clk": pwl(0, list(CLK_EDGES), CLK_RAMP), "dwave": pwl(0, d_edges, RAMP),
+              "hit": f"ihit 0 xdut.m_p2 exp({' '.join(vector)})",
+              "marks": f"vmark mark 0 pwl(0 0 {corners})\nrmark mark 0 1",
+              "start": f"{start:.9g}", "window": f"{start + 20e-9:.9g}", "stop": f"{start + 200e-9:.9g}",
+              "stop_read": f"{start + 190e-9:.9g}"}
+    text = (CASES / "master_glitch.sp").read_text()
+    for name, value in fields.items():
+        text = text.replace("{" + name + "}", str(value))
+    assert "{" not in text.split(".tran")[0].split("\n", 1)[1], "an unfilled field"
+    return text
+
+
+def test_master_hit_glitches_an_output_through_the_transparent_slave(tmp_path):
+    """100 ns after a write of 1 at ss, CLK high: m_p2 pulled up crosses Q_N over VDD/2 at 1.05
+    times the bench's least charge, for D at 1 or 0, and at 0.95 times it does not; the flop
+    keeps 1 in every run."""
+    half = ngspice.corners()["ss"].vdd / 2
+    decks = {f"{tag}_d{d}": master_glitch_deck(d, factor * MASTER_GLITCH_SS)
+             for tag, factor in (("below", BELOW), ("above", ABOVE)) for d in (0, 1)}
+    runs = simulate(tmp_path, decks)
+    for name, values in runs.items():
+        assert values["q_before"] > half, name
+        assert values["m_n1_end"] > half and values["s_n1_end"] > half, name
+        assert values["m_p1_end"] > half and values["s_p1_end"] > half, name
+        assert values["q_lo"] > half, name
+    crossed = {name: values["q_n_hi"] > half for name, values in runs.items()}
+    assert not crossed["below_d0"] and not crossed["below_d1"], crossed
+    assert crossed["above_d0"] or crossed["above_d1"], crossed

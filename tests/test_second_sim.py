@@ -54,26 +54,27 @@ def test_leakage_against_long_transient(tmp_path):
     assert state == pytest.approx(-got["idd"] * 1.08 * 1e12, rel=0.05)
 
 
-def test_energy_against_one_long_integral(tmp_path):
+def test_latch_write_energy_against_own_deck(tmp_path):
     data = characterised("ss")
     vdd, load = 1.08, data["index"]["load"][1] * 1e-12
-    end = data["tails"]["g1"]["back_near_s"]
     power = next(p for p in data["power"] if p["pin"] == "Q" and p.get("related_pin") == "GATE")
-    leak = next(row["value"] for row in data["leakage"] if row["when"] == "D&GATE&Q") * 1e-12 / vdd
-    got = simulate(tmp_path, "energy.sp", "ss", load=load, stop=6e-9 + end, step="1n")
-    energy = (-got["charge"] - leak * end) * vdd - load * vdd ** 2
-    assert power["rise_power"][0][1] == pytest.approx(energy * 1e12, rel=0.05)
+    got = simulate(tmp_path, "energy.sp", "ss", load=load, stop="30n", q_top=0.98 * vdd, qn_bottom=0.02 * vdd)
+    length = got["tend"] - 6e-9
+    assert 2e-9 < length < 20e-9
+    by_hand = (-got["charge"] + got["end_current"] * length) * vdd - load * vdd ** 2
+    assert power["rise_power"][0][1] == pytest.approx(by_hand * 1e12, rel=0.05)
 
 
-def test_flop_write_energy_against_its_twin_in_one_long_run(tmp_path):
+def test_flop_write_energy_against_own_deck(tmp_path):
     data = json.loads((REPO / "build" / "char" / "ss" / "hx_dfxp_1.json").read_text())
     vdd, load = 1.08, data["index"]["load"][0] * 1e-12
-    end = data["tails"]["c1"]["back_near_s"]
     power = next(p for p in data["power"] if p["pin"] == "Q" and p.get("related_pin") == "CLK")
     got = simulate(tmp_path, "flop_energy.sp", "ss", netlist=REPO / "build" / "extracted" / "hx_dfxp_1.spice",
-                   load=load, stop=8e-9 + end, step="1n")
-    energy = (-got["charge"] + got["twin"]) * vdd - load * vdd ** 2
-    assert power["rise_power"][0][0] == pytest.approx(energy * 1e12, rel=0.05)
+                   load=load, stop="30n", q_top=0.98 * vdd, qn_bottom=0.02 * vdd)
+    length = got["tend"] - 8e-9
+    assert 2e-9 < length < 20e-9
+    by_hand = (-got["charge"] + got["end_current"] * length) * vdd - load * vdd ** 2
+    assert power["rise_power"][0][0] == pytest.approx(by_hand * 1e12, rel=0.05)
 
 
 def test_capacitance_of_a_known_capacitor(tmp_path):

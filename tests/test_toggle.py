@@ -110,6 +110,76 @@ def test_divider_that_settles_split_fails(node):
     assert problems == [f"section {node[:2]} ends split with CLK low"]
 
 
+def second_edge_missed(edges):
+    """Q as the bench saw hx_dfxp_1 at 515.3 ps (tt): the second fast edge after the warm-up
+    does not toggle, every later one divides."""
+    values = samples(0, edges)
+    values[2:] = values[1:-1]
+    return values
+
+
+def test_a_miss_at_the_second_edge_fails_strictly_and_passes_steadily():
+    values = second_edge_missed(20)
+    stored = toggle.level(values[-1], VDD)
+    problems = toggle.judge(values, settled(stored, 0), VDD, SECTIONS)
+    assert problems[0] == "Q is 1 before edge 2, expected 0"
+    assert toggle.judge(values, settled(stored, 0), VDD, SECTIONS, first=toggle.STEADY_FROM) == []
+    assert toggle.first_failed_edge(values, VDD) == 2
+
+
+def test_a_miss_at_the_third_edge_fails_steadily_too():
+    values = samples(0, 20)
+    values[3:] = values[2:-1]
+    stored = toggle.level(values[-1], VDD)
+    assert toggle.judge(values, settled(stored, 0), VDD, SECTIONS, first=toggle.STEADY_FROM)[0] == \
+        "Q is 0 before edge 3, expected 1"
+    assert toggle.first_failed_edge(values, VDD) == 3
+
+
+def test_a_divider_that_never_misses_has_no_failed_edge():
+    assert toggle.first_failed_edge(samples(1, 20), VDD) is None
+
+
+@pytest.mark.parametrize("first", [-1, 20])
+def test_judging_from_outside_the_samples_fails(first):
+    with pytest.raises(BenchError, match=f"cannot judge from edge {first} of 20"):
+        toggle.judge(samples(0, 20), settled(0, 0), VDD, SECTIONS, first=first)
+
+
+def test_steady_and_strict_searches_share_their_runs(tmp_path, monkeypatch):
+    """A flop that misses only the second edge below 400 ps and divides at every edge below
+    300 ps: strict finds 400 ps, steady 300 ps, and each period runs once."""
+    ran = []
+
+    def fake_run_all(jobs, processes):
+        out = []
+        for job in jobs:
+            period = float(job.folder.name.split("_")[2].removesuffix("ps")) * 1e-12
+            edges = int(job.folder.name.split("_")[3])
+            ran.append((period, edges))
+            values = samples(0, edges) if period >= 400e-12 else second_edge_missed(edges)
+            if period < 300e-12:
+                values = [VDD / 2 + 0.3] * (edges + 1)
+            stored = toggle.level(values[-1], VDD)
+            high = job.folder.name.endswith("high")
+            ends = settled(stored, int(high))
+            out.append({**{f"q_s{k:02d}": v for k, v in enumerate(values)},
+                        **{f"end_{n}": v for n, v in ends.items()}})
+        return out
+
+    monkeypatch.setattr(toggle.ngspice, "run_all", fake_run_all)
+    flop = benches.Flop("f", tmp_path / "f.spice", ("D", "CLK", "Q", "Q_N"), SECTIONS)
+    trials = toggle.Trials({"f": flop}, benches.Setting(VDD, None, None, tmp_path))
+    monkeypatch.setattr(toggle, "deck", lambda *a: "")
+    found = toggle.bisect(["f", "f" + toggle.STEADY], trials)
+    step = (toggle.LONG - toggle.SHORT) / 2 ** toggle.STEPS
+    assert 400e-12 <= found["f"] < 400e-12 + step
+    assert 300e-12 <= found["f" + toggle.STEADY] < 300e-12 + step
+    assert len(ran) == len(set(ran))
+    failing = toggle.longest_failing(trials, "f", found["f"])
+    assert failing < 400e-12 and trials.failed_edge("f", failing) == 2
+
+
 def test_kit_flop_is_judged_on_q_alone():
     assert toggle.judge(samples(0, 21), {"q": VDD, "clk": VDD}, VDD) == []
     assert toggle.judge(samples(0, 21), {"q": 0.0, "clk": VDD}, VDD) == ["Q ends at 0 once settled, expected 1"]

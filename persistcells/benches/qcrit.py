@@ -1,6 +1,7 @@
 """Critical charge of every storage node of a hardened cell, on its extracted netlist at one
 corner: hits in the settled hold, right after a write, a master hit followed by a falling
-clock, pairs of nodes, and the output glitches of hits that the cell survives.
+clock, pairs of nodes, and the output glitches of hits that the cell survives, in the settled
+hold and right after a write.
 
     python -m persistcells.benches.qcrit hx_dfxp_1
 
@@ -465,6 +466,12 @@ def reach_expression(key: str, goal: str, held: dict[str, float], vdd: float) ->
     return " | ".join(terms)
 
 
+def glitch_at_top(outcome: Outcome, held: dict[str, float], vdd: float) -> bool:
+    """A hit at the top charge that moved an output across VDD/2, whether or not the cell kept
+    its state: below the charge that flips it, a smaller one may still cross."""
+    return reached("cross", outcome, held, vdd)
+
+
 def first_bracket(case: Case, ladder: dict[float, Outcome], held: dict, vdd: float,
                   goal: str, steps: int) -> Bracket | None:
     """A bracket around the least charge of the ladder that reaches GOAL; for "cross", only if
@@ -728,6 +735,9 @@ def measure(cell: str) -> dict[str, float]:
         brackets += filter(None, (first_bracket(c, ladders[c], held, vdd, g, SINGLE_STEPS) for g in goals))
     brackets += [Bracket(c, "flip", None, CHARGES[0], WIDE_STEPS) for c in screened
                  if ladders[c][CHARGES[0]].verdict == "flipped"]
+    # right after a write an output glitches at charges far below those of the settled hold
+    brackets += [Bracket(c, "cross", None, CHARGES[0], WIDE_STEPS) for c in every["after"]
+                 if glitch_at_top(ladders[c][CHARGES[0]], bench.held[c.reference], vdd)]
     if brackets:
         bench.search(brackets)
 
@@ -769,12 +779,18 @@ def tally(every: dict, ladders: dict, brackets: list[Bracket]) -> tuple[dict, li
     glitch = per("settled", "cross", node)
     pairs = per("pair", "flip", lambda c: "_".join(n for n, _ in c.hit))
     after = per("after", "flip", lambda c: (round(c.origin.after * 1e12), node(c)))
+    # an output glitch after a write: the least charge that moves an output across VDD/2,
+    # whether the cell then keeps its state or not (a flip moves it too)
+    after_glitch = per("after", "cross", lambda c: (round(c.origin.after * 1e12), node(c)))
+    after_glitch = {k: min(q, after[k]) for k, q in after_glitch.items()}
     figures |= {"pair_min_fc": fc(min(pairs.values())), "q_glitch_min_fc": fc(min(glitch.values())),
-                "after_write_min_fc": fc(min(after.values()))}
+                "after_write_min_fc": fc(min(after.values())),
+                "after_glitch_min_fc": fc(min(after_glitch.values()))}
     figures |= {f"settled_{n}_fc": fc(q) for n, q in settled.items()}
     figures |= {f"glitch_{n}_fc": fc(q) for n, q in glitch.items()}
     figures |= {f"pair_{n}_fc": fc(q) for n, q in pairs.items()}
     figures |= {f"after_{t}ps_{n}_fc": fc(q) for (t, n), q in after.items()}
+    figures |= {f"after_glitch_{t}ps_{n}_fc": fc(q) for (t, n), q in after_glitch.items()}
     return figures, flips
 
 

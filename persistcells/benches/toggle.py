@@ -1,6 +1,12 @@
 """The shortest clock period at which a flop and its kit baseline divide by two.
 
     python -m persistcells.benches.toggle hx_dfxp_1
+
+`fmax_ghz` is strict: Q must alternate from the first counted edge, right after the slow
+warm-up, as a block that starts clocking after a pause sees it. `steady_fmax_ghz` judges the
+same runs from the third counted edge on (STEADY_FROM), the rate at which the flop divides once
+it is toggling. `failed_edge` names the first counted edge (from 1) whose sample failed at the
+longest period that failed the strict search.
 """
 
 import sys
@@ -13,6 +19,8 @@ from persistcells.characterise.deck import Wave
 from persistcells.characterise.search import Search, SearchError, run_rounds
 
 EDGES = 20                   # counted rising edges of the even run; the odd run has one more
+STEADY_FROM = 2              # steady_fmax_ghz judges from this counted edge (from 0) on
+STEADY = ":steady"           # a search name with this ending judges from STEADY_FROM
 WARMUP_EDGES = 3
 WARMUP_PERIOD = 2e-9
 # a written p-low node needed about 10 ns to cross VDD/2 at ss in the schematic study of the section
@@ -93,11 +101,11 @@ def level(v: float, vdd: float) -> int:
     return int(v > vdd / 2)
 
 
-def divides(samples: list[float], vdd: float) -> list[str]:
-    """Q sampled before each counted edge alternates from its level after the warm-up."""
-    first = level(samples[0], vdd)
-    return [f"Q is {level(v, vdd)} before edge {k}, expected {first ^ k % 2}"
-            for k, v in enumerate(samples) if level(v, vdd) != first ^ k % 2]
+def divides(samples: list[float], vdd: float, first: int = 0) -> list[str]:
+    """Q sampled before each counted edge alternates from its level before edge FIRST on."""
+    base = level(samples[first], vdd)
+    return [f"Q is {level(v, vdd)} before edge {k}, expected {base ^ (k - first) % 2}"
+            for k, v in enumerate(samples) if k >= first and level(v, vdd) != base ^ (k - first) % 2]
 
 
 def section_value(section, ends: dict[str, float], vdd: float) -> int | None:
@@ -124,20 +132,30 @@ def sections_settled(sections, ends: dict[str, float], stored: int, vdd: float) 
     return problems
 
 
-def judge(samples: list[float], ends: dict[str, float], vdd: float, sections=()) -> list[str]:
+def judge(samples: list[float], ends: dict[str, float], vdd: float, sections=(), first: int = 0) -> list[str]:
     """What went wrong in one run, from Q sampled before each counted edge and after the last
-    one, and the levels once settled (Q, CLK and SECTIONS' storage nodes); empty if it passed."""
-    problems = divides(samples, vdd)
-    stored = level(samples[0], vdd) ^ (len(samples) - 1) % 2
+    one, and the levels once settled (Q, CLK and SECTIONS' storage nodes); empty if it passed.
+    FIRST > 0 judges the samples from counted edge FIRST on."""
+    if not 0 <= first < len(samples) - 1:
+        raise BenchError(f"cannot judge from edge {first} of {len(samples) - 1}")
+    problems = divides(samples, vdd, first)
+    stored = level(samples[first], vdd) ^ (len(samples) - 1 - first) % 2
     if level(ends["q"], vdd) != stored:
         problems.append(f"Q ends at {1 - stored} once settled, expected {stored}")
     return problems + sections_settled(sections, ends, stored, vdd)
 
 
-def verdict(flop: Flop, run: Run, values: dict[str, float], vdd: float) -> list[str]:
+def first_failed_edge(samples: list[float], vdd: float) -> int | None:
+    """The first counted edge (from 1) after which Q was wrong, or None: sample K is read
+    before counted edge K (from 0), after edge K from 1."""
+    wrong = [k for k, v in enumerate(samples) if level(v, vdd) != level(samples[0], vdd) ^ k % 2]
+    return wrong[0] if wrong else None
+
+
+def verdict(flop: Flop, run: Run, values: dict[str, float], vdd: float, first: int = 0) -> list[str]:
     samples = [values[f"q_s{k:02d}"] for k in range(run.edges + 1)]
     ends = {name[4:]: v for name, v in values.items() if name.startswith("end_")}
-    return judge(samples, ends, vdd, flop.sections)
+    return judge(samples, ends, vdd, flop.sections, first)
 
 
 # search
@@ -162,11 +180,13 @@ def bisect(names, trial_round, short=SHORT, long=LONG, steps=STEPS) -> dict[str,
 
 
 class Trials:
-    """Runs the even and odd run of each asked period, for each flop by name."""
+    """Runs the even and odd run of each asked period once, for each flop by name; a name ending
+    in STEADY judges that flop's runs from STEADY_FROM."""
 
     def __init__(self, flops: dict[str, Flop], setting: Setting):
         self.flops, self.setting = flops, setting
         self.rounds = self.runs = 0
+        self.values: dict[tuple[str, Run], dict] = {}
         self.problems: dict[tuple[str, float], list[str]] = {}
 
     def runs_of(self, period: float) -> list[Run]:
@@ -179,18 +199,42 @@ class Trials:
 
     def __call__(self, asks: list[tuple[str, float]]) -> list[bool]:
         self.rounds += 1
-        runs = [(name, run) for name, period in asks for run in self.runs_of(period)]
-        results = ngspice.run_all([self.job(name, run) for name, run in runs], PROCESSES)
-        self.runs += len(runs)
-        for (name, run), values in zip(runs, results):
-            problems = verdict(self.flops[name], run, values, self.setting.vdd)
-            self.problems.setdefault((name, run.period), []).extend(problems)
+        needed = sorted({(name.removesuffix(STEADY), run) for name, period in asks for run in self.runs_of(period)
+                         if (name.removesuffix(STEADY), run) not in self.values}, key=lambda x: (x[0], x[1].period, x[1].edges))
+        results = ngspice.run_all([self.job(name, run) for name, run in needed], PROCESSES)
+        self.runs += len(needed)
+        self.values.update(zip(needed, results))
+        for name, period in asks:
+            flop = name.removesuffix(STEADY)
+            first = STEADY_FROM if name.endswith(STEADY) else 0
+            problems = []
+            for run in self.runs_of(period):
+                problems += verdict(self.flops[flop], run, self.values[(flop, run)], self.setting.vdd, first)
+            self.problems[(name, period)] = problems
         return [not self.problems[ask] for ask in asks]
+
+    def failed_edge(self, name: str, period: float) -> int | None:
+        """First failed counted edge (from 1) of NAME's runs at PERIOD, strictly judged."""
+        edges = []
+        for run in self.runs_of(period):
+            values = self.values[(name, run)]
+            edge = first_failed_edge([values[f"q_s{k:02d}"] for k in range(run.edges + 1)], self.setting.vdd)
+            if edge is not None:
+                edges.append(edge)
+        return min(edges) if edges else None
 
 
 def ghz(period: float) -> float:
     """Clock frequency in GHz of PERIOD in s."""
     return 1e-9 / period
+
+
+def longest_failing(trials: Trials, name: str, answer: float) -> float:
+    """The longest period below ANSWER at which NAME's strict search failed."""
+    failed = [period for (n, period), problems in trials.problems.items() if n == name and problems and period < answer]
+    if not failed:
+        raise BenchError(f"{name}: no failing period below {answer * 1e12:g} ps")
+    return max(failed)
 
 
 def measure(cell: str) -> dict[str, float]:
@@ -200,14 +244,21 @@ def measure(cell: str) -> dict[str, float]:
     trials = Trials(flops, setting)
     started = time.monotonic()
     try:
-        periods = bisect(list(flops), trials)
+        periods = bisect([dut.name, dut.name + STEADY, kit.name], trials)
     except BenchError as err:
         failed = [f"{name} at {period * 1e12:g} ps: {p[0]}" for (name, period), p in trials.problems.items() if p]
         raise BenchError(f"{err}; " + "; ".join(failed)) from None
     print(f"toggle_{cell}: {trials.runs} runs in {time.monotonic() - started:.0f} s", file=sys.stderr)
     fmax, kit_fmax = ghz(periods[dut.name]), ghz(periods[kit.name])
+    failing = longest_failing(trials, dut.name, periods[dut.name])
+    edge = trials.failed_edge(dut.name, failing)
+    if edge is None:
+        raise BenchError(f"{dut.name}: no counted edge failed at {failing * 1e12:g} ps, though the run did")
     return {"fmax_ghz": fmax, "kit_fmax_ghz": kit_fmax, "ratio": fmax / kit_fmax,
+            "steady_fmax_ghz": ghz(periods[dut.name + STEADY]),
             "period_ps": periods[dut.name] * 1e12, "kit_period_ps": periods[kit.name] * 1e12,
+            "steady_period_ps": periods[dut.name + STEADY] * 1e12,
+            "failed_edge": edge, "failed_period_ps": failing * 1e12,
             "runs": trials.runs}
 
 

@@ -37,10 +37,6 @@ def grids(cell: cells.Cell, corner: str):
     return slews, loads, constraint
 
 
-def state_key(state: dict, cell: cells.Cell) -> tuple:
-    return state[cell.data], state[cell.clock], state["stored"]
-
-
 def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, processes=None) -> dict:
     stimuli = kinds.of(cell)
     vdd = corner.vdd
@@ -48,9 +44,8 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
     batches = Batches(cell, corner, folder, processes)
 
     leaks = leakage.measure(cell, corner, batches, folder / "leakage")
-    leak_current = {state_key(row["state"], cell): row["value"] * 1e-12 / vdd for row in leaks}
 
-    # tables, references, input events and long runs are independent: one batch
+    # tables, references, input events and tail runs are independent: one batch
     trials = delays.trials(cell, slews, loads, vdd)
     trials += stimuli.reference_trials(cell, cslews, vdd)
     pin_events = [g[edge] for g in stimuli.pin_groups(cell) for edge in ("rise", "fall")]
@@ -59,42 +54,15 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
         for i, slew in enumerate(slews):
             waves, start, _ = stimuli.pin_event(cell, event, slew)
             trials.append(events.pin_event_trial(f"{events.event_key(event)}x{i}", pin, waves, start, slew))
-    # every event also runs without its own edge, so that what the preparation draws (a
-    # write's tail current in a flop) is not counted as the event's energy
-    by_key = {t.key: t for t in trials}
-    starts, windows = {}, {}
-    for kind, related, *_ in stimuli.arcs(cell):
+    # one long run after each write, for the tail current it leaves
+    tails = {}
+    for kind, *_ in stimuli.arcs(cell):
         for new in (1, 0):
-            waves, start, after = stimuli.output_event(cell, kind, new, slews[0])
-            starts[(kind, new)] = (waves, start, after, related)
-            windows[(kind, new)] = {by_key[f"{kind}{i}x{j}x{new}"].marks["window"]
-                                    for i in range(len(slews)) for j in range(len(loads))}
-    for event in pin_events:
-        waves, start, after = stimuli.pin_event(cell, event, slews[0])
-        starts[event] = (waves, start, after, events.event_pin(cell, event))
-        windows[event] = {by_key[f"{events.event_key(event)}x{i}"].marks["window"] for i in range(len(slews))}
-    long_runs, baselines = {}, {}
-    for n, (key, (waves, start, after, pin)) in enumerate(starts.items()):
-        twin = None
-        if stimuli.QUIET_TWIN:
-            quiet = energy.without_last_edge(waves, pin)
-            twin = energy.long_trial(f"m{n}", quiet, start)
-            baselines[key] = energy.baseline_trial(f"b{n}", quiet, start, sorted(windows[key]), events.tmax(slews[0]))
-        long_runs[key] = (energy.long_trial(f"l{n}", waves, start), twin, after)
-    trials += [t for run, twin, _ in long_runs.values() for t in (run, twin) if t] + list(baselines.values())
+            waves, start, _ = stimuli.output_event(cell, kind, new, slews[0])
+            tails[(kind, new)] = energy.tail_trial(f"l{kind}{new}", waves, start)
+    trials += list(tails.values())
+    by_key = {t.key: t for t in trials}
     values = batches.run(trials, "tables")
-
-    # without a twin the event is counted beyond the new state's leakage
-    tails, quiet_charge = {}, {}
-    for key, (run, twin, after) in long_runs.items():
-        current = leak_current[state_key(after, cell)]
-        charge = energy.charges(values[run.key])
-        if twin:
-            charge = energy.beyond(charge, energy.charges(values[twin.key]), current)
-            quiet_charge[key] = energy.window_charges(baselines[key], values[baselines[key].key])
-        else:
-            quiet_charge[key] = {w: current * w for w in windows[key]}
-        tails[key] = energy.Tail(charge, current, vdd, f"{cell.name} {corner.name} {key}")
 
     refs = stimuli.references(cell, cslews, values)
     tables = stimuli.constraint_tables(cell, cslews, refs, vdd)
@@ -108,21 +76,24 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
                   "constraint": [s * 1e9 for s in cslews]},
         "delays": delays.tables(cell, slews, loads, values),
         "constraints": stimuli.constraint_json(cell, by_name),
-        "power": output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd)
-                 + pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd),
+        "power": output_power(cell, slews, loads, values, by_key, vdd)
+                 + pin_power(cell, slews, values, by_key, vdd),
         "inputs": capacitances(cell, values, vdd),
         "leakage": [{"when": row["when"], "value": row["value"]} for row in leaks],
         "cell_leakage_power": sum(row["value"] for row in leaks) / len(leaks),
-        "tails": {"".join(str(x) for x in k): {"back_near_s": t.end} for k, t in tails.items()},
+        "energy_window_ns_after": energy.ENERGY_AFTER * 1e9,
+        "write_tail": [{"write": "".join(str(x) for x in k), "after_us": [round(t * 1e6, 6) for t in energy.TAIL_TIMES],
+                        "current_ua": [i * 1e6 for i in energy.tail_currents(values[run.key])]}
+                       for k, run in tails.items()],
         "runs": batches.tally.trials, "processes": batches.tally.processes,
         "seconds": round(batches.tally.seconds(), 1),
     }
     return result
 
 
-def output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd) -> list:
-    """Energy of each write. Every output that switches carries the whole event's energy, as
-    the kit's flops give it on Q and Q_N alike."""
+def output_power(cell, slews, loads, values, by_key, vdd) -> list:
+    """Energy of each write over its window. Every output that switches carries the whole
+    event's energy, as the kit's flops give it on Q and Q_N alike."""
     out = []
     for kind, related, *_ in kinds.of(cell).arcs(cell):
         event = {}
@@ -133,9 +104,10 @@ def output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd) -
                 row = []
                 for j, load in enumerate(loads):
                     key = f"{kind}{i}x{j}x{new}"
-                    window = by_key[key].marks["window"]
-                    e = energy.internal_beyond(-values[key]["supply"], quiet_charge[(kind, new)][window], vdd,
-                                               load * rising, tails[(kind, new)].after(window))
+                    marks = by_key[key].marks
+                    end = energy.window_end(values[key], cell.outputs, marks["start"], marks["ramp"])
+                    e = energy.internal(-values[key]["supply"], -values[key]["end_current"], end - marks["start"],
+                                        vdd, load * rising)
                     row.append(e * 1e12)
                 table.append(row)
             event[new] = table
@@ -146,7 +118,7 @@ def output_power(cell, slews, loads, values, by_key, quiet_charge, tails, vdd) -
     return out
 
 
-def pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd) -> list:
+def pin_power(cell, slews, values, by_key, vdd) -> list:
     """Energy of the input events that change no output, by the state they happen in."""
     stimuli = kinds.of(cell)
     out = []
@@ -157,9 +129,9 @@ def pin_power(cell, slews, values, by_key, quiet_charge, tails, vdd) -> list:
             powers = []
             for i in range(len(slews)):
                 key = f"{events.event_key(event)}x{i}"
-                window = by_key[key].marks["window"]
-                e = energy.internal_beyond(-values[key]["supply"], quiet_charge[event][window], vdd, 0.0,
-                                           tails[event].after(window))
+                marks = by_key[key].marks
+                end = energy.window_end(values[key], (), marks["start"], marks["ramp"])
+                e = energy.internal(-values[key]["supply"], -values[key]["end_current"], end - marks["start"], vdd, 0.0)
                 powers.append(e * 1e12)
             row[f"{edge}_power"] = powers
         out.append({"pin": group["pin"], "when": group["when"], **row})
@@ -208,7 +180,7 @@ def main(argv=None) -> int:
         folder = Path(args.runs or REPO / "build" / "char" / "runs" / corner.name / cell.name)
         result = characterise(cell, corner, folder, args.processes)
     except (cells.CellError, ngspice.NgspiceError, liberty.LibertyError, SearchError, JudgeError,
-            energy.EnergyError, leakage.LeakageError, CharacteriseError, ValueError, KeyError) as err:
+            leakage.LeakageError, CharacteriseError, ValueError, KeyError) as err:
         print(f"characterise: error: {err}", file=sys.stderr)
         return 1
     rows = result["delays"] + result["constraints"] + result["power"] + result["leakage"]

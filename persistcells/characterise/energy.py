@@ -1,138 +1,73 @@
-"""Internal energy of an event: the energy drawn from VDD beyond what the same stimulus without
-the event's own edge draws (its quiet twin), less C VDD^2 for each output whose load the supply
-charges, integrated from the event's edge until the difference current is back near the new
-state's leakage.
+"""Internal energy of an event, the way a Liberty file means it: the energy one event draws from
+VDD over a window that starts at its input edge and ends a stated time after it, less the load
+the supply charged (C VDD^2 for each output that rises), and less the supply current that still
+flows at the window's end, taken over the whole window: the leakage of the new state, and in
+this cell also the tail of every recent write.
 
-The twin takes out what the preparation draws: a flop's trials begin with a write, whose
-split-gate buffers draw microamperes for microseconds afterwards. After a write the buffers
-gated by the creeping degraded levels draw that current too, so each table point is simulated
-only for its own window and the rest is added from one long run of the same event and one of
-its twin: their cumulative charges are sampled at log-spaced times, and the difference counts as
-back near from the first sample after which every later interval's mean difference current lies
-within NEAR of the leakage.
+The window ends ENERGY_AFTER after the later of the input ramp's end and the time each switching
+output comes within SETTLED of its new rail (measured in the same run), so that the load has
+stopped charging before the current at the end is read. Signoff's arcs decks take an event at
+1 fF over 2 ns and a ramp and a half after its edge, and their figures are those of the current
+at the window's end taken off; ENERGY_AFTER follows them. The split-gate buffers draw a tail for
+microseconds after a write; it is not an event's energy, and `tail_trial` measures it apart, as
+current.
 """
 
-from persistcells.characterise.deck import Trial, Wave
+from persistcells.characterise import deck as decks
+from persistcells.characterise.deck import Trial
 
-NEAR = 1.0               # |I - I_leak| <= NEAR * I_leak
-LONG_RUN = 20e-6         # simulated time of a long run after its event
-LONG_STEP = 5e-9         # step cap: at 150 ns the charge 500 ns after a write read 5% low
-SAMPLES = (1e-9, 2e-9, 3e-9, 5e-9, 7e-9, 10e-9, 15e-9, 20e-9, 30e-9, 50e-9, 70e-9, 100e-9,
-           200e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
-
-
-class EnergyError(RuntimeError):
-    """An event whose supply current did not come back near its leakage in the long run."""
+ENERGY_AFTER = 2e-9     # after the input ramp and the outputs' settling, as signoff's arcs decks
+SETTLED = 0.02          # an output has settled once within this share of VDD of its new rail:
+                        # at 0.1 the 0.3 pF load still drew enough at the end to make energies negative
+TAIL_TIMES = (0.1e-6, 1e-6, 10e-6, 30e-6)   # supply current after a write is read at these times
+TAIL_SPAN = 0.1         # ... as the mean over the last tenth of the time before each
+TAIL_STEP = 5e-9        # step cap of the tail's run: at 150 ns the charge 500 ns on read 5% low
 
 
-def long_trial(key: str, waves: dict, event: float, tmax: float = LONG_STEP) -> Trial:
-    """The event at time EVENT followed for LONG_RUN, with the cumulative supply charge
-    measured at every sample time."""
-    trial = Trial(key, waves, 1e-15, event + LONG_RUN, tmax)
-    trial.measures = [f"meas tran {key}_q{k} INTEG i(vvdd) FROM={event:.6g} TO={event + t:.6g}"
-                      for k, t in enumerate(SAMPLES)]
+def settled_measures(key: str, edges: dict, after: float, vdd: float) -> list[str]:
+    """When each output of EDGES {pin: RISE or FALL} comes within SETTLED of its new rail."""
+    out = []
+    for pin, direction in edges.items():
+        level = (1 - SETTLED) * vdd if direction == "RISE" else SETTLED * vdd
+        out.append(decks.cross(key, f"{pin.lower()}_settled", decks.pin(pin), direction, level, after))
+    return out
+
+
+def window_lines(key: str, pins, start: float, ramp: float) -> list[str]:
+    """Control lines that end the window as window_end() does, from the PIN_settled measures
+    before them, and measure the supply's charge over it and its current at its end."""
+    end = f"{key}_tend"
+    lines = [f"let {end} = {start + ramp + ENERGY_AFTER:.6g}"]
+    for pin in pins:
+        later = f"({key}_{pin.lower()}_settled + {ENERGY_AFTER:g})"
+        lines.append(f"let {end} = ({end} + {later} + abs({end} - {later})) / 2")
+    return lines + [f"meas tran {key}_supply INTEG i(vvdd) FROM={start:.6g} TO=$&{end}",
+                    f"meas tran {key}_end_current FIND i(vvdd) AT=$&{end}"]
+
+
+def window_end(values: dict, pins, start: float, ramp: float) -> float:
+    """ENERGY_AFTER after the later of the input ramp's end and each output's settling."""
+    return max([start + ramp] + [values[f"{pin.lower()}_settled"] for pin in pins]) + ENERGY_AFTER
+
+
+def internal(charge: float, end_current: float, length: float, vdd: float, charged_load: float) -> float:
+    """Internal energy (J) of one event: CHARGE drawn from VDD over a window of LENGTH, less the
+    current END_CURRENT that flows at its end over the whole window, less the load the supply
+    charged."""
+    return (charge - end_current * length) * vdd - charged_load * vdd ** 2
+
+
+# the tail after a write, as current
+def tail_trial(key: str, waves: dict, event: float) -> Trial:
+    """A write at EVENT followed to the last of TAIL_TIMES, with the supply charge over the last
+    TAIL_SPAN of the time before each."""
+    trial = Trial(key, waves, 1e-15, event + TAIL_TIMES[-1], TAIL_STEP)
+    trial.measures = [f"meas tran {key}_t{k} INTEG i(vvdd) FROM={event + t * (1 - TAIL_SPAN):.6g} "
+                      f"TO={event + t:.6g}" for k, t in enumerate(TAIL_TIMES)]
     trial.marks["event"] = event
     return trial
 
 
-def charges(values: dict) -> list[float]:
-    """Charge drawn from VDD since the event at each sample time (positive)."""
-    return [-values[f"q{k}"] for k in range(len(SAMPLES))]
-
-
-def back_near(charge: list[float], leakage_current: float, where: str) -> int:
-    """Index into (0, *SAMPLES) of the first time after which the mean current stays within
-    NEAR of the leakage current to the end of the run; near only over the last interval is
-    not enough."""
-    if leakage_current <= 0:
-        raise EnergyError(f"{where}: leakage current {leakage_current:.4g} A is not positive")
-    times = (0.0, *SAMPLES)
-    points = (0.0, *charge)
-    near_from = None
-    for k in range(1, len(times)):
-        current = (points[k] - points[k - 1]) / (times[k] - times[k - 1])
-        inside = abs(current - leakage_current) <= NEAR * leakage_current
-        if inside and near_from is None:
-            near_from = k - 1
-        elif not inside:
-            near_from = None
-    if near_from is None or near_from >= len(SAMPLES) - 1:
-        raise EnergyError(f"{where}: the supply current is not back near the leakage "
-                          f"({leakage_current:.4g} A) within {LONG_RUN:g} s")
-    return near_from
-
-
-def cumulative(charge: list[float], t: float) -> float:
-    """Charge since the event at time T, by linear interpolation between samples."""
-    times = (0.0, *SAMPLES)
-    points = (0.0, *charge)
-    if not 0 <= t <= times[-1]:
-        raise EnergyError(f"time {t:.4g} s is outside the long run")
-    for k in range(1, len(times)):
-        if t <= times[k]:
-            share = (t - times[k - 1]) / (times[k] - times[k - 1])
-            return points[k - 1] + share * (points[k] - points[k - 1])
-    return points[-1]
-
-
-class Tail:
-    """The energy an event draws beyond leakage after a window of a given length."""
-
-    def __init__(self, charge: list[float], leakage_current: float, vdd: float, where: str):
-        self.charge, self.leakage, self.vdd = charge, leakage_current, vdd
-        near = back_near(charge, leakage_current, where)
-        self.end = (0.0, *SAMPLES)[near]
-
-    def after(self, window: float) -> float:
-        """Excess energy from WINDOW after the event to where the current is back near (J);
-        zero when the window already reaches that far."""
-        if window >= self.end:
-            return 0.0
-        excess = cumulative(self.charge, self.end) - cumulative(self.charge, window)
-        return (excess - self.leakage * (self.end - window)) * self.vdd
-
-
-def internal(charge: float, window: float, leakage_current: float, vdd: float,
-             charged_load: float, tail: float) -> float:
-    """Internal energy (J) of one event: CHARGE drawn from VDD over WINDOW, less leakage and
-    the load the supply charged, plus the TAIL beyond the window."""
-    return (charge - leakage_current * window) * vdd - charged_load * vdd ** 2 + tail
-
-
-# each event beside the same stimulus without its own edge
-def without_last_edge(waves: dict, pin: str) -> dict:
-    """WAVES with the last edge of PIN's wave taken out."""
-    quiet = {}
-    for name, wave in waves.items():
-        copy = Wave(wave.points[0][1])
-        copy.points = list(wave.points[:-2] if name == pin else wave.points)
-        if name == pin and len(wave.points) < 3:
-            raise EnergyError(f"{pin} has no edge to take out")
-        quiet[name] = copy
-    return quiet
-
-
-def baseline_trial(key: str, waves: dict, event: float, windows: list[float], tmax: float) -> Trial:
-    """The supply charge of WAVES over each of WINDOWS from EVENT."""
-    trial = Trial(key, waves, 1e-15, event + max(windows), tmax)
-    trial.measures = [f"meas tran {key}_w{k} INTEG i(vvdd) FROM={event:.6g} TO={event + w:.6g}"
-                      for k, w in enumerate(windows)]
-    trial.marks["windows"] = list(windows)
-    return trial
-
-
-def window_charges(trial: Trial, values: dict) -> dict[float, float]:
-    """Charge drawn from VDD (positive) over each window of a baseline trial, by window."""
-    return {w: -values[f"w{k}"] for k, w in enumerate(trial.marks["windows"])}
-
-
-def beyond(charge: list[float], quiet: list[float], leakage_current: float) -> list[float]:
-    """The event's cumulative charge beyond its quiet twin's, with the leakage added back, so
-    that Tail finds where the difference current is back near zero."""
-    return [c - q + leakage_current * t for c, q, t in zip(charge, quiet, SAMPLES, strict=True)]
-
-
-def internal_beyond(charge: float, quiet: float, vdd: float, charged_load: float, tail: float) -> float:
-    """Internal energy (J) of one event: CHARGE drawn from VDD over its window beyond the QUIET
-    twin's charge over the same window, less the load the supply charged, plus the TAIL."""
-    return (charge - quiet) * vdd - charged_load * vdd ** 2 + tail
+def tail_currents(values: dict) -> list[float]:
+    """Mean supply current (A, positive while drawn) before each of TAIL_TIMES."""
+    return [-values[f"t{k}"] / (t * TAIL_SPAN) for k, t in enumerate(TAIL_TIMES)]

@@ -3,6 +3,7 @@ how long a trial runs after its edge, the measures of outputs and storage nodes,
 of an input event that changes no output."""
 
 from persistcells.characterise import deck as decks
+from persistcells.characterise import energy
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial
 
@@ -71,11 +72,11 @@ def event_pin(cell: Cell, event: tuple) -> str:
 
 
 def pin_event_trial(key: str, pin: str, waves: dict, start: float, slew: float) -> Trial:
-    """An input event on PIN whose edge starts at START, with the supply's and the input's
-    charge over its window."""
+    """An input event on PIN whose edge starts at START, with the supply's charge over its
+    energy window and the input's over the run."""
     tstop = start + decks.ramp(slew) + SETTLE_FIXED
     trial = Trial(key, waves, CONSTRAINT_LOAD, tstop, tmax(slew))
-    trial.measures = [decks.charge(key, "supply", "vvdd", start, tstop),
-                      decks.charge(key, "input", f"v{pin.lower()}", start, tstop)]
-    trial.marks.update(start=start, window=tstop - start)
+    trial.measures = [decks.charge(key, "input", f"v{pin.lower()}", start, tstop),
+                      *energy.window_lines(key, [], start, decks.ramp(slew))]
+    trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial

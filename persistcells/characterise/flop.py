@@ -5,17 +5,14 @@ Every trial first captures a known value with one slow clock cycle, because the 
 at time 0 leaves the holding section wherever the solver puts it.
 """
 
-from persistcells.characterise import constraints, judge
+from persistcells.characterise import constraints, energy, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, output_measures, settle,
+                                              crossing_measures, output_edges, output_measures, settle,
                                               state_measures, tmax)
 
-# a write precedes every event, and its tail current would count as the event's energy: each
-# event is counted beyond a twin run without its own edge
-QUIET_TWIN = True
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
 PULSE_FIRST_WIDTH = 2e-9
@@ -49,12 +46,15 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
                 vdd: float) -> Trial:
     """CLK rising writes NEW: the CLK to Q and Q_N arcs."""
     waves, start, _ = output_event(cell, kind, new, slew)
-    tstop = start + decks.ramp(slew) + settle(load)
+    # the energy window ends ENERGY_AFTER past the outputs' settling, which settle() bounds
+    settled = start + decks.ramp(slew) + settle(load)
+    tstop = settled + energy.ENERGY_AFTER
     trial = Trial(key, waves, load, tstop, tmax(slew))
     trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd)
-    trial.measures.append(decks.charge(key, "supply", "vvdd", start, tstop))
-    trial.measures.append(decks.charge(key, "input", f"v{cell.clock.lower()}", start, tstop))
-    trial.marks.update(start=start, window=tstop - start)
+    trial.measures.append(decks.charge(key, "input", f"v{cell.clock.lower()}", start, settled))
+    trial.measures += energy.settled_measures(key, output_edges(cell, new), start - 1e-12, vdd)
+    trial.measures += energy.window_lines(key, cell.outputs, start, decks.ramp(slew))
+    trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
 
 

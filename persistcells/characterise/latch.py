@@ -1,30 +1,31 @@
 """Stimuli of a latch (transparent while its clock pin is 1): the trial of each arc, constraint,
 pulse width, capacitance and energy measurement, as waves of D and GATE."""
 
-from persistcells.characterise import constraints, judge
+from persistcells.characterise import constraints, energy, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, glitch_measures, output_measures,
+                                              crossing_measures, glitch_measures, output_edges, output_measures,
                                               settle, state_measures, tmax)
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
-# the operating point sets the state, no write precedes an event: energy is counted beyond leakage
-QUIET_TWIN = False
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
                 vdd: float) -> Trial:
     """A write of NEW: kind "d" moves D while GATE = 1 (the D to Q and Q_N arcs), kind "g"
     raises GATE on a cell holding the other value with D = NEW (the GATE arcs)."""
     waves, start, _ = output_event(cell, kind, new, slew)
-    tstop = start + decks.ramp(slew) + settle(load)
+    # the energy window ends ENERGY_AFTER past the outputs' settling, which settle() bounds
+    settled = start + decks.ramp(slew) + settle(load)
+    tstop = settled + energy.ENERGY_AFTER
     trial = Trial(key, waves, load, tstop, tmax(slew))
     pin = cell.data if kind == "d" else cell.clock
     direction = "RISE" if kind == "g" or new else "FALL"
     trial.measures = output_measures(cell, key, pin, direction, new, start - 1e-12, vdd)
-    trial.measures.append(decks.charge(key, "supply", "vvdd", start, tstop))
-    trial.measures.append(decks.charge(key, "input", f"v{pin.lower()}", start, tstop))
-    trial.marks.update(start=start, window=tstop - start)
+    trial.measures.append(decks.charge(key, "input", f"v{pin.lower()}", start, settled))
+    trial.measures += energy.settled_measures(key, output_edges(cell, new), start - 1e-12, vdd)
+    trial.measures += energy.window_lines(key, cell.outputs, start, decks.ramp(slew))
+    trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
 
 

@@ -1,4 +1,4 @@
-hx_dlxp_1 GATE rising writes 1: supply charge from the edge to where the current is back near leakage
+hx_dlxp_1 GATE rising writes 1: supply charge from the edge to the end of its energy window, and the current there
 {header}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.14e-09
 .include {netlist}
@@ -12,7 +12,20 @@ cq q 0 {load}
 cqn q_n 0 {load}
 .control
 set num_threads=1
-tran 10p {stop} 0 {step}
-meas tran charge INTEG i(vvdd) FROM=6n TO={stop}
+tran 10p {stop} 0 10p
+* the window ends 2 ns after the later of the edge's end and Q and Q_N within 2% of their rails
+meas tran q_settled WHEN v(q)={q_top} RISE=1 TD=6n
+meas tran q_n_settled WHEN v(q_n)={qn_bottom} FALL=1 TD=6n
+let tend = 6.031n
+if q_settled gt tend
+  let tend = q_settled
+end
+if q_n_settled gt tend
+  let tend = q_n_settled
+end
+let tend = tend + 2n
+echo "tend = $&tend"
+meas tran charge INTEG i(vvdd) FROM=6n TO=$&tend
+meas tran end_current FIND i(vvdd) AT=$&tend
 .endc
 .end

@@ -129,7 +129,7 @@ nodes.
 | `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
 | `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`) and sharing edge timing and measures (`events.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
 | `persistcells/wiring.py` | wiring capacitance of the storage and clock nets from the extracted netlist, and the clock-to-Q delay of the schematic beside the extracted netlist at tt |
-| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1), `clkcap.py` (CLK charge over its swing) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below); `qcrit_screen.py`, a study of that bench's 5 pC screen |
+| `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1, strict and from the third counted edge, with the edge that failed), `clkcap.py` (CLK charge over its swing), `power.py` (supply power dividing by two at 500, 50 and 5 MHz beside the kit flop) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below); `qcrit_screen.py`, a study of that bench's 5 pC screen |
 | `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
 | `persistcells/verilog.py` | Verilog models with specify blocks |
 | `persistcells/compare.py` | a cell beside the kit cell it replaces, from both Liberty files |
@@ -181,25 +181,33 @@ solved with every node set from the end of a transient that wrote the state; a 2
 transient continued from that point must keep every storage node on its side and the current
 within 5%. A plain DC solve can land on the metastable point.
 
-Internal energy is the energy drawn from VDD, less the new state's leakage over the same time
-and less C VDD^2 for each output whose load the supply charges, integrated from the event's
-first edge until the supply current is back within a factor of 2 of the new state's leakage.
-After a write that takes microseconds: each table point is simulated for its own window of a few
-nanoseconds, and the rest is added from one 20 us run of the same event at the smallest slew
-and load. Each output that switches carries the whole event's energy, as the kit gives it on
-Q and Q_N of its flops. Input pins carry the energy of events that change no output (D while
-holding, GATE with D = Q), by state. A flop's events follow the write that prepared them, whose
-tail current would be counted as theirs, so each flop event is counted beyond a twin run of the
-same stimulus without the event's own edge, over the same window and in the long run; the
-difference may be negative where the event cuts the preparing write's tail short. D events are
+Internal energy is the energy of one event, as a Liberty file means it: drawn from VDD over a
+window that starts at the event's input edge and ends 2 ns after the later of the input ramp's
+end and the time each switching output comes within 2% of VDD of its new rail (measured in the
+same run), less the supply current that flows at the window's end taken over the whole window,
+and less C VDD^2 for each output whose load the supply charges. The current at the end is the
+new state's leakage and, in this cell, the tail that the split-gate buffers draw after every
+recent write; taking it off keeps that tail, which lasts microseconds, out of the event. This is
+the convention of signoff's arcs decks: at 1 fF they take an event over 2 ns and a ramp and a
+half after its edge (build/signoff/persistcells/models/hx_dlxp_1/tt/arcs2-0.sp), and their
+figures are those of the end current taken off (the latch's D writes at tt, rerun by hand from
+the same stimulus: 55.28 and 97.98 fC drawn, 9.11 and 9.77 uA at the end, give 133.4 fJ, the
+figure signoff printed). A window that ends a fixed time after the edge would leave a 0.3 pF
+load still charging at its end. The tail is reported apart: the JSON's `write_tail`, the mean
+supply current over the tenth of the time before 0.1, 1, 10 and 30 us after each write at the
+smallest slew and load (one 30 us run a write and corner), and its cost at speed by the power
+bench (`power_hx_dfxp_1`). Each output that switches carries the whole event's energy, as the
+kit gives it on Q and Q_N of its flops. Input pins carry the energy of events that change no
+output (D while holding, GATE with D = Q), by state. D events are
 given with either CLK level, CLK events with D = Q. Pin capacitance is the charge into the pin over its swing
 at the smallest slew and load; rise_ and fall_capacitance are the largest over the states and
 the ranges give the least and the largest.
 
 Each kind of figure is checked at one point against a deck written apart from the
 characteriser (`tests/test_second_sim.py`, decks in `tests/cases/second_sim/`): a delay and
-its transition (within 1% and 2%), a leakage against a 20 us transient (within 5%), an energy
-against one transient integrated to where the current is back near leakage (within 5%), the
+its transition (within 1% and 2%), a leakage against a 20 us transient (within 5%), a write's
+energy over its window with the current at its end taken off, of the latch and of the flop
+(within 5%), the
 capacitance of a stand-in cell of known capacitors (within 1%), and the setup criterion with D
 30% earlier (captured in time) and 30% later (not) than the reported setup.
 
@@ -227,7 +235,7 @@ states (`.ic` on every node of the cell) at time 0, with D and the clock at thei
 |---|---|---|---|
 | settled | every storage node of each holding section, both values, D equal and opposite | 5000, 1000, 200, 40 and 8 fC | a flip: 6 log steps between the least flipping charge and the one below it (within 2.7%); an output crossing VDD/2 while the cell keeps its state: likewise |
 | edge (flop) | every settled master hit, with CLK falling 0.25, 1 and 4 ns after the hit's start; the slave is judged | the same five | as settled |
-| after a write | every storage node from each of the six saved times | 5 pC | a flip: 8 log steps from 1 fC to 5 pC (within 3.4%) |
+| after a write | every storage node from each of the six saved times | 5 pC | a flip: 8 log steps from 1 fC to 5 pC (within 3.4%); an output crossing VDD/2, where the 5 pC hit made one cross (the cell kept or not): likewise |
 | pair | every pair of storage nodes of a holding section, the charge split equally | 5 pC | as after a write |
 
 A run is compared with two references at checks 2, 4, 8 ... 512 ns and 1 us after the hit (for
@@ -259,7 +267,8 @@ The bench prints, in fC, where 5000 means that no charge up to 5 pC had the effe
 | `edge_flips` | the edge cases among them |
 | `q_max_fc` | the least, over the settled cases, of the largest charge injected |
 | `settled_NODE_fc` | the least flipping charge of the node's settled cases |
-| `glitch_NODE_fc`, `q_glitch_min_fc` | the least charge at which Q or Q_N crosses VDD/2 while the cell keeps its state |
+| `glitch_NODE_fc`, `q_glitch_min_fc` | the least charge at which Q or Q_N crosses VDD/2 while the cell keeps its state, settled |
+| `after_glitch_Tps_NODE_fc`, `after_glitch_min_fc` | the least charge that moves Q or Q_N across VDD/2 T after the capturing edge (the least flipping charge where that is lower) |
 | `pair_A_B_fc`, `pair_min_fc` | the least flipping total charge of each pair |
 | `after_Tps_NODE_fc`, `after_write_min_fc` | the least flipping charge T after the capturing edge |
 | `runs`, `hit_runs`, `wall_s` | ngspice processes, hit runs and seconds |
@@ -306,7 +315,8 @@ sign-off figures of 2026-12-21; later runs may differ.
 | variant wiring | 47 s on 8 cores for 22 cells, five C-element flops with no clock-to-Q delay | `make variant-wiring`, 2026-12-21 |
 | arrangements of hx_dfxp_1_k2s15sg | no solution in any of 512 (either half of each section first, each part mirrored or not), 23 to 28 s each with six probes side by side; a probe script, not in the repository | `build` of layout/assemble.py called per arrangement, 2026-12-21 |
 | characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
-| hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0 | `signoff run`, toggle_hx_dfxp_1 |
+| hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0; from the third counted edge on 2.12 and 1.28 GHz; the second counted edge fails first | `signoff run --only spec`, toggle_hx_dfxp_1, 2026-12-21 |
+| hx_dfxp_1 dividing by two against sg13g2_dfrbp_1, supply power | 146.7 against 30.03 uW at 500 MHz, 28.59 against 3.012 at 50 MHz, 6.112 against 0.3024 at 5 MHz (tt) | `signoff sim signoff/persistcells.toml power_hx_dfxp_1 --corner tt`, 2026-12-21 |
 | hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |
 | hx_dlxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold; pairs 18.07 / 15.30 / 20.65 fC; output glitch from 10.8 / 7.7 / 16.2 fC; least flipping charge 0.5 ns after a write 2176 / 80.8 fC / none | `signoff run`, qcrit_hx_dlxp_1 |
 | hx_dfxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold, none with CLK falling after a master hit; pairs 18.07 / 15.82 / 21.35 fC; output glitch from 12.3 / 8.8 / 17.4 fC; least flipping charge 0.5 ns after a write 37.6 / 16.4 / 191.8 fC | `signoff run`, qcrit_hx_dfxp_1 |

@@ -1,6 +1,6 @@
 # persistcells: review table
 
-Each finding of the shared design review (R1 to R17, two rounds) and the findings since, with
+Each finding of the shared design review (R1 to R25) and the findings since, with
 the test or run that answers it, or "open" with what will. Runs named here are of
 2026-12-20 unless the row says otherwise.
 
@@ -19,10 +19,18 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R11 | the critical-charge bench's run count overruns the CI budget | Each hit run stops at the check where it is decided (ngspice stop and resume), so a kept run ends 4 ns after the hit; hits after a write and pairs are screened at 5 pC and only flipping cases are bisected. Measured on this machine (2026-12-21): a hit run of hx_dfxp_1 takes 200 time points on average at about 2 ms each, 0.25 s (settled) to 0.6 s (a master hit followed by a falling clock); each ngspice process takes 0.6 s to start. Run alone at each corner on 6 cores, the bench took 462 (tt), 493 (ss) and 369 (ff) core-seconds for hx_dfxp_1 and 91, 125 and 75 for hx_dlxp_1: 1615 core-seconds for both cells at three corners, 13.5 minutes on 2 cores. The spec line of the CI budget is rebuilt in the README ("Figures"). | answered; the CI total is in signoff/pending project:budget:qcrit |
 | R12 | characterisation on the kit's grids is about 4,500 runs for three cells at three corners | Delay tables on the kit's own 7x7 points; constraint tables 3x3 (D slew by GATE slew, 0.0186, 0.516 and 2.507 ns); the first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour; every round of searches runs as one batch, one deck per core. hx_dlxp_1: 628 to 640 ngspice runs a corner (README, "Characterisation", with the wall times on 8 and on 2 cores). | answered for hx_dlxp_1 |
 | R13 | single_flips would count master-hit-then-edge cases | Kept as the user's case 1 asks: `qcrit_hx_dfxp_1` repeats every settled master hit with CLK falling 0.25, 1 and 4 ns after it and judges the slave; a flip there counts in `single_flips` and is printed on its own as `edge_flips`. `tests/test_qcrit.py::test_an_edge_flip_counts_in_single_flips_and_edge_flips` shows both move for an edge flip, and `test_a_settled_flip_counts_in_single_flips_only` that a settled flip moves only the first. `signoff run`: no edge flip at tt, ss or ff. | answered |
-| R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: from VDD, less the new state's leakage and C VDD^2, integrated until the supply current is back within a factor of 2 of the leakage (`energy.py`); checked against one long transient (`test_energy_against_one_long_integral`, within 5%). Signoff's own energy window is nanoseconds long, so seven of its energy items disagree: 'tool:' rows in signoff/pending. | answered; signoff's energy items stay open as 'tool:' rows |
+| R14 | leakage from a DC solve lands on the metastable point; energy left out leakage | `persistcells/characterise/leakage.py` writes each state by a transient, solves the operating point with every node set from its end and continues the transient 200 ns from it (every storage node on its side, current within 5%); signoff's arcs check passes the three leakage states it draws at tt, ss and ff. Second route: `tests/test_second_sim.py::test_leakage_against_long_transient` (a 20 us transient at ss, averaged over its last 5 us, within 5%). Energy: the rule "integrate until the supply returns to leakage" was corrected in the design review's second round; the energy is now taken over a window of nanoseconds (row R18). | answered (energy: R18) |
 | R15 | the toggle rule fails a correct divider stopped with CLK low | `persistcells/benches/toggle.py` judges each section by its clock level at the end: a holding section and Q keep the last captured value, a transparent section follows its D (the master follows D = Q_N, the slave the master), and no section may end split. Each period runs twice, 20 counted edges stopping with CLK low and 21 stopping with CLK high. `tests/test_toggle.py`: a correct divider passes stopped in either phase, and a divider that loses its last write, slips a cycle or ends split fails. `signoff run` runs it as toggle_hx_dfxp_1 at tt and ss. | answered |
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
 | R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make -k -j8 variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21, with the lclayout limits of L6 and L7 and two-finger strong devices in every variant but the committed sizing): 22 of the 24 variant cells pass drc, abutment, lvs and lef, every hx_dlxp_1 variant and hx_dfxp_1 at depths 2, 4 and 6 included; hx_dfxp_1_k2s15sg and _k2s15ce find no joins (cells/hx_dfxp_1/README.md, "Section variants"; signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for depth 6; open for hx_dfxp_1_k2s15 |
+| R18 | the Liberty integrated a write's tail for microseconds, so power tools read it 5x high at 500 MHz; seven energy items were 'tool:' rows | `persistcells/characterise/energy.py`: an event's energy is taken over a window that ends 2 ns after the later of its input ramp and its outputs' settling within 2% of VDD, with the supply current at the window's end taken off, as signoff's arcs decks do (their figure for the latch's D writes at tt, 133.4 fJ, was rerun by hand from the same stimulus: 55.28 and 97.98 fC drawn, 9.11 and 9.77 uA at the end). The issue asked for the new state's leakage to be taken off; with it the latch's write items stood 1.36 to 1.38 times signoff's and failed. The tail is reported as current 0.1, 1, 10 and 30 us after a write (`write_tail`, cell READMEs). `make -j8` and `signoff run --only arcs` (2026-12-21): every arcs item of both cells passes at tt, ss and ff, and signoff/pending holds no energy row. tests/test_characterise.py: the window's end at and one step past each bound, the later output in both orders, a missing settling time fails; tests/test_second_sim.py: a write of each cell against a deck of its own within 5%. | answered |
+| R19 | power at speed beside the kit was not measured by the project | `persistcells/benches/power.py` (`power_hx_dfxp_1`): both flops divide by two with 5 fF on Q, 8 counted cycles after 4 warm-up cycles, at 500, 50 and 5 MHz. `signoff sim ... power_hx_dfxp_1` at tt, ss and ff (2026-12-21): 146.7, 28.59 and 6.112 uW against 30.03, 3.012 and 0.3024 uW at tt (cells/hx_dfxp_1/README.md, "Benches"). tests/test_power.py: a switched 100 fF capacitor gives C VDD^2 f = 72 uW within 2%, a flop that does not divide and a missing or garbled value fail. `signoff run` does not run a bench that no locked row reads (signoff/pending project:spec:power_hx_dfxp_1). | answered but for the sign-off run |
+| R20 | the toggle bench is stricter than a plain divide-by-two and says so nowhere | `persistcells/benches/toggle.py` prints `steady_fmax_ghz` (the same runs judged from the third counted edge on), `failed_edge` and `failed_period_ps`; the strict `fmax_ghz` and `ratio` stay. `signoff run --only spec` (2026-12-21): 1.83 strict and 2.12 GHz steady at tt, 1.17 and 1.28 at ss, edge 2 failing at both. tests/test_toggle.py: a trial that misses only the second edge fails strictly and passes steadily; a miss at the third edge fails both; the steady and strict searches share their runs. | answered |
+| R21 | an independent deck sees master hits cross an output where the bench reported none | The bench searched output glitches in the settled hold only, where master hits indeed move no output (a 100 us hold at ss in a probe deck: m_p2 at 1 pC reaches 0.51 V on Q_N, below VDD/2). Right after a write they do: `qcrit_*` now searches, for every case after a write whose 5 pC hit moves an output across VDD/2, the least charge that does (`after_glitch_*`). `signoff run --only spec` (2026-12-21): 100 ns after a write at ss, m_p2 crosses at 27.86 fC and m_n1 at 726 fC (the independent deck's 28.3 and 668 fC). tests/test_qcrit_second_sim.py runs tests/cases/qcrit/master_glitch.sp: 1.05 times the bench's figure crosses Q_N through the transparent slave, 0.95 times does not, and the flop keeps 1; tests/test_qcrit.py covers the search and the figures. The glitch searches added 495 to 846 hit runs a corner to the flop's bench. | answered |
+| R22 | cells/hx_dlxp_1/bench is superseded and its figures are stale | The bench, its decks and tests/test_latch_bench.py are removed; the latch README takes its hit figures from `qcrit_hx_dlxp_1` (`signoff run --only spec`, 2026-12-21), and doc/design_review.rst marks the one run it quotes as of the removed bench. | answered |
+| R23 | hard_fmax_ghz as first written hit the master where it opens, so the trial could not fail | Step 5b (issue 15) builds hard_fmax_ghz with each section hit just after the edge that starts its own hold. | open: step 5b |
+| R24 | a qcrit figure at the flop's own toggle period would read another bench's output | Step 5b: dropped; no bench reads another bench's output. | open: step 5b |
+| R25 | the Liberty's CLK to Q is taken 2 ns after a write, faster than the cell after a pause | Step 5b measures the histories; step 5c takes the slowest into the Liberty. | open: steps 5b and 5c |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
 | case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
@@ -33,4 +41,4 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | L6 | lclayout 0.0.18 spaces a wire from a rail by M1.b alone (M1.e asks 0.22 um beside a rail for over 1 um), and grows a device's active around a contact on the lines at 0.48 and 3.30 um, 0.18 um from the tap strips that the fix-up draws (Act.b, pSD.d) | `layout/run_lclayout.py` removes from lclayout's routing graph the horizontal Metal1 edges outside `rail_clear_y` and the diffusion contacts outside `diffusion_contact_y` (`tech/sg13g2_lclayout.py`, from M1.e, Act.b and the template); the landed parts keep their diffusion contacts, because with that removal lclayout routes hx_half differently. The three landed parts come out with equal geometry (tests/test_layout.py, two builds). `make variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21): the eight variants that failed M1.e pass drc; the first try of the removal gave Act.b and pSD.d errors in the k4s15 halves, which the contact limit cleared. tests/test_layout.py: an edge at each limit stays and one grid step nearer goes, on both rails. | answered |
 | L7 | lclayout leaves a notch of 0.10 um between a pad and a wire of one net (M1.b) in halves with two-finger strong devices | `minimum_notch` of the tech file has Metal1 at M1.b, so lclayout fills such a notch in each polygon after routing; the landed parts have none and come out equal. With it the flop variants at depths 4 and 6 with strong devices 1x, drawn in two fingers, pass drc (`signoff run signoff/variants.toml`, 2026-12-21). | answered |
 | C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). A D buffer is a lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-d-capacitance) |
-| C2 | after every write the split-gate buffers draw about 12 uA (tt) that decays over microseconds: 0.57 to 0.61 pJ per write in the Liberty (tt) | Measured by the characteriser's long runs. A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |
+| C2 | after every write the split-gate buffers draw a tail current that decays over microseconds (about 12 uA at tt just after the write) | The characterisation's 30 us run after each write reads it: 0.584, 0.096, 0.021 and 0.016 uA at 0.1, 1, 10 and 30 us at tt for the latch, 2.98 to 0.097 uA for the flop (`make lib`, 2026-12-21, cell READMEs); the Liberty's energies leave it out (R18) and the power bench shows its cost at speed (R19). A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |

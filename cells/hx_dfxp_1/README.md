@@ -130,10 +130,25 @@ project:layout:rail-bands). Joined between the bands (the row k2s10sg above), it
 
 ## Liberty
 
-`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-21 this took 622, 625
-and 614 ngspice runs in 161, 159 and 169 s on 8 cores. `signoff run` passes its liberty and
-logic checks at the three corners, and every arcs item except the energies of the write into Q
-and Q_N at every corner and of D with CLK low at ff (signoff/pending, 'tool:' rows).
+`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-21 (`make -j8`, both
+cells at three corners side by side on 8 cores) this took 582, 585 and 574 ngspice runs.
+`signoff run --only arcs` then passed every arcs item of the flop at the three corners, the
+energies included: each event's energy is taken over its window of nanoseconds with the supply
+current at the window's end taken off (project README, "Characterisation"). At tt, 18.6 ps and
+1 fF, CLK's rise plus fall into Q is 204 fJ in the Liberty against signoff's 184.7 fJ.
+
+After each write the split-gate buffers draw a tail current that decays over microseconds. The
+characterisation's 30 us runs after a CLK write (build/char/CORNER/hx_dfxp_1.json,
+`write_tail`, 2026-12-21; mean over the tenth of the time before each point, the higher of the
+two values written):
+
+| corner | 0.1 us | 1 us | 10 us | 30 us | leakage, mean of states |
+|---|---|---|---|---|---|
+| tt | 2.98 uA | 0.583 uA | 0.132 uA | 0.097 uA | 0.103 uA |
+| ss | 2.43 uA | 0.546 uA | 0.303 uA | 0.300 uA | 0.325 uA |
+| ff | 3.75 uA | 0.774 uA | 0.197 uA | 0.160 uA | 0.164 uA |
+
+What the tail costs at speed is the power bench's table under "Benches".
 
 The table below is read by `python -m persistcells.compare hx_dfxp_1 sg13g2_dfrbp_1` from our
 Liberty and the kit's at slew 0.0966 ns and load 0.0234 pF (constraints at 0.0186 ns on both
@@ -162,13 +177,49 @@ the leakage.
 `toggle_hx_dfxp_1` (`persistcells/benches/toggle.py`) finds the divide-by-two rate of the
 extracted hx_dfxp_1 and of the extracted sg13g2_dfrbp_1. `clkcap_hx_dfxp_1`
 (`persistcells/benches/clkcap.py`) measures the charge through CLK over its 50 ps ramp for
-both. `signoff run` (2026-12-21) gave:
+both. `signoff run --only spec` (2026-12-21, 8 cores) gave:
 
-| corner | fmax (GHz) | sg13g2_dfrbp_1 (GHz) | ratio | CLK (fF) | sg13g2_dfrbp_1 (fF) | ratio |
-|---|---|---|---|---|---|---|
-| tt | 1.83 | 3.21 | 0.570 | 2.08 | 2.67 | 0.779 |
-| ss | 1.17 | 1.94 | 0.605 | 1.94 | 2.38 | 0.813 |
-| ff | not run | | | 2.26 | 3.01 | 0.748 |
+| corner | fmax (GHz) | steady (GHz) | sg13g2_dfrbp_1 (GHz) | ratio | failed edge | CLK (fF) | sg13g2_dfrbp_1 (fF) | ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.83 | 2.12 | 3.21 | 0.570 | 2 (at 542.1 ps) | 2.08 | 2.67 | 0.779 |
+| ss | 1.17 | 1.28 | 1.94 | 0.605 | 2 (at 847.1 ps) | 1.94 | 2.38 | 0.813 |
+| ff | not run | | | | | 2.26 | 3.01 | 0.748 |
+
+`fmax_ghz` is strict: after three warm-up cycles at 2 ns, Q must alternate from the first
+counted edge. `steady_fmax_ghz` judges the same runs from the third counted edge on, the rate at
+which the flop divides once it is toggling. The failed edge is the first counted edge after
+which Q was wrong, at the longest period that failed the strict search. At both corners that
+is edge 2: the second fast edge after the slow warm-up does not toggle, and every later one
+divides. Why the second edge fails was not isolated here; a second simulation reported with
+issue 14 saw CLK to Q fall 13% slower at ss with edges 200 ns apart than 2 ns apart, so a
+section that has held for nanoseconds is slower to overwrite than one written a cycle before,
+and the first fast cycles follow the warm-up's long ones. The strict figure binds, and the row's `ratio` is the strict
+one, because a block that starts its clock after a pause sees those first edges.
+
+`power_hx_dfxp_1` (`persistcells/benches/power.py`) divides by two with Q loaded by 5 fF, for
+hx_dfxp_1 and the extracted sg13g2_dfrbp_1, and averages the supply power over 8 counted cycles
+after 4 warm-up cycles. No row of the specification reads it, so `signoff run` does not run it
+("not run, as no row uses them"); these figures are of `signoff sim signoff/persistcells.toml
+power_hx_dfxp_1 --corner CORNER` (2026-12-21):
+
+| corner | rate | hx_dfxp_1 (uW) | sg13g2_dfrbp_1 (uW) | ratio |
+|---|---|---|---|---|
+| tt | 500 MHz | 146.7 | 30.03 | 4.88 |
+| tt | 50 MHz | 28.59 | 3.012 | 9.49 |
+| tt | 5 MHz | 6.112 | 0.3024 | 20.2 |
+| ss | 500 MHz | 106.6 | 24.29 | 4.39 |
+| ss | 50 MHz | 20.41 | 2.442 | 8.36 |
+| ss | 5 MHz | 4.117 | 0.2475 | 16.6 |
+| ff | 500 MHz | 197.4 | 36.75 | 5.37 |
+| ff | 50 MHz | 39.21 | 3.683 | 10.6 |
+| ff | 5 MHz | 9.124 | 0.3700 | 24.7 |
+
+Per cycle at tt that is 293 fJ at 500 MHz, 572 fJ at 50 MHz and 1222 fJ at 5 MHz for hx_dfxp_1,
+against 60 fJ at every rate for the kit's flop: the split-gate buffers' tail after each write
+lasts longer than a cycle at 50 MHz. The Liberty's energies of a write (104.9 fJ writing 1 and
+99.2 fJ writing 0 at tt, 18.6 ps, 1 fF) stand for its first nanoseconds only, with the current
+still flowing at their end taken off, so a power tool reading them misses the tail. `tests/test_power.py` checks the bench's
+average on a switched 100 fF capacitor, C VDD^2 f = 72 uW at 500 MHz, within 2%.
 
 The specification asks a toggle ratio of at least 1.0 at tt and ss, so the row is a miss
 (signoff/pending). The master's write limits the rate: setup and CLK to Q are both slower than
@@ -188,16 +239,16 @@ The clock capacitance of the bench counts only the charge during the ramp. The L
 
 `qcrit_hx_dfxp_1` (`persistcells/benches/qcrit.py`; the project README, "Critical charge")
 hits every storage node of the extracted flop with the double-exponential current of 200 ps and
-50 ps. Figures of `signoff run signoff/persistcells.toml` of 2026-12-21 (6 cores), read from
-`build/signoff/persistcells/spec/qcrit_hx_dfxp_1/CORNER.../command.log`, in fC; "none" means
-that no charge up to 5 pC had the effect.
+50 ps. Figures of `signoff run signoff/persistcells.toml --only spec` of 2026-12-21 (8 cores),
+read from `build/signoff/persistcells/spec/qcrit_hx_dfxp_1/CORNER.../command.log`, in fC;
+"none" means that no charge up to 5 pC had the effect.
 
 No single storage-node hit up to 5 pC flips the settled flop at tt, ss or ff, in either value
 and with D equal or opposite, and no master hit followed by CLK falling 0.25, 1 or 4 ns later
 leaves the slave wrong or split (`single_flips` = 0, `edge_flips` = 0): both locked rows are
 met. Output glitch is the least charge at which Q or Q_N crosses VDD/2 while the flop keeps its
-state; master hits, made while CLK is high and the slave is transparent, move neither output
-across VDD/2.
+state. In the settled hold, master hits, made while CLK is high and the slave is transparent,
+move neither output across VDD/2; right after a write they do (below).
 
 | node | settled, tt / ss / ff | output glitch, tt / ss / ff |
 |---|---|---|
@@ -244,6 +295,43 @@ values and both D levels:
 The D level matters most here (case 2 of doc/design_review.rst): at tt, m_p1 hit 0.5 ns after a
 write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0.
 
+Output glitches right after a write: the least charge at each time after the capturing edge
+that moves Q or Q_N across VDD/2, whether the flop then keeps its state or not (a flip moves
+the output too), over both values and both D levels. A master hit reaches the outputs through
+the transparent slave:
+
+| node | 0.5 ns | 1 ns | 2 ns | 5 ns | 20 ns | 100 ns |
+|---|---|---|---|---|---|---|
+| m_n1 (tt) | 38.85 | 52.41 | 70.71 | 120.4 | 750.5 | none |
+| m_n2 (tt) | 38.85 | 52.41 | 70.71 | 124.5 | 679.2 | none |
+| m_p1 (tt) | 16.91 | 27.86 | 78.13 | 1321 | none | none |
+| m_p2 (tt) | 11.34 | 13.85 | 16.36 | 20.65 | 36.35 | 173.6 |
+| s_n1 (tt) | 16.36 | 17.48 | 19.32 | 20.65 | 22.07 | 22.81 |
+| s_n2 (tt) | 21.35 | 21.35 | 21.35 | 22.07 | 22.07 | 22.81 |
+| s_p1 (tt) | 10.97 | 10.97 | 11.34 | 11.34 | 11.73 | 12.12 |
+| s_p2 (tt) | 7.868 | 8.693 | 9.292 | 9.931 | 10.27 | 10.97 |
+| m_n1 (ss) | 17.48 | 22.81 | 27.86 | 35.16 | 70.71 | 726 |
+| m_n2 (ss) | 17.48 | 22.81 | 27.86 | 36.35 | 78.13 | 886.4 |
+| m_p1 (ss) | 7.361 | 9.606 | 12.54 | 18.69 | 92.27 | none |
+| m_p2 (ss) | 6.233 | 7.12 | 8.134 | 9.931 | 14.32 | 27.86 |
+| s_n1 (ss) | 12.54 | 11.73 | 11.73 | 12.54 | 13.85 | 14.32 |
+| s_n2 (ss) | 12.96 | 12.96 | 12.96 | 13.4 | 13.85 | 13.85 |
+| s_p1 (ss) | 7.868 | 7.868 | 8.134 | 8.134 | 8.693 | 8.988 |
+| s_p2 (ss) | 4.777 | 5.456 | 6.029 | 6.444 | 7.12 | 7.868 |
+| m_n1 (ff) | none | none | none | none | none | none |
+| m_n2 (ff) | none | none | none | none | none | none |
+| m_p1 (ff) | none | none | none | none | none | none |
+| m_p2 (ff) | 31.82 | 56.02 | 152 | none | none | none |
+| s_n1 (ff) | 26.06 | 29.77 | 30.78 | 31.82 | 31.82 | 32.9 |
+| s_n2 (ff) | 30.78 | 30.78 | 30.78 | 31.82 | 31.82 | 31.82 |
+| s_p1 (ff) | 16.91 | 17.48 | 17.48 | 17.48 | 17.48 | 18.07 |
+| s_p2 (ff) | 13.85 | 14.8 | 15.3 | 15.82 | 16.36 | 16.36 |
+
+So 100 ns after a write at ss a hit of 27.9 fC on m_p2 crosses Q_N, which a deck written apart
+from the bench reproduces within 5% (tests/test_qcrit_second_sim.py, master glitch; the deck is
+tests/cases/qcrit/master_glitch.sp). Before 2026-12-21 the bench searched glitches in the
+settled hold only, where master hits move no output; its settled figures are unchanged.
+
 Pairs, the total charge split equally between the two nodes (the stretch row asks at least
 20 fC):
 
@@ -258,10 +346,10 @@ Every other pair of a section keeps its state at 5 pC.
 
 | corner | ngspice runs | hit runs | wall time |
 |---|---|---|---|
-| tt | 110 | 1003 | 364 s |
-| ss | 125 | 1228 | 404 s |
-| ff | 90 | 778 | 296 s |
+| tt | 134 | 1786 | 193 s |
+| ss | 136 | 2074 | 203 s |
+| ff | 118 | 1273 | 159 s |
 
-The three corners, the three of hx_dlxp_1 and the rest of the signoff run shared 6 cores. An
-earlier run of the same code with 6 searches to a deck, `--only spec` on 8 cores, gave the same
-figures.
+The three corners, the three of hx_dlxp_1 and the other spec benches shared 8 cores. The glitch
+searches after a write added 783, 846 and 495 hit runs to those of the run before them
+(1003, 1228 and 778).
