@@ -61,10 +61,10 @@ def corner():
     return ngspice.corners()["tt"]
 
 
-def wave(level: int, middles: list[float], ramp: float = RAMP) -> str:
+def wave(level: int, middles: list[float], ramp: float = RAMP, vdd: float | None = None) -> str:
     """A PWL source that starts at logic LEVEL and toggles in a straight ramp of full swing RAMP
-    centred on each of MIDDLES."""
-    vdd = corner().vdd
+    centred on each of MIDDLES, between 0 and VDD (the tt corner's unless given)."""
+    vdd = corner().vdd if vdd is None else vdd
     points = [f"0 {level * vdd:g}"]
     for middle in middles:
         points.append(f"{middle - ramp / 2:.9g} {level * vdd:g}")
@@ -242,15 +242,6 @@ CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
 def master_glitch_deck(d: int, q: float) -> str:
     c = ngspice.corners()["ss"]
     vdd = c.vdd
-
-    def pwl(level, middles, ramp):
-        points = [f"0 {level * vdd:g}"]
-        for middle in middles:
-            points.append(f"{middle - ramp / 2:.9g} {level * vdd:g}")
-            level = 1 - level
-            points.append(f"{middle + ramp / 2:.9g} {level * vdd:g}")
-        return f"pwl({' '.join(points)})"
-
     start = CLK_EDGES[-1] + MASTER_GLITCH_AFTER
     vector = exp_vector(q, TAU_R, TAU_D).split()
     vector[2] = vector[4] = f"{start:.9g}"
@@ -259,7 +250,7 @@ def master_glitch_deck(d: int, q: float) -> str:
     fields = {"header": ngspice.header(c).rstrip(), "netlist": EXTRACTED / f"{FLOP}.spice", "vdd": f"{vdd:g}",
               "after": f"{MASTER_GLITCH_AFTER * 1e9:g} ns", "stored": 1, "d": d,
               "charge": f"{q * 1e15:.6g} fC", "node": "m_p2", "direction": "pulled up",
-              "clk": pwl(0, list(CLK_EDGES), CLK_RAMP), "dwave": pwl(0, d_edges, RAMP),
+              "clk": wave(0, list(CLK_EDGES), CLK_RAMP, vdd), "dwave": wave(0, d_edges, RAMP, vdd),
               "hit": f"ihit 0 xdut.m_p2 exp({' '.join(vector)})",
               "marks": f"vmark mark 0 pwl(0 0 {corners})\nrmark mark 0 1",
               "start": f"{start:.9g}", "window": f"{start + 20e-9:.9g}", "stop": f"{start + 200e-9:.9g}",

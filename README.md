@@ -190,9 +190,9 @@ new state's leakage and, in this cell, the tail that the split-gate buffers draw
 recent write; taking it off keeps that tail, which lasts microseconds, out of the event. This is
 the convention of signoff's arcs decks: at 1 fF they take an event over 2 ns and a ramp and a
 half after its edge (build/signoff/persistcells/models/hx_dlxp_1/tt/arcs2-0.sp), and their
-figures are those of the end current taken off (the latch's D writes at tt, rerun by hand from
-the same stimulus: 55.28 and 97.98 fC drawn, 9.11 and 9.77 uA at the end, give 133.4 fJ, the
-figure signoff printed). A window that ends a fixed time after the edge would leave a 0.3 pF
+figures are those of the end current taken off (the latch's D writes at tt, rerun in ngspice
+from the same stimulus with a probe deck that is not in the repository: 55.28 and 97.98 fC
+drawn, 9.11 and 9.77 uA at the end, give 133.4 fJ, the figure signoff printed). A window that ends a fixed time after the edge would leave a 0.3 pF
 load still charging at its end. The tail is reported apart: the JSON's `write_tail`, the mean
 supply current over the tenth of the time before 0.1, 1, 10 and 30 us after each write at the
 smallest slew and load (one 30 us run a write and corner), and its cost at speed by the power
