@@ -330,6 +330,9 @@ sign-off figures of 2026-12-21; later runs may differ.
 | `.ci/run` with the section variants (one depth-6 variant built in the tests), commit 321cdc5, same conditions | 1723 s: venv 38 s, build 942 s, tests 88 s (482 passed), signoff 653 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit defe771 | hx_dlxp_1 164, 150, 128 s; hx_dfxp_1 393, 415, 314 s (tt, ss, ff) | the `.ci/run` above |
 | spec benches on 2 cores, commit defe771 | toggle_hx_dfxp_1 292 and 339 s (tt, ss), qcrit_hx_dfxp_1 425, 536, 337 s, qcrit_hx_dlxp_1 74, 93, 56 s (tt, ss, ff), side by side with the rest of signoff | the `.ci/run` above |
+| `.ci/run` with energy per event, the tail runs, the power bench, steady toggle and glitches after a write, commit 834deba, same conditions | 1768 s: venv 40 s, build 751 s, tests 110 s (443 passed), signoff 865 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
+| characterisation on 2 cores, commit 834deba | hx_dlxp_1 71, 59, 87 s; hx_dfxp_1 168, 194, 152 s (tt, ss, ff): one 30 us run after each write in place of the 20 us runs of every event and their twins | the `.ci/run` above |
+| spec benches on 2 cores, commit 834deba | toggle_hx_dfxp_1 200 and 198 s (tt, ss; 52 and 54 ngspice runs with the steady search), qcrit_hx_dfxp_1 309, 373, 216 s (1786, 2074, 1273 hit runs with the glitch searches after a write), qcrit_hx_dlxp_1 53, 61, 37 s (tt, ss, ff), side by side with the rest of signoff | the `.ci/run` above |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
 three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
@@ -338,7 +341,10 @@ minutes on 2 cores. About 300 core-seconds a corner go to 196 delay-table trials
 options and 0.56 s to start each ngspice process. hx_dfxp_1 takes 24 minutes on 2 cores, not the
 6 to 7 minutes estimated before it was drawn: its constraint trials run 1.2 s each (a capture
 before every trial and 20 ns after it), and its 14 events each run twice for 20 us, once beside
-a twin without the event's edge (signoff/pending project:budget:characterisation).
+a twin without the event's edge (signoff/pending project:budget:characterisation). Since
+commit 834deba each event is simulated over its energy window only and one 30 us run follows
+each write for its tail current: hx_dfxp_1 takes 168, 194 and 152 s and hx_dlxp_1 71, 59 and
+87 s on 2 cores (rows above).
 
 The spec-bench line (12 minutes for toggle, clkcap and qcrit, before qcrit was measured) is
 rebuilt the same way. A hit run of hx_dfxp_1 takes about 200 time points at about 2 ms each;
