@@ -271,10 +271,10 @@ def test_a_master_glitch_after_a_write_is_searched_and_reported():
     every, ladders = state_cases()
     after = every["after"][0]
     held = {"Q": 1.2}
-    assert qcrit.glitch_at_top(outcome("kept", (0.599, 1.2)), held, VDD)
-    assert not qcrit.glitch_at_top(outcome("kept", (0.601, 1.2)), held, VDD)
-    # a hit that flips the cell at the top charge may cross below it while the cell keeps
-    assert qcrit.glitch_at_top(outcome("flipped", (0.0, 1.2)), held, VDD)
+    assert qcrit.reached("cross", outcome("kept", (0.599, 1.2)), held, VDD)
+    assert not qcrit.reached("cross", outcome("kept", (0.601, 1.2)), held, VDD)
+    # a hit that flips the cell at the top charge is searched too: below it one may cross
+    assert qcrit.reached("cross", outcome("flipped", (0.0, 1.2)), held, VDD)
     figures, flips = qcrit.tally(every, ladders, [bracket(after, 28e-15, "cross")])
     assert figures["after_glitch_500ps_m_p2_fc"] == figures["after_glitch_min_fc"] == 28.0
     assert figures["after_500ps_m_p2_fc"] == 5000.0 and figures["single_flips"] == 0 and flips == []

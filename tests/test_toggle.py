@@ -140,6 +140,17 @@ def test_a_divider_that_never_misses_has_no_failed_edge():
     assert toggle.first_failed_edge(samples(1, 20), VDD) is None
 
 
+def test_a_failure_after_the_last_edge_only_names_edge_zero(tmp_path):
+    """Q alternates before every edge but the flop ends wrong: the run fails, and the failed
+    edge reads 0 rather than stopping the bench."""
+    flop = benches.Flop("f", tmp_path / "f.spice", ("D", "CLK", "Q", "Q_N"), SECTIONS)
+    trials = toggle.Trials({"f": flop}, benches.Setting(VDD, None, None, tmp_path))
+    for run in trials.runs_of(400e-12):
+        values = samples(1, run.edges)
+        trials.values[("f", run)] = {f"q_s{k:02d}": v for k, v in enumerate(values)}
+    assert trials.failed_edge("f", 400e-12) == 0
+
+
 @pytest.mark.parametrize("first", [-1, 20])
 def test_judging_from_outside_the_samples_fails(first):
     with pytest.raises(BenchError, match=f"cannot judge from edge {first} of 20"):

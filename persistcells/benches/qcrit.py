@@ -466,12 +466,6 @@ def reach_expression(key: str, goal: str, held: dict[str, float], vdd: float) ->
     return " | ".join(terms)
 
 
-def glitch_at_top(outcome: Outcome, held: dict[str, float], vdd: float) -> bool:
-    """A hit at the top charge that moved an output across VDD/2, whether or not the cell kept
-    its state: below the charge that flips it, a smaller one may still cross."""
-    return reached("cross", outcome, held, vdd)
-
-
 def first_bracket(case: Case, ladder: dict[float, Outcome], held: dict, vdd: float,
                   goal: str, steps: int) -> Bracket | None:
     """A bracket around the least charge of the ladder that reaches GOAL; for "cross", only if
@@ -735,9 +729,11 @@ def measure(cell: str) -> dict[str, float]:
         brackets += filter(None, (first_bracket(c, ladders[c], held, vdd, g, SINGLE_STEPS) for g in goals))
     brackets += [Bracket(c, "flip", None, CHARGES[0], WIDE_STEPS) for c in screened
                  if ladders[c][CHARGES[0]].verdict == "flipped"]
-    # right after a write an output glitches at charges far below those of the settled hold
+    # right after a write an output glitches at charges far below those of the settled hold;
+    # searched wherever 5 pC moves an output across VDD/2, flipping the cell or not, because
+    # below the charge that flips it a smaller one may still cross
     brackets += [Bracket(c, "cross", None, CHARGES[0], WIDE_STEPS) for c in every["after"]
-                 if glitch_at_top(ladders[c][CHARGES[0]], bench.held[c.reference], vdd)]
+                 if reached("cross", ladders[c][CHARGES[0]], bench.held[c.reference], vdd)]
     if brackets:
         bench.search(brackets)
 

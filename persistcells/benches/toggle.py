@@ -6,7 +6,7 @@
 warm-up, as a block that starts clocking after a pause sees it. `steady_fmax_ghz` judges the
 same runs from the third counted edge on (STEADY_FROM), the rate at which the flop divides once
 it is toggling. `failed_edge` names the first counted edge (from 1) whose sample failed at the
-longest period that failed the strict search.
+longest period that failed the strict search, 0 where only the levels after the last edge did.
 """
 
 import sys
@@ -101,11 +101,18 @@ def level(v: float, vdd: float) -> int:
     return int(v > vdd / 2)
 
 
+def wrong_samples(samples: list[float], vdd: float, first: int = 0) -> list[tuple[int, int]]:
+    """(K, expected level) of each sample from FIRST on that breaks the alternation from sample
+    FIRST; sample K is read before counted edge K (from 0), after edge K (from 1)."""
+    base = level(samples[first], vdd)
+    return [(k, base ^ (k - first) % 2) for k, v in enumerate(samples)
+            if k >= first and level(v, vdd) != base ^ (k - first) % 2]
+
+
 def divides(samples: list[float], vdd: float, first: int = 0) -> list[str]:
     """Q sampled before each counted edge alternates from its level before edge FIRST on."""
-    base = level(samples[first], vdd)
-    return [f"Q is {level(v, vdd)} before edge {k}, expected {base ^ (k - first) % 2}"
-            for k, v in enumerate(samples) if k >= first and level(v, vdd) != base ^ (k - first) % 2]
+    return [f"Q is {1 - expected} before edge {k}, expected {expected}"
+            for k, expected in wrong_samples(samples, vdd, first)]
 
 
 def section_value(section, ends: dict[str, float], vdd: float) -> int | None:
@@ -146,10 +153,9 @@ def judge(samples: list[float], ends: dict[str, float], vdd: float, sections=(),
 
 
 def first_failed_edge(samples: list[float], vdd: float) -> int | None:
-    """The first counted edge (from 1) after which Q was wrong, or None: sample K is read
-    before counted edge K (from 0), after edge K from 1."""
-    wrong = [k for k, v in enumerate(samples) if level(v, vdd) != level(samples[0], vdd) ^ k % 2]
-    return wrong[0] if wrong else None
+    """The first counted edge (from 1) after which Q was wrong, or None."""
+    wrong = wrong_samples(samples, vdd)
+    return wrong[0][0] if wrong else None
 
 
 def verdict(flop: Flop, run: Run, values: dict[str, float], vdd: float, first: int = 0) -> list[str]:
@@ -213,15 +219,16 @@ class Trials:
             self.problems[(name, period)] = problems
         return [not self.problems[ask] for ask in asks]
 
-    def failed_edge(self, name: str, period: float) -> int | None:
-        """First failed counted edge (from 1) of NAME's runs at PERIOD, strictly judged."""
+    def failed_edge(self, name: str, period: float) -> int:
+        """First failed counted edge (from 1) of NAME's runs at PERIOD, strictly judged; 0 where
+        Q alternated before every edge and only the levels after the last one were wrong."""
         edges = []
         for run in self.runs_of(period):
             values = self.values[(name, run)]
             edge = first_failed_edge([values[f"q_s{k:02d}"] for k in range(run.edges + 1)], self.setting.vdd)
             if edge is not None:
                 edges.append(edge)
-        return min(edges) if edges else None
+        return min(edges) if edges else 0
 
 
 def ghz(period: float) -> float:
@@ -252,8 +259,6 @@ def measure(cell: str) -> dict[str, float]:
     fmax, kit_fmax = ghz(periods[dut.name]), ghz(periods[kit.name])
     failing = longest_failing(trials, dut.name, periods[dut.name])
     edge = trials.failed_edge(dut.name, failing)
-    if edge is None:
-        raise BenchError(f"{dut.name}: no counted edge failed at {failing * 1e12:g} ps, though the run did")
     return {"fmax_ghz": fmax, "kit_fmax_ghz": kit_fmax, "ratio": fmax / kit_fmax,
             "steady_fmax_ghz": ghz(periods[dut.name + STEADY]),
             "period_ps": periods[dut.name] * 1e12, "kit_period_ps": periods[kit.name] * 1e12,

@@ -105,7 +105,7 @@ def output_power(cell, slews, loads, values, by_key, vdd) -> list:
                 for j, load in enumerate(loads):
                     key = f"{kind}{i}x{j}x{new}"
                     marks = by_key[key].marks
-                    end = energy.window_end(values[key], cell.outputs, marks["start"], marks["ramp"])
+                    end = energy.window_end(values[key], events.output_edges(cell, new), marks["start"], marks["ramp"])
                     e = energy.internal(-values[key]["supply"], -values[key]["end_current"], end - marks["start"],
                                         vdd, load * rising)
                     row.append(e * 1e12)

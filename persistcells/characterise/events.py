@@ -37,6 +37,19 @@ def output_measures(cell: Cell, key: str, trig: str, trig_dir: str, stored: int,
     return out
 
 
+def write_charges(cell: Cell, key: str, pin: str, start: float, slew: float, load: float, new: int,
+                  vdd: float) -> tuple[float, list[str]]:
+    """(tstop, measures) of a write that starts at START: the charge into PIN over the run that
+    settle() bounds, and the supply's over the energy window, which ends ENERGY_AFTER past the
+    switching outputs' settling and so may run past that bound."""
+    settled = start + decks.ramp(slew) + settle(load)
+    edges = output_edges(cell, new)
+    measures = [decks.charge(key, "input", f"v{pin.lower()}", start, settled),
+                *energy.settled_measures(key, edges, start - 1e-12, vdd),
+                *energy.window_lines(key, edges, start, decks.ramp(slew))]
+    return settled + energy.ENERGY_AFTER, measures
+
+
 # constraints: the cell is judged by its final logical state, long after the last edge
 CONSTRAINT_LOAD = 1e-15
 FINAL_SETTLE = 20e-9

@@ -5,13 +5,13 @@ Every trial first captures a known value with one slow clock cycle, because the 
 at time 0 leaves the holding section wherever the solver puts it.
 """
 
-from persistcells.characterise import constraints, energy, judge
+from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, output_edges, output_measures, settle,
-                                              state_measures, tmax)
+                                              crossing_measures, output_measures,
+                                              state_measures, tmax, write_charges)
 
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
@@ -46,14 +46,9 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
                 vdd: float) -> Trial:
     """CLK rising writes NEW: the CLK to Q and Q_N arcs."""
     waves, start, _ = output_event(cell, kind, new, slew)
-    # the energy window ends ENERGY_AFTER past the outputs' settling, which settle() bounds
-    settled = start + decks.ramp(slew) + settle(load)
-    tstop = settled + energy.ENERGY_AFTER
+    tstop, charges = write_charges(cell, key, cell.clock, start, slew, load, new, vdd)
     trial = Trial(key, waves, load, tstop, tmax(slew))
-    trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd)
-    trial.measures.append(decks.charge(key, "input", f"v{cell.clock.lower()}", start, settled))
-    trial.measures += energy.settled_measures(key, output_edges(cell, new), start - 1e-12, vdd)
-    trial.measures += energy.window_lines(key, cell.outputs, start, decks.ramp(slew))
+    trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd) + charges
     trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
 

@@ -1,13 +1,13 @@
 """Stimuli of a latch (transparent while its clock pin is 1): the trial of each arc, constraint,
 pulse width, capacitance and energy measurement, as waves of D and GATE."""
 
-from persistcells.characterise import constraints, energy, judge
+from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, glitch_measures, output_edges, output_measures,
-                                              settle, state_measures, tmax)
+                                              crossing_measures, glitch_measures, output_measures,
+                                              state_measures, tmax, write_charges)
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
@@ -15,16 +15,11 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
     """A write of NEW: kind "d" moves D while GATE = 1 (the D to Q and Q_N arcs), kind "g"
     raises GATE on a cell holding the other value with D = NEW (the GATE arcs)."""
     waves, start, _ = output_event(cell, kind, new, slew)
-    # the energy window ends ENERGY_AFTER past the outputs' settling, which settle() bounds
-    settled = start + decks.ramp(slew) + settle(load)
-    tstop = settled + energy.ENERGY_AFTER
-    trial = Trial(key, waves, load, tstop, tmax(slew))
     pin = cell.data if kind == "d" else cell.clock
+    tstop, charges = write_charges(cell, key, pin, start, slew, load, new, vdd)
+    trial = Trial(key, waves, load, tstop, tmax(slew))
     direction = "RISE" if kind == "g" or new else "FALL"
-    trial.measures = output_measures(cell, key, pin, direction, new, start - 1e-12, vdd)
-    trial.measures.append(decks.charge(key, "input", f"v{pin.lower()}", start, settled))
-    trial.measures += energy.settled_measures(key, output_edges(cell, new), start - 1e-12, vdd)
-    trial.measures += energy.window_lines(key, cell.outputs, start, decks.ramp(slew))
+    trial.measures = output_measures(cell, key, pin, direction, new, start - 1e-12, vdd) + charges
     trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
 
