@@ -4,6 +4,7 @@
 #   make views    (developer) copy build/lef, build/lib and build/verilog into lef/, lib/, verilog/
 #   make variants (developer) the section variants of cells/variants.toml -> build/variants/;
 #                 `signoff run signoff/variants.toml` judges their drawn checks
+#   make sizing   (developer) the sizing study of doc/sizing.md on the extracted variants -> build/sizing/
 # Every build step writes only under build/, so a stale committed view shows in [[rebuilt]].
 
 SHELL := /bin/bash
@@ -41,7 +42,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 
 WIRING   := $(CELLS:%=build/report/%.wiring.md)
 
-.PHONY: all venv rules gds lef extract char lib verilog wiring views variants variant-wiring check test signoff pending clean
+.PHONY: all venv rules gds lef extract char lib verilog wiring views variants variant-wiring sizing sizing-screen sizing-widened sizing-full sizing-table check test signoff pending clean
 all: rules gds lef extract lib verilog wiring
 
 $(STAMP): requirements.txt
@@ -147,6 +148,33 @@ variant-wiring:
 	test -n "$(BUILT_VARIANTS)" || { echo "variant-wiring: no variant built; run make variants" >&2; exit 1; }
 	signoff extract signoff/variants.toml $(BUILT_VARIANTS)
 	$(PY) -m persistcells.wiring --variants $(BUILT_VARIANTS) --out $(VDIR)/wiring.md
+
+# The sizing study (doc/sizing.md): every flop the extraction holds is screened, the cells of
+# SIZING_FULL get every figure. Each stage is one counted run of the benches per cell.
+SIZING_CELLS = hx_dfxp_1 $(filter hx_dfxp_1_%,$(BUILT_VARIANTS))
+SIZING_FULL ?= hx_dfxp_1 hx_dfxp_1_k4s15sg hx_dfxp_1_k6s10sg hx_dfxp_1_k4s15sgp20c2
+SIZING := $(PY) -m persistcells.sizing
+sizing-screen:
+	$(SIZING) run toggle tt $(SIZING_CELLS)
+	$(SIZING) run toggle ss $(SIZING_CELLS)
+	$(SIZING) run after ss $(SIZING_CELLS)
+sizing-full:
+	for corner in tt ss ff; do $(SIZING) run qcrit $$corner $(SIZING_FULL); done
+	$(SIZING) run power tt $(SIZING_FULL)
+	$(SIZING) run char tt $(SIZING_FULL)
+	for corner in tt ss; do $(SIZING) run history $$corner $(SIZING_FULL); done
+# the committed flop with its pass devices, clock inverters or both twice as wide, wiring as drawn
+SIZING_WIDENED := hx_dfxp_1_wpass2 hx_dfxp_1_wclock2 hx_dfxp_1_wpass2clock2
+sizing-widened:
+	$(SIZING) widen hx_dfxp_1 pass 2
+	$(SIZING) widen hx_dfxp_1 clock 2
+	$(SIZING) widen hx_dfxp_1 pass,clock 2
+	$(SIZING) run toggle tt $(SIZING_WIDENED)
+	$(SIZING) run toggle ss $(SIZING_WIDENED)
+	$(SIZING) run after ss $(SIZING_WIDENED)
+sizing-table:
+	$(SIZING) table $(SIZING_CELLS) $(SIZING_WIDENED) --full $(SIZING_FULL) --out build/sizing/table.md
+sizing: sizing-screen sizing-widened sizing-full sizing-table
 
 # The tests read build/ (labels, pins, a second build to compare), so they build first.
 test: $(STAMP) $(CELL_GDS) $(CELL_LEF) $(LIBS) $(VERILOG)

@@ -4,10 +4,11 @@
     python layout/variants.py --list cells | parts | names  print what `make variants` builds
     python layout/variants.py --config signoff/variants.toml  write the drawn checks' configuration
 
-A variant's half (hx_half_kKsS) and, for C-element stages, its output part (hx_celem) are
-written from the parameters; its section and cells are the committed ones (cells/parts/,
-cells/CELL/CELL.spice) with the part and cell names of the variant. Files go to OUT/parts/ and
-OUT/cells/, each with a header that names this generator.
+A variant's half (hx_half_kKsS, hx_half_kKsSpP with wider pass devices), for C-element stages
+its output part (hx_celem) and, with clock inverters of C fingers, its input stage
+(hx_inputs_cC) are written from the parameters; its section and cells are the committed ones
+(cells/parts/, cells/CELL/CELL.spice) with the part and cell names of the variant. Files go to
+OUT/parts/ and OUT/cells/, each with a header that names this generator.
 """
 import argparse
 import os
@@ -35,19 +36,26 @@ class Variant:
     """One parameter set. The committed sizing keeps the committed part names, so that its
     parts are the committed parts and lclayout draws them as it draws those."""
 
-    def __init__(self, weak_stack, strong, output, committed=False):
+    def __init__(self, weak_stack, strong, output, committed=False, pass_width=1.0, clock=1):
         if output not in OUTPUT_PART:
             raise VariantError(f"output {output!r}: not one of {', '.join(OUTPUT_PART)}")
         if not isinstance(weak_stack, int) or weak_stack < 1:
             raise VariantError(f"weak_stack {weak_stack!r}: a whole number of devices, at least one")
         if not isinstance(strong, (int, float)) or strong <= 0:
             raise VariantError(f"strong {strong!r}: a positive width factor")
+        if not isinstance(pass_width, (int, float)) or pass_width <= 0:
+            raise VariantError(f"pass {pass_width!r}: a positive width factor")
+        if not isinstance(clock, int) or clock < 1:
+            raise VariantError(f"clock {clock!r}: a whole number of fingers, at least one")
         self.weak_stack, self.strong, self.output = weak_stack, strong, output
+        self.pass_width, self.clock = pass_width, clock
         self.committed = committed
-        size = "" if committed else f"_k{weak_stack}s{round(strong * 10)}"
+        levers = (f"p{round(pass_width * 10)}" if pass_width != 1.0 else "") + (f"c{clock}" if clock != 1 else "")
+        size = "" if committed else f"_k{weak_stack}s{round(strong * 10)}" + (f"p{round(pass_width * 10)}" if pass_width != 1.0 else "")
         self.half, self.section = f"hx_half{size}", f"hx_section{size}"
         self.outbuf = OUTPUT_PART[output]
-        self.name = f"k{weak_stack}s{round(strong * 10)}{output}"
+        self.inputs = f"hx_inputs_c{clock}" if clock != 1 else "hx_inputs"
+        self.name = f"k{weak_stack}s{round(strong * 10)}{output}{levers}"
 
     def cell(self, base):
         return f"{base}_{self.name}"
@@ -66,6 +74,15 @@ def read_table(path=TABLE):
         raise VariantError(f"{path}: no {e.args[0]}") from e
     first = (axes[0][0], axes[1][0])
     variants = [Variant(k, s, o, (k, s) == first) for k in axes[0] for s in axes[1] for o in axes[2]]
+    for extra in table.get("extra", []):
+        try:
+            variants.append(Variant(extra["weak_stack"], extra["strong"], extra["output"],
+                                    pass_width=extra.get("pass", 1.0), clock=extra.get("clock", 1)))
+        except KeyError as e:
+            raise VariantError(f"{path}: an [[extra]] without {e.args[0]}") from e
+    names = [v.name for v in variants]
+    if len(set(names)) != len(names):
+        raise VariantError(f"{path}: a variant named twice")
     return variants, cells
 
 
@@ -97,7 +114,8 @@ def stack(prefix, model, top, gate, bottom, body, count, net):
 def half_netlist(v):
     """One half of the variant's section, ports as cells/parts/hx_half.spice."""
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    lines = header(f"{v.half}: half section, weak stacks of {v.weak_stack}, strong devices x{v.strong:g}")
+    passes = f", pass devices x{v.pass_width:g}" if v.pass_width != 1.0 else ""
+    lines = header(f"{v.half}: half section, weak stacks of {v.weak_stack}, strong devices x{v.strong:g}{passes}")
     lines.append(f".subckt {v.half} D CK CKN na pa nb pb VDD VSS")
     # a variant draws each strong device as two fingers. One finger of 1.5 um runs down to the
     # well edge (NW.c); with one finger of the committed width the flop's joins find no room at
@@ -110,10 +128,25 @@ def half_netlist(v):
     for k in range(fingers):
         lines.append(f"XMstrong_p{k + 1 if k else ''} pa pb VDD VDD {p} w={width(STRONG_P_W * v.strong / fingers)}u l={width(L)}u")
     lines += stack("weak_p", p, "pa", "na", "VSS", "VDD", v.weak_stack, "wp")
-    lines.append(f"XMpass_n D CK na VSS {n} w={width(PASS_N_W)}u l={width(L)}u")
-    lines.append(f"XMpass_p D CKN pa VDD {p} w={width(PASS_P_W)}u l={width(L)}u")
+    lines.append(f"XMpass_n D CK na VSS {n} w={width(PASS_N_W * v.pass_width)}u l={width(L)}u")
+    lines.append(f"XMpass_p D CKN pa VDD {p} w={width(PASS_P_W * v.pass_width)}u l={width(L)}u")
     lines.append(f".ends {v.half}")
     return "\n".join(lines) + "\n"
+
+
+def inputs_netlist(v):
+    """The committed input stage with each clock inverter device drawn as V.clock fingers of
+    its committed width."""
+    out = header(f"{v.inputs}: input stage, clock inverters of {v.clock} fingers", "cells/parts/hx_inputs.spice")
+    for line in read(os.path.join(PARTS, "hx_inputs.spice")).splitlines():
+        if line.startswith("*"):
+            continue
+        line = re.sub(r"(?<![\w.])hx_inputs(?![\w])", v.inputs, line)
+        words = line.split()
+        out.append(line)
+        if words and re.fullmatch(r"XMCKN?_[np]", words[0]):
+            out += [" ".join([f"{words[0]}{k}"] + words[1:]) for k in range(2, v.clock + 1)]
+    return "\n".join(out) + "\n"
 
 
 def celem_netlist():
@@ -163,7 +196,7 @@ def cell_netlist(base, v):
     """The committed cell with the variant's section and output part; its includes of
     ../parts/ then name the variant's parts beside it."""
     src = os.path.join(ROOT, "cells", base, f"{base}.spice")
-    names = {base: v.cell(base), "hx_section": v.section, "hx_outbuf": v.outbuf}
+    names = {base: v.cell(base), "hx_section": v.section, "hx_outbuf": v.outbuf, "hx_inputs": v.inputs}
     names = {old: new for old, new in names.items() if old != new}
     return renamed(read(src), names, f"cells/{base}/{base}.spice", f"{v.cell(base)}: {base} with section variant {v.name}")
 
@@ -180,6 +213,8 @@ def write(v, cells, out_dir):
         copies = ("hx_inputs", "hx_outbuf")
         files[os.path.join(parts, f"{v.half}.spice")] = half_netlist(v)
         files[os.path.join(parts, f"{v.section}.spice")] = section_netlist(v)
+    if v.inputs != "hx_inputs":
+        files[os.path.join(parts, f"{v.inputs}.spice")] = inputs_netlist(v)
     if v.output == "ce":
         files[os.path.join(parts, "hx_celem.spice")] = celem_netlist()
     for base in cells:
@@ -219,7 +254,7 @@ def listing(what, variants, cells):
     if what == "cells":
         return [v.cell(base) for v in variants for base in cells]
     if what == "parts":
-        return sorted({v.half for v in variants} | {v.outbuf for v in variants} | {"hx_inputs"})
+        return sorted({v.half for v in variants} | {v.outbuf for v in variants} | {v.inputs for v in variants})
     raise VariantError(f"--list {what}: one of names, cells, parts")
 
 

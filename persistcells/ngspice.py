@@ -223,10 +223,10 @@ def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_all(jobs: list[Job], processes: int | None = None) -> list[dict[str, float | None]]:
-    """Run JOBS side by side, one ngspice process per core; results in the order of JOBS. The
-    first failure is raised once every run has ended."""
+def run_all(jobs: list[Job], processes: int | None = None, runner=None) -> list[dict[str, float | None]]:
+    """Run JOBS side by side, one ngspice process per core, each by RUNNER (run unless given);
+    results in the order of JOBS. The first failure is raised once every run has ended."""
     with concurrent.futures.ThreadPoolExecutor(processes or workers()) as pool:
-        futures = [pool.submit(run, job) for job in jobs]
+        futures = [pool.submit(runner or run, job) for job in jobs]
         concurrent.futures.wait(futures)
     return [f.result() for f in futures]

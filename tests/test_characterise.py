@@ -439,6 +439,14 @@ def test_edge_has_its_midpoint_at_t50():
     assert wave.pwl(1.2) == "0 0 9.5e-10 0 1.05e-09 1.2"
 
 
+def test_an_edge_after_a_long_hold_keeps_its_ramp_in_the_deck():
+    wave = decks.Wave(0).edge(100e-6 + 1e-9, 60e-12)
+    start, end = (float(w) for w in wave.pwl(1.2).split()[2::2])
+    assert end - start == pytest.approx(100e-12, rel=1e-6)
+    assert decks.when(0.999e-6) == "9.99e-07" and decks.when(1e-6) == "1e-06"
+    assert decks.when(100.00095e-6) == "0.00010000095" and decks.when(1.95833333e-9) == "1.95833e-09"
+
+
 def test_edge_that_overlaps_the_last_fails():
     with pytest.raises(ValueError, match="overlaps the previous one"):
         decks.Wave(0).edge(1e-9, 60e-12).edge(1.09e-9, 60e-12)
@@ -462,6 +470,18 @@ def test_deck_alters_and_runs_every_trial_once():
         assert f"alter cq_n = {(k + 1) * 1e-15:.6g}" in alters
         assert sum(line.startswith("tran ") for line in block.splitlines()) == 1
         assert all(line in block for line in trials[k].measures)
+
+
+def test_an_idle_wave_is_declared_once_and_reset_where_a_trial_has_none():
+    trials = [latch.write_trial(CELL, f"t{k}", "d", 0.1e-9, 1e-15, k % 2, VDD) for k in range(2)]
+    trials[0].waves["MARK"] = decks.marks(1e-9, 1.05e-9, 10e-12)
+    text = decks.deck(CELL, ngspice.corners()["tt"], trials, "test")
+    assert text.count("vmark mark 0 pwl(0 0 1 0)") == 1 and "rmark mark 0 1" in text
+    first, second = text.split("* trial ")[1:]
+    assert "alter @vmark[pwl] = [ 0 0 1e-09 0 1.01e-09 0 1.02e-09 0 1.03e-09 0 1.04e-09 0 1.05e-09 0 ]" in first
+    assert "alter @vmark[pwl] = [ 0 0 1 0 ]" in second
+    plain = decks.deck(CELL, ngspice.corners()["tt"], trials[1:], "test")
+    assert "mark" not in plain
 
 
 def test_names_are_the_measures_only():

@@ -3,6 +3,7 @@ rule on made-up levels, the picks, the failures of the command, and two runs aga
 calculation: the injected charge and its peak, and the critical charge of a lone capacitor."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -375,7 +376,7 @@ def hit_environment(monkeypatch, tmp_path, netlist):
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("nocell", "cells/nocell/function.toml: cannot read"),
+    ("nocell", "unknown cell nocell: no folder"),
     ("hx_dlxp_1", "no .subckt hx_dlxp_1"),
 ])
 def test_unknown_cell_or_netlist_without_it_fails(tmp_path, monkeypatch, capsys, cell, message):
@@ -441,3 +442,51 @@ def test_screen_study_names_only_flips_below_a_kept_top(order):
                "missed": dict(list(below.items())[::order]),
                "kept": {q: outcome("kept") for q in qcrit.CHARGES}}
     assert qcrit_screen.missed(ladders) == ["missed"]
+
+
+# a run stopped on a too small step
+
+def test_finer_caps_the_steps_of_every_tran_line_only():
+    deck = "* t\nvd d 0 1e-08\n.control\ntran 1e-12 2e-09 0 1e-08\nlet x = 1e-08\ntran 1e-12 1e-06 0 1e-08\n.endc\n"
+    assert qcrit.finer(deck) == deck.replace("tran 1e-12 2e-09 0 1e-08", "tran 1e-12 2e-09 0 1e-09").replace(
+        "tran 1e-12 1e-06 0 1e-08", "tran 1e-12 1e-06 0 1e-09")
+    with pytest.raises(BenchError, match="no tran line"):
+        qcrit.finer("* t\nop\n")
+
+
+def stepping_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that stops on a too small step when the deck's steps are 10 ns long
+    and prints x = 1 otherwise."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q ' 0 1e-08$' deck.sp; then\n"
+                      "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-08'\nelse\necho 'x = 1'\nfi\n"
+                      "echo 'Stack = 0 bytes.'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_run_stopped_on_a_too_small_step_runs_again_with_shorter_steps(tmp_path, monkeypatch):
+    stepping_ngspice(tmp_path, monkeypatch)
+    bench = flop_bench(tmp_path)
+    job = ngspice.Job("* t\n.control\ntran 1e-12 1e-06 0 1e-08\nprint x\n.endc\n", tmp_path / "run", ("x",))
+    assert bench.run([job]) == [{"x": 1.0}]
+    assert bench.retried == 1 and (tmp_path / "run_fine" / "deck.sp").read_text().count(" 0 1e-09") == 1
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    stepping_ngspice(tmp_path, monkeypatch)
+    bench = flop_bench(tmp_path)
+    job = ngspice.Job("* t\n.control\ntran 1e-12 1e-06 0 1e-09\nprint y\n.endc\n", tmp_path / "run", ("y",))
+    with pytest.raises(ngspice.NgspiceError, match="missing measures y"):
+        bench.run([job])
+    assert bench.retried == 0
+
+
+def test_a_variant_takes_the_storage_of_the_cell_it_varies():
+    assert benches.source("hx_dfxp_1_k4s15sg") == "hx_dfxp_1"
+    assert benches.source("hx_dlxp_1_k2s10ce") == "hx_dlxp_1"
+    assert benches.source("hx_dfxp_1") == "hx_dfxp_1"
+    with pytest.raises(BenchError, match="unknown cell hx_nocell_k2s10sg"):
+        benches.source("hx_nocell_k2s10sg")

@@ -278,3 +278,40 @@ def test_master_hit_glitches_an_output_through_the_transparent_slave(tmp_path):
     crossed = {name: values["q_n_hi"] > half for name, values in runs.items()}
     assert not crossed["below_d0"] and not crossed["below_d1"], crossed
     assert crossed["above_d0"] or crossed["above_d1"], crossed
+
+
+# the clock running at the slowest rate of the hard_fmax search
+SLOW_PERIOD = 500e-9
+SLOW_HIT_AFTER = 0.1e-9     # from the midpoint of the clock edge
+
+
+def running_deck(node: str, direction: str, edge: float) -> str:
+    """The flop clocked at SLOW_PERIOD, D 0 at the first rising edge and 1 at the second, and
+    NODE hit with 5 pC SLOW_HIT_AFTER past the clock edge at EDGE; Q is read before the third
+    rising edge, where the 1 captured at the second must show."""
+    rises = [SLOW_PERIOD / 2 + k * SLOW_PERIOD for k in range(3)]
+    clock = sorted([*rises, *(r + SLOW_PERIOD / 2 for r in rises[:2])])
+    start = edge + SLOW_HIT_AFTER
+    sources = [f"vclk clk 0 {wave(0, clock, CLK_RAMP)}",
+               f"vd d 0 {wave(0, [rises[0] + SLOW_PERIOD / 4, rises[1] + SLOW_PERIOD / 4])}",
+               *hit_sources([(node, direction, TOP)], start)]
+    measures = [f".meas tran q_before find v(q) at={rises[2] - CLK_RAMP / 2:.9g}"]
+    return deck(f"hit {node} {direction} 5 pC {SLOW_HIT_AFTER * 1e9:g} ns after the edge at "
+                f"{edge * 1e9:g} ns, clock at {SLOW_PERIOD * 1e9:g} ns", FLOP, sources,
+                rises[2] + 1e-9, "10n", measures)
+
+
+def test_hits_at_the_start_of_each_hold_flip_the_flop_at_the_slowest_rate(tmp_path):
+    """At tt the bench's hard_fmax search fails at its slowest rate, 0.002 GHz, with m_p2 up
+    just after CLK rises and s_n1 down just after CLK falls. With the clock at that rate, 5 pC
+    on m_p2 0.1 ns after the rising edge that captures 1, and on s_n1 0.1 ns after the falling
+    edge that starts the slave's hold, leave Q at 0 before the next rising edge; the same hit
+    on m_p2 after the falling edge, while the master follows D, leaves Q at 1."""
+    rise, fall = 1.5 * SLOW_PERIOD, 2 * SLOW_PERIOD
+    decks = {"master_hold": running_deck("m_p2", "up", rise),
+             "master_open": running_deck("m_p2", "up", SLOW_PERIOD),
+             "slave_hold": running_deck("s_n1", "down", fall)}
+    runs = simulate(tmp_path, decks)
+    half = corner().vdd / 2
+    high = {name: values["q_before"] > half for name, values in runs.items()}
+    assert high == {"master_hold": False, "master_open": True, "slave_hold": False}

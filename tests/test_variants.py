@@ -100,10 +100,40 @@ def test_a_missing_or_incomplete_table_fails(tmp_path):
         variants.read_table(str(bad))
 
 
+def test_an_extra_lever_widens_the_pass_devices_and_doubles_the_clock_inverters(tmp_path):
+    v = variants.find("k4s15sgp20c2", table()[0])
+    assert (v.half, v.inputs) == ("hx_half_k4s15p20", "hx_inputs_c2")
+    variants.write(v, ["hx_dfxp_1"], str(tmp_path))
+    half = devices(tmp_path / "parts" / f"{v.half}.spice", v.half)
+    passes = {d[3][2]: d[1] for d in half if d[3][0] == "D"}
+    assert passes == {"na": pytest.approx(0.60), "pa": pytest.approx(0.84)}
+    committed = devices(REPO / "cells" / "parts" / "hx_inputs.spice", "hx_inputs")
+    drawn = devices(tmp_path / "parts" / "hx_inputs_c2.spice", "hx_inputs_c2")
+    for nets in {d[3] for d in committed}:
+        count = sum(d[3] == nets for d in drawn)
+        assert count == (2 if nets[1] in ("CLK", "CKN") else 1), nets
+    cell = (tmp_path / "cells" / "hx_dfxp_1_k4s15sgp20c2.spice").read_text()
+    assert "hx_inputs_c2" in cell and "hx_section_k4s15p20" in cell
+
+
+def test_an_incomplete_or_repeated_extra_fails(tmp_path):
+    bad = tmp_path / "variants.toml"
+    base = 'weak_stack = [2]\nstrong = [1.0]\noutput = ["sg"]\ncells = ["hx_dlxp_1"]\n'
+    bad.write_text(base + '[[extra]]\nstrong = 1.0\noutput = "sg"\npass = 2.0\n')
+    with pytest.raises(variants.VariantError, match="without weak_stack"):
+        variants.read_table(str(bad))
+    bad.write_text(base + '[[extra]]\nweak_stack = 2\nstrong = 1.0\noutput = "sg"\n')
+    with pytest.raises(variants.VariantError, match="named twice"):
+        variants.read_table(str(bad))
+    bad.write_text(base + '[[extra]]\nweak_stack = 2\nstrong = 1.0\noutput = "sg"\nclock = 0\n')
+    with pytest.raises(variants.VariantError, match="clock 0"):
+        variants.read_table(str(bad))
+
+
 def test_the_drawn_checks_configuration_lists_every_variant_cell():
     vs, cells = table()
     assert (REPO / "signoff" / "variants.toml").read_text() == variants.config(vs, cells)
-    assert len(vs) == 12
+    assert len(vs) == 14
 
 
 def build_deep(out):

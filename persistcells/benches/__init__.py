@@ -81,10 +81,22 @@ def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
         raise BenchError(str(err)) from None
 
 
+def source(cell: str) -> str:
+    """The cell folder that CELL's storage and function come from: its own, or for a section
+    variant (hx_dfxp_1_k4s15sg, built under build/variants/) the cell it varies."""
+    if (CELLS / cell).is_dir():
+        return cell
+    base = next((c.name for c in sorted(CELLS.iterdir()) if cell.startswith(c.name + "_")
+                 and (c / "storage.toml").is_file()), None)
+    if base is None:
+        raise BenchError(f"unknown cell {cell}: no folder {CELLS / cell}")
+    return base
+
+
 def dut(cell: str, netlist: Path) -> Flop:
     """CELL from NETLIST, with its storage sections."""
     try:
-        sections = read_sections(CELLS / cell / "storage.toml")
+        sections = read_sections(CELLS / source(cell) / "storage.toml")
     except CellError as err:
         raise BenchError(str(err)) from None
     return Flop(cell, netlist, subckt_ports(netlist, cell), sections)
@@ -92,9 +104,9 @@ def dut(cell: str, netlist: Path) -> Flop:
 
 def baseline(cell: str) -> Flop:
     """The kit flop that CELL replaces, as `make extract` left it."""
-    if cell not in KIT_BASELINE:
+    if source(cell) not in KIT_BASELINE:
         raise BenchError(f"{cell}: no kit baseline; known cells are {', '.join(KIT_BASELINE)}")
-    name = KIT_BASELINE[cell]
+    name = KIT_BASELINE[source(cell)]
     netlist = (EXTRACTED / f"{name}.spice").resolve()
     if not netlist.is_file():
         raise BenchError(f"no extracted kit baseline {netlist}: run `make extract`")

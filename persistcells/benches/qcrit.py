@@ -1,7 +1,8 @@
 """Critical charge of every storage node of a hardened cell, on its extracted netlist at one
 corner: hits in the settled hold, right after a write, a master hit followed by a falling
 clock, pairs of nodes, and the output glitches of hits that the cell survives, in the settled
-hold and right after a write.
+hold and right after a write; for a flop also the clock rate at which it stays hard
+(hard_fmax.py).
 
     python -m persistcells.benches.qcrit hx_dfxp_1
 
@@ -10,6 +11,7 @@ times after the capturing edge and an operating point solved from its end gives 
 state; each hit restarts from such a saved state (.ic on every node) with the hit at time 0.
 """
 
+import dataclasses
 import math
 import re
 import sys
@@ -18,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from persistcells import benches, ngspice
-from persistcells.benches import BenchError, Setting, hits
+from persistcells.benches import BenchError, Setting, hard_fmax, hits
 from persistcells.characterise import cell as cells
 from persistcells.characterise.deck import Wave
 from persistcells.characterise.events import PREP_GAP, PREP_SLEW
@@ -34,6 +36,7 @@ AFTER_EDGE = 1e-9            # first check after the clock edge of an edge case
 LAST_CHECK = 1e-6
 TSTEP = 1e-12
 TMAX = 10e-9                 # the hit's and the clock's own edges keep the steps short
+RETRY_TMAX = 1e-9            # a run that stops on a too small step is run again with this cap
 D_MOVE = 0.3e-9              # D takes its hold level after the capturing edge
 FINE_STEP = 20e-12           # the write's step from its start ...
 FINE_AFTER = 2e-9            # ... until this long after the capture
@@ -75,7 +78,7 @@ class Dut:
 
 def load_dut(cell: str, netlist: Path) -> Dut:
     try:
-        function = cells.read_function(benches.CELLS / cell / "function.toml")
+        function = cells.read_function(benches.CELLS / benches.source(cell) / "function.toml")
     except cells.CellError as err:
         raise BenchError(str(err)) from None
     flop = benches.dut(cell, netlist)
@@ -486,7 +489,7 @@ class Bench:
 
     def __init__(self, dut: Dut, setting: Setting, tau: tuple[float, float]):
         self.dut, self.setting, self.tau = dut, setting, tau
-        self.runs = self.trials = self.rounds = 0
+        self.runs = self.trials = self.rounds = self.retried = 0
         self.origins: dict[str, dict[str, float]] = {}     # origin key -> node voltages
         self.references: dict[tuple, list[dict[str, float]]] = {}   # (origin, delay) -> levels
         self.held: dict[tuple, dict[str, float]] = {}      # (origin, delay) -> output levels
@@ -497,10 +500,24 @@ class Bench:
     def run(self, jobs: list[ngspice.Job]) -> list[dict]:
         started = time.monotonic()
         self.runs += len(jobs)
-        results = ngspice.run_all(jobs, PROCESSES)
+        results = ngspice.run_all(jobs, PROCESSES, self.run_one)
         print(f"qcrit_{self.dut.flop.name}: round {self.rounds}, {len(jobs)} ngspice runs in "
               f"{time.monotonic() - started:.0f} s", file=sys.stderr)
         return results
+
+    def run_one(self, job: ngspice.Job) -> dict:
+        """One deck; on a step too small, the deck again with every step cap RETRY_TMAX. In
+        some variant flops ngspice 45 stops so on resuming a hit run at a check with 10 ns
+        steps, and runs the same hit through with 1 ns steps, or without the stops."""
+        try:
+            return ngspice.run(job)
+        except ngspice.NgspiceError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+        self.retried += 1
+        print(f"qcrit_{self.dut.flop.name}: {job.folder}: step too small, run again with "
+              f"{RETRY_TMAX:g} s steps", file=sys.stderr)
+        return ngspice.run(dataclasses.replace(job, deck=finer(job.deck), folder=Path(f"{job.folder}_fine")))
 
     # states and references
 
@@ -691,6 +708,17 @@ class Bench:
             self.trials += 1
 
 
+def finer(deck: str) -> str:
+    """DECK with the step cap of every tran line RETRY_TMAX in place of TMAX."""
+    lines = deck.splitlines()
+    ending = f" 0 {TMAX:g}"
+    out = [line[:-len(ending)] + f" 0 {RETRY_TMAX:g}" if line.startswith("tran ") and line.endswith(ending) else line
+           for line in lines]
+    if out == lines:
+        raise BenchError("a deck with no tran line to run with shorter steps")
+    return "\n".join(out) + ("\n" if deck.endswith("\n") else "")
+
+
 def grouped(items: list, origin_of, size: int) -> list[tuple]:
     """ITEMS in groups of one origin each, at most SIZE long, in order of first appearance."""
     by_origin: dict[str, tuple] = {}
@@ -738,12 +766,17 @@ def measure(cell: str) -> dict[str, float]:
         bench.search(brackets)
 
     figures, flips = tally(every, ladders, brackets)
+    if len(dut.sections) > 1:
+        speed, failed = hard_fmax.measure(dut, setting, tau)
+        figures |= speed
+        flips += [f"hard_fmax {line}" for line in failed]
     seconds = time.monotonic() - started
     for line in flips:
         print(f"qcrit_{cell}: flips: {line}", file=sys.stderr)
     print(f"qcrit_{cell}: {bench.runs} ngspice runs, {bench.trials} hit runs in "
           f"{bench.rounds} rounds, {seconds:.0f} s", file=sys.stderr)
-    return figures | {"runs": bench.runs, "hit_runs": bench.trials, "wall_s": round(seconds)}
+    return figures | {"runs": bench.runs, "hit_runs": bench.trials, "retried_decks": bench.retried,
+                      "wall_s": round(seconds)}
 
 
 def tally(every: dict, ladders: dict, brackets: list[Bracket]) -> tuple[dict, list[str]]:

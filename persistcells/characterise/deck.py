@@ -16,6 +16,12 @@ def ramp(slew: float) -> float:
     return slew * RAMP_PER_SLEW
 
 
+def when(t: float) -> str:
+    """A time for a deck: six digits keep every time before 1 us within 5 fs, later times take
+    twelve so that an edge after a long hold keeps its ramp."""
+    return f"{t:.6g}" if abs(t) < 1e-6 else f"{t:.12g}"
+
+
 class Wave:
     """A PWL source built edge by edge; times in s, levels as logical 0 or 1."""
 
@@ -36,7 +42,16 @@ class Wave:
         return self
 
     def pwl(self, vdd: float) -> str:
-        return " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in self.points)
+        return " ".join(f"{when(t)} {v * vdd:.6g}" for t, v in self.points)
+
+
+def marks(start: float, stop: float, step: float) -> Wave:
+    """An idle wave with a corner every STEP from START to STOP, for a run whose step cap is
+    long elsewhere."""
+    wave = Wave(0)
+    count = int(round((stop - start) / step))
+    wave.points += [(start + k * step, 0) for k in range(count + 1)]
+    return wave
 
 
 @dataclass
@@ -82,13 +97,17 @@ def deck(cell: Cell, corner: ngspice.Corner, trials: list[Trial], title: str) ->
     lines = preamble(cell, corner, title)
     lines += [f"v{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in cell.inputs]
     lines += [f"c{p.lower()} {p.lower()} 0 1f" for p in cell.outputs]
+    # a wave on no input is an idle source whose corners the run must step on
+    idle = sorted({p for t in trials for p in t.waves} - set(cell.inputs))
+    lines += [line for p in idle for line in (f"v{p.lower()} {p.lower()} 0 pwl(0 0 1 0)", f"r{p.lower()} {p.lower()} 0 1")]
     lines += [".control", "set num_threads=1"]
     for trial in trials:
         lines.append(f"* trial {trial.key}")
         for p, wave in trial.waves.items():
             lines.append(f"alter @v{p.lower()}[pwl] = [ {wave.pwl(corner.vdd)} ]")
+        lines += [f"alter @v{p.lower()}[pwl] = [ 0 0 1 0 ]" for p in idle if p not in trial.waves]
         lines += [f"alter c{p.lower()} = {trial.load:.6g}" for p in cell.outputs]
-        lines.append(f"tran {trial.tmax / 10:.4g} {trial.tstop:.6g} 0 {trial.tmax:.4g}")
+        lines.append(f"tran {trial.tmax / 10:.4g} {when(trial.tstop)} 0 {trial.tmax:.4g}")
         lines += trial.measures
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
@@ -98,30 +117,30 @@ def deck(cell: Cell, corner: ngspice.Corner, trials: list[Trial], title: str) ->
 # measures: each prints `KEY_NAME = value`
 
 def delay(key, name, trig, trig_dir, targ, targ_dir, half, after) -> str:
-    return (f"meas tran {key}_{name} TRIG {trig} VAL={half:.6g} {trig_dir}=1 TD={after:.6g}"
-            f" TARG {targ} VAL={half:.6g} {targ_dir}=1 TD={after:.6g}")
+    return (f"meas tran {key}_{name} TRIG {trig} VAL={half:.6g} {trig_dir}=1 TD={when(after)}"
+            f" TARG {targ} VAL={half:.6g} {targ_dir}=1 TD={when(after)}")
 
 
 def slew(key, name, probe, direction, vdd, after) -> str:
     """20-80% time of PROBE's first RISE or FALL after AFTER."""
     lo, hi = 0.2 * vdd, 0.8 * vdd
     first, last = (lo, hi) if direction == "RISE" else (hi, lo)
-    return (f"meas tran {key}_{name} TRIG {probe} VAL={first:.6g} {direction}=1 TD={after:.6g}"
-            f" TARG {probe} VAL={last:.6g} {direction}=1 TD={after:.6g}")
+    return (f"meas tran {key}_{name} TRIG {probe} VAL={first:.6g} {direction}=1 TD={when(after)}"
+            f" TARG {probe} VAL={last:.6g} {direction}=1 TD={when(after)}")
 
 
 def cross(key, name, probe, direction, half, after) -> str:
-    return f"meas tran {key}_{name} WHEN {probe}={half:.6g} {direction}=1 TD={after:.6g}"
+    return f"meas tran {key}_{name} WHEN {probe}={half:.6g} {direction}=1 TD={when(after)}"
 
 
 def find(key, name, probe, at) -> str:
-    return f"meas tran {key}_{name} FIND {probe} AT={at:.6g}"
+    return f"meas tran {key}_{name} FIND {probe} AT={when(at)}"
 
 
 def extreme(key, name, probe, kind, start, stop) -> str:
-    return f"meas tran {key}_{name} {kind} {probe} FROM={start:.6g} TO={stop:.6g}"
+    return f"meas tran {key}_{name} {kind} {probe} FROM={when(start)} TO={when(stop)}"
 
 
 def charge(key, name, source, start, stop) -> str:
     """Charge into source SOURCE's + terminal from START to STOP (negative while it supplies)."""
-    return f"meas tran {key}_{name} INTEG i({source}) FROM={start:.6g} TO={stop:.6g}"
+    return f"meas tran {key}_{name} INTEG i({source}) FROM={when(start)} TO={when(stop)}"

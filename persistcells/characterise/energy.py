@@ -37,11 +37,11 @@ def window_lines(key: str, pins, start: float, ramp: float) -> list[str]:
     """Control lines that end the window as window_end() does, from the PIN_settled measures
     before them, and measure the supply's charge over it and its current at its end."""
     end = f"{key}_tend"
-    lines = [f"let {end} = {start + ramp + ENERGY_AFTER:.6g}"]
+    lines = [f"let {end} = {decks.when(start + ramp + ENERGY_AFTER)}"]
     for pin in pins:
         later = f"({key}_{pin.lower()}_settled + {ENERGY_AFTER:g})"
         lines.append(f"let {end} = ({end} + {later} + abs({end} - {later})) / 2")
-    return lines + [f"meas tran {key}_supply INTEG i(vvdd) FROM={start:.6g} TO=$&{end}",
+    return lines + [f"meas tran {key}_supply INTEG i(vvdd) FROM={decks.when(start)} TO=$&{end}",
                     f"meas tran {key}_end_current FIND i(vvdd) AT=$&{end}"]
 
 

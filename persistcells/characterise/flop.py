@@ -30,24 +30,25 @@ def prepared(cell: Cell, old: int, clock_low: bool):
     return clk, d, start
 
 
-def output_event(cell: Cell, kind: str, new: int, slew: float):
+def output_event(cell: Cell, kind: str, new: int, slew: float, history: float = PREP_GAP):
     """Waves, edge start and state after a write of NEW: CLK rises on a flop that holds the
-    other value, with D = NEW set while the master was transparent (kind "c")."""
+    other value, with D = NEW set HISTORY before, while the master was transparent (kind "c")."""
     if kind != "c":
         raise ValueError(f"a flop has no write of kind {kind}")
     clk, d, start = prepared(cell, 1 - new, clock_low=True)
     d.edge(start, PREP_SLEW)
-    start += PREP_GAP
+    start += history
     clk.edge(start + decks.ramp(slew) / 2, slew)
     return {cell.data: d, cell.clock: clk}, start, {cell.data: new, cell.clock: 1, "stored": new}
 
 
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
-                vdd: float) -> Trial:
-    """CLK rising writes NEW: the CLK to Q and Q_N arcs."""
-    waves, start, _ = output_event(cell, kind, new, slew)
+                vdd: float, history: float = PREP_GAP, step: float | None = None) -> Trial:
+    """CLK rising writes NEW, D set HISTORY before: the CLK to Q and Q_N arcs. STEP caps the
+    time step in place of tmax(slew)."""
+    waves, start, _ = output_event(cell, kind, new, slew, history)
     tstop, charges = write_charges(cell, key, cell.clock, start, slew, load, new, vdd)
-    trial = Trial(key, waves, load, tstop, tmax(slew))
+    trial = Trial(key, waves, load, tstop, step or tmax(slew))
     trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd) + charges
     trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
@@ -60,29 +61,33 @@ def arcs(cell: Cell) -> list[tuple[str, str, str, str]]:
 
 # constraints: judged by the final state with CLK high, long after the last edge
 def d_against_clock(cell: Cell, key: str, d_slew: float, c_slew: float, held: int, new: int,
-                    d_after_clock: float) -> Trial:
+                    d_after_clock: float, wait: float = 0.0, step: float | None = None) -> Trial:
     """CLK rises on a flop holding HELD whose D has been the other value of NEW for a while, and
-    D moves to NEW D_AFTER_CLOCK later (50% to 50%; negative: earlier)."""
+    D moves to NEW D_AFTER_CLOCK later (50% to 50%; negative: earlier). WAIT lengthens the
+    while; STEP caps the time step in place of tmax()."""
     half_d, half_c = decks.ramp(d_slew) / 2, decks.ramp(c_slew) / 2
     clk, d, base = prepared(cell, held, clock_low=True)
     if held == new:
         d.edge(base, PREP_SLEW)
         base += PREP_GAP
+    base += wait
     t_c = base + max(half_c, half_d - d_after_clock)
     t_d = t_c + d_after_clock
     d.edge(t_d, d_slew)
     clk.edge(t_c, c_slew)
     tstop = max(t_d + half_d, t_c + half_c) + FINAL_SETTLE
-    trial = Trial(key, {cell.data: d, cell.clock: clk}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, c_slew)))
+    trial = Trial(key, {cell.data: d, cell.clock: clk}, CONSTRAINT_LOAD, tstop, step or tmax(min(d_slew, c_slew)))
     trial.measures = state_measures(cell, key, tstop)
     trial.marks.update(start=t_c, edge_start=t_c - half_c, base=base, stop=tstop)
     return trial
 
 
 def setup_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, setup: float,
-                vdd: float) -> Trial:
-    """D moves to NEW SETUP before CLK rises (50% to 50%) on a flop holding the other value."""
-    trial = d_against_clock(cell, key, d_slew, c_slew, 1 - new, new, -setup)
+                vdd: float, history: float = PREP_GAP, step: float | None = None) -> Trial:
+    """D moves to NEW SETUP before CLK rises (50% to 50%) on a flop holding the other value,
+    whose master has been transparent, D at the held value, for at least HISTORY before D
+    moves. STEP caps the time step in place of tmax()."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, 1 - new, new, -setup, history - PREP_GAP, step)
     trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
     return trial
 

@@ -95,7 +95,9 @@ The sizing study draws the section in twelve variants, every combination of the 
 `cells/variants.toml`: weak stacks of 2, 4 or 6 minimum devices, strong cross-coupled devices
 of 1 or 1.5 times the committed widths, and split-gate (`sg`) or C-element (`ce`) output
 stages. A variant is named after its values (k6s15ce: stacks of 6, strong 1.5 times, C-element
-stages), and the first of each axis (k2s10sg) is the committed sizing. `layout/variants.py`
+stages), and the first of each axis (k2s10sg) is the committed sizing. Two more, the
+`[[extra]]` entries, add levers to a sizing of the axes: pass devices twice as wide and the
+clock inverters of the input stage in two fingers (k4s15sgp20c2). `layout/variants.py`
 writes each variant's parts and cells under `build/variants/` from the committed netlists, with
 the variant's half and output part in place of the committed ones; the cells keep the
 committed `storage.toml` and take their arrangements from `layout.variants.toml` (search
@@ -114,6 +116,14 @@ exits with an error where a clock-to-Q delay could not be measured, and keeps th
 signoff/variants.toml`. In CI, `tests/test_variants.py` builds hx_dlxp_1_k6s10sg from source
 twice and compares the geometry. The results of the variant runs are in
 `cells/hx_dfxp_1/README.md` ("Section variants").
+
+### Sizing study
+
+`make sizing` runs the study of doc/sizing.md on the extracted variant flops: each stage of
+`persistcells/sizing.py` (toggle rate, the least flipping charge after a write, the qcrit bench,
+power at speed, leakage and capacitance, CLK to Q and setup after a pause) is one counted run of
+the project's benches in signoff's environment, recorded under build/sizing/, and
+`make sizing-table` writes the tables. It runs outside CI; its records are not committed.
 
 ## Characterisation
 
@@ -293,8 +303,38 @@ each keep the state (or Q) at 0.95 times the bench's charge and flip (or cross) 
 and p2 at 5 pC keeps it. On hx_dfxp_1, m_p2 at 5 pC with CLK falling 1 ns later leaves the
 slave holding its value.
 
-Not built: the search of the clock rate at which the flop stays hard (`hard_fmax_ghz`) and the
-spacing of the sensitive pairs in the layout (`sensitive_spacing_min_um`).
+For a flop the bench also searches the clock rate at which it stays hard (`hard_fmax.py`).
+The flop is written every cycle with alternating data, D moving a quarter period after each
+rising edge and the clock running on. After four cycles at the trial period one vulnerable
+node (an n-node at 1 pulled down, a p-node at 0 pulled up) is hit with 5 pC 0.1 ns after the
+midpoint of the edge that starts its section's hold: the master's after CLK rises, the
+slave's after CLK falls. A trial fails when Q or Q_N is wrong just before one of the next three
+rising edges, or when a section ends split or wrong 20 ns after the clock stops high; the run
+without a hit at the same period must pass too. Each trial period runs the eight vulnerable
+nodes and the run without a hit, and the rate is bisected in 7 log steps between 0.002 and
+2 GHz (within 5.5%), both ends first.
+
+| figure | what |
+|---|---|
+| `hard_fmax_ghz` | the highest rate tried at which every trial passed; 0 where the slowest rate failed too |
+| `hard_fmax_bound` | 1 where the fastest rate passed, -1 where the slowest failed, 0 once bracketed |
+| `hard_fmax_fail_ghz` | the slowest rate that failed |
+| `retried_decks` | decks run again with 1 ns steps (below) |
+
+`signoff run` (2026-12-21) gave `hard_fmax_ghz` = 0 at tt, ss and ff for hx_dfxp_1: the
+slowest rate fails. At tt 5 pC on m_p2 just after CLK rises, and on s_n1 just after CLK falls,
+flip the flop, at ff the slave hit alone. The capturing edge itself pushes the degraded nodes
+toward the other value through the pass devices: with the clock at 500 ns (tt, no hit), m_n1
+falls from 0.874 V before the rising edge to 0.688 V 0.1 ns after it and is back at 0.80 V only
+100 ns later, and s_p2 rises from 0.32 V to 0.60 V 1 ns after the falling edge. A slower clock
+leaves the nodes no older at the edge that starts the hold, so no rate in the range passes.
+
+In some variant flops of the sizing study (doc/sizing.md) ngspice 45 stops a hit run on a too
+small step when it resumes at a check with steps of up to 10 ns, and runs the same hit through
+with steps of up to 1 ns or without the stops. The bench then runs that deck again with every
+step cap 1 ns and counts it in `retried_decks`; the committed cells need no such run.
+
+Not built: the spacing of the sensitive pairs in the layout (`sensitive_spacing_min_um`).
 
 ## Figures
 

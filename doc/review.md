@@ -28,9 +28,9 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R20 | the toggle bench is stricter than a plain divide-by-two and says so nowhere | `persistcells/benches/toggle.py` prints `steady_fmax_ghz` (the same runs judged from the third counted edge on), `failed_edge` and `failed_period_ps`; the strict `fmax_ghz` and `ratio` stay. `signoff run --only spec` (2026-12-21): 1.83 strict and 2.12 GHz steady at tt, 1.17 and 1.28 at ss, edge 2 failing at both. tests/test_toggle.py: a trial that misses only the second edge fails strictly and passes steadily; a miss at the third edge fails both; the steady and strict searches share their runs. | answered |
 | R21 | an independent deck sees master hits cross an output where the bench reported none | The bench searched output glitches in the settled hold only, where master hits indeed move no output (a 100 us hold at ss in a probe deck: m_p2 at 1 pC reaches 0.51 V on Q_N, below VDD/2). Right after a write they do: `qcrit_*` now searches, for every case after a write whose 5 pC hit moves an output across VDD/2, the least charge that does (`after_glitch_*`). `signoff run --only spec` (2026-12-21): 100 ns after a write at ss, m_p2 crosses at 27.86 fC and m_n1 at 726 fC (the independent deck's 28.3 and 668 fC). tests/test_qcrit_second_sim.py runs tests/cases/qcrit/master_glitch.sp: 1.05 times the bench's figure crosses Q_N through the transparent slave, 0.95 times does not, and the flop keeps 1; tests/test_qcrit.py covers the search and the figures. The glitch searches added 495 to 846 hit runs a corner to the flop's bench. | answered |
 | R22 | cells/hx_dlxp_1/bench is superseded and its figures are stale | The bench, its decks and tests/test_latch_bench.py are removed; the latch README takes its hit figures from `qcrit_hx_dlxp_1` (`signoff run --only spec`, 2026-12-21), and doc/design_review.rst marks the one run it quotes as of the removed bench. | answered |
-| R23 | hard_fmax_ghz as first written hit the master where it opens, so the trial could not fail | Step 5b (issue 15) builds hard_fmax_ghz with each section hit just after the edge that starts its own hold. | open: step 5b |
-| R24 | a qcrit figure at the flop's own toggle period would read another bench's output | Step 5b: dropped; no bench reads another bench's output. | open: step 5b |
-| R25 | the Liberty's CLK to Q is taken 2 ns after a write, faster than the cell after a pause | Step 5b measures the histories; step 5c takes the slowest into the Liberty. | open: steps 5b and 5c |
+| R23 | hard_fmax_ghz as first written hit the master where it opens, so the trial could not fail | `persistcells/benches/hard_fmax.py`, run by `qcrit_hx_dfxp_1`: the flop is clocked at the trial period with alternating data and each section is hit 0.1 ns after the edge that starts its own hold, the master after CLK rises, the slave after CLK falls (README, "Critical charge"). `tests/test_hard_fmax.py::test_master_is_hit_after_clk_rises_and_slave_after_it_falls` checks the times; `tests/test_qcrit_second_sim.py::test_hits_at_the_start_of_each_hold_flip_the_flop_at_the_slowest_rate`, with decks of its own at tt and 500 ns, flips the flop with m_p2 hit after CLK rises and s_n1 after CLK falls, and not with m_p2 hit after CLK falls. `signoff run` (2026-12-21): `hard_fmax_ghz` = 0 at tt, ss and ff, the slowest rate tried (0.002 GHz) failing. | answered; the figure is missed (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
+| R24 | a qcrit figure at the flop's own toggle period would read another bench's output | Dropped: `hard_fmax_ghz` bisects its own trial periods between 0.002 and 2 GHz, and the qcrit bench reads no file of another bench. | answered |
+| R25 | the Liberty's CLK to Q is taken 2 ns after a write, faster than the cell after a pause | doc/sizing.md, "Timing after a pause" (`make sizing-full`, 2026-12-21): CLK to Q and setup with D set, or the master open, 2 ns, 200 ns, 1 us and 100 us before the edge, at tt and ss. On the committed flop CLK to Q falling is 534.4 ps 2 ns after a write and 574.0 ps after 100 us at ss (+7.4%, +5.2% after 200 ns), rising 604.1 to 625.3 ps; setup with D rising grows from 398 ps to 2828 ps at ss, because its reference is the CLK to Q of a D held as long, which is faster. | measured; step 5c takes the slowest into the Liberty |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
 | case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
@@ -42,3 +42,9 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | L7 | lclayout leaves a notch of 0.10 um between a pad and a wire of one net (M1.b) in halves with two-finger strong devices | `minimum_notch` of the tech file has Metal1 at M1.b, so lclayout fills such a notch in each polygon after routing; the landed parts have none and come out equal. With it the flop variants at depths 4 and 6 with strong devices 1x, drawn in two fingers, pass drc (`signoff run signoff/variants.toml`, 2026-12-21). | answered |
 | C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). A D buffer is a lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-d-capacitance) |
 | C2 | after every write the split-gate buffers draw a tail current that decays over microseconds (about 12 uA at tt just after the write) | The characterisation's 30 us run after each write reads it: 0.584, 0.096, 0.021 and 0.016 uA at 0.1, 1, 10 and 30 us at tt for the latch, 2.98 to 0.097 uA for the flop (`make lib`, 2026-12-21, cell READMEs); the Liberty's energies leave it out (R18) and the power bench shows its cost at speed (R19). A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |
+| S1 | the sizing study of the hardened flop | doc/sizing.md: the flop in 11 of the 14 section variants, the committed flop and three netlists of the committed flop widened in place, on their extracted netlists, screened by toggle rate at tt and ss and the least flipping charge 0.5 ns after a write at ss; four flops with every figure at tt, ss and ff (`make sizing`, 2026-12-21; tables in build/sizing/table.md). By the order of locked items, then `hard_fmax_ghz`, power and area, the choice is hx_dfxp_1_k4s15sg. | answered; the adoption is step 5c |
+| S2 | the plan read the flop as hard at 5 pC for clocks below some 0.005 to 0.025 GHz at ss, as if a slower clock left the nodes older | The capturing edge itself couples the clock into the degraded nodes through the pass devices: on the committed flop at tt with a 500 ns clock, m_n1 falls from 0.874 V to 0.688 V 0.1 ns after CLK rises and needs 100 ns to come back to 0.80 V; s_p2 rises from 0.32 V to 0.60 V 1 ns after CLK falls. So no clock is slow enough: `hard_fmax_ghz` = 0 at every corner. Sizing is the lever: hx_dfxp_1_k4s15sg is hard up to 0.186, 0.0568 and 0.231 GHz (tt, ss, ff), and pass devices twice as wide bring it down to 0.00235 GHz at ss. | contradicts the plan; answered by the study |
+| S3 | the plan's C-element output stage cuts the static current and holds Q | Drawn as the master-to-slave stage as well as the output stage, the C-element's two series devices do not overwrite the slave through its pass devices: every `ce` flop of the study fails the toggle bench at every period from 130 ps to 1.5 ns, and qcrit's runs without a hit end in the other state. A C-element only at the output, or one sized to write the slave, was not built. | contradicts the plan; open (signoff/pending project:study:levers-not-built) |
+| S4 | the plan's schematic study found weak stacks of 6 the first depth with no single-node flip | On the extracted hx_dfxp_1_k6s10sg at ss, 10 settled and edge cases flip below 5 pC, pairs flip from 2.4 fC, and the toggle bench finds a section still split 20 ns after the last edge at 1.5 ns. Stacks of 4 with strong devices 1.5 times as wide (k4s15sg) flip nowhere in the settled hold and keep pairs above 20 fC at every corner. | contradicts the plan; answered by the study |
+| S5 | the third review found that the wiring costs more rate than any sizing lever wins back | The joins are the largest lever measured (the landed joins give 14% more rate at tt and 31% at ss than the same sizing joined between the rail bands), but pass devices and clock inverters twice as wide, widened in place on the extracted committed flop, raise its toggle ratio from 0.570 to 0.795 at tt and drawn in hx_dfxp_1_k4s15sgp20c2 from 0.485 to 0.570; no lever reaches the locked 1.0. | partly contradicts the review; the toggle row stays missed |
+| S6 | a qcrit hit run of some variants stops on a too small step | In the flops with wider strong devices or deeper stacks ngspice 45 stops a hit run with `Timestep too small` when it resumes at a check with steps of up to 10 ns; the same hit runs through with steps of up to 1 ns, or without the stops (probe decks cut from the failing deck and run by hand; not in the repository). The bench runs such a deck again with 1 ns steps and prints `retried_decks`; `tests/test_qcrit.py` checks the retry with a stand-in ngspice. The committed cells need none (`signoff run`, 2026-12-21: `retried_decks` = 0). | answered |

@@ -69,7 +69,7 @@ wiring.
 
 ## Section variants
 
-`make variants` builds the twelve section variants of `cells/variants.toml` in both cells
+`make variants` builds the fourteen section variants of `cells/variants.toml` in both cells
 (project README, "Section variants"), joined between the rail bands. Every variant but the
 committed sizing draws each strong device as two fingers of half its width. After
 `make -k -j8 variants`, `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` and
@@ -105,14 +105,24 @@ least and greatest over the four arcs, D written 2 ns before the edge.
 | hx_dfxp_1_k6s15ce | 110 | 3.79 | pass | 10.04 9.76 9.07 8.77, 10.82 9.60 7.59 7.24 | 13.64 11.91 6.69 | not measured (Q did not fall within 4.6 ns) |
 | hx_dfxp_1_k6s15sg | 102 | 3.52 | pass | 9.67 10.57 6.73 8.52, 10.14 7.63 6.59 7.32 | 12.28 18.31 7.00 | 1.79 to 2.10 |
 | hx_dfxp_1_k2s15sg, _k2s15ce | | | no joins fit | | | |
+| hx_dlxp_1_k4s15sgp20c2 | 50 | 2.94 | pass | 8.18 7.36 5.62 6.97 | 6.09 5.45 5.72 | 1.28 to 1.56 |
+| hx_dfxp_1_k4s15sgp20c2 | 88 | 3.03 | pass | 8.45 8.81 7.49 5.54, 8.43 6.81 5.79 5.11 | 12.75 16.13 6.02 | 1.51 to 1.60 |
+| hx_dlxp_1_k2s10sgp20c2, hx_dfxp_1_k2s10sgp20c2 | | | no joins fit | | | |
 
-22 of the 24 cells pass drc, abutment, lvs and lef. Before the tech file's limits, the eight
+The last four rows are the two variants of `[[extra]]` in cells/variants.toml (pass devices
+twice as wide, clock inverters in two fingers), built and checked in the same way on
+2026-12-21 (`make -k -j8` of their LEF, `signoff run signoff/variants.toml --only
+drc,abutment,lvs,lef`, `python -m persistcells.wiring --variants` of the two cells built). 24 of
+the 28 cells pass drc, abutment, lvs and lef; the four others find no joins. Before the tech file's limits, the eight
 variants with strong devices 1.5 times wide at depths 4 and 6 failed M1.e in lclayout's halves
 (a wire of another net 0.18 um from the VDD rail for over 1 um), and the flop at depths 4 and 6
 found no joins with strong devices 1x in one finger (doc/review.md L6, L7). For
 hx_dfxp_1_k2s15, whose half puts all seven signal pins within four sites, the solver finds no
 solution among its candidate pieces on the seven tracks between the rail bands
-(signoff/pending project:layout:variants).
+(signoff/pending project:layout:variants). The ck and ckn joins are what does not fit: the
+same search without either of them finds joins. Probe halves with other finger counts found
+joins only with three nMOS fingers and one pMOS finger of 1.5 um, which reaches the well edge
+and fails NW.c, pSD.c and pSD.i.
 
 In the C-element flops the bench's trial writes D 2 ns before the clock edge, and Q did not
 switch within the 4.6 ns after it. A probe deck of the schematic hx_dfxp_1_k2s10ce at tt (D
@@ -353,3 +363,15 @@ Every other pair of a section keeps its state at 5 pC.
 The three corners, the three of hx_dlxp_1 and the other spec benches shared 8 cores. The glitch
 searches after a write added 783, 846 and 495 hit runs to those of the run before them
 (1003, 1228 and 778).
+
+The same bench searches the clock rate at which the flop stays hard (`hard_fmax_ghz`; project
+README, "Critical charge"). `signoff run` (2026-12-21) gave 0 at tt, ss and ff: with the flop
+written every cycle at 0.002 GHz, the slowest rate tried, 5 pC on m_p2 0.1 ns after CLK rises,
+or on s_n1 0.1 ns after CLK falls, leaves Q wrong before the next rising edge (at ff s_n1
+alone). Each corner took 18 runs of hard_fmax in the qcrit bench's 250, 255 and 219 s.
+
+## Sizing study
+
+doc/sizing.md compares the section variants above on their extracted netlists and chooses
+k4s15sg for the next sizing of this cell (step 5c): no settled flip at 5 pC, pairs from 22.07 fC,
+`hard_fmax_ghz` of 0.186, 0.0568 and 0.231 GHz, at a toggle ratio of 0.485 (tt) and 0.422 (ss).
