@@ -209,3 +209,49 @@ def test_a_latch_is_refused(tmp_path):
                       "GATE", "D", dut.outputs, dut.directions)
     with pytest.raises(BenchError, match="needs a flop of two sections"):
         hard_fmax.measure(latch, None, (200e-12, 50e-12))
+
+
+# the figures of a search
+
+class FakeTrials:
+    """Stands in for Trials: passes every rate up to LIMIT and records a problem above it, in
+    the order the rates were asked."""
+
+    limit = 0.1
+
+    def __init__(self, dut, setting, tau):
+        self.runs, self.problems = 0, {}
+
+    def __call__(self, rates):
+        self.runs += 9 * len(rates)
+        for rate in rates:
+            self.problems[rate] = {} if rate <= self.limit else {"m_p2 up": [f"Q wrong at {rate:g}"]}
+        return [not self.problems[r] for r in rates]
+
+
+@pytest.mark.parametrize("limit", [0.1, 0.0137])
+def test_the_figures_name_the_slowest_failing_rate(tmp_path, monkeypatch, limit):
+    monkeypatch.setattr(hard_fmax, "Trials", FakeTrials)
+    monkeypatch.setattr(FakeTrials, "limit", limit)
+    figures, lines = hard_fmax.measure(flop_dut(tmp_path), None, (200e-12, 50e-12))
+    failed = figures["hard_fmax_fail_ghz"]
+    assert figures["hard_fmax_bound"] == 0 and figures["hard_fmax_ghz"] <= limit < failed
+    assert failed <= limit * RESOLUTION * 1.0001
+    assert lines == [f"fails at {failed:.4g} GHz: m_p2 up: Q wrong at {failed:g}"]
+    assert figures["hard_fmax_runs"] == 9 * (2 + STEPS)
+
+
+def test_no_failing_rate_gives_no_failing_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(hard_fmax, "Trials", FakeTrials)
+    monkeypatch.setattr(FakeTrials, "limit", 10.0)
+    figures, lines = hard_fmax.measure(flop_dut(tmp_path), None, (200e-12, 50e-12))
+    assert figures["hard_fmax_ghz"] == FAST and figures["hard_fmax_bound"] == 1
+    assert "hard_fmax_fail_ghz" not in figures and lines == []
+
+
+def test_failing_everywhere_reads_zero_with_its_bound(tmp_path, monkeypatch):
+    monkeypatch.setattr(hard_fmax, "Trials", FakeTrials)
+    monkeypatch.setattr(FakeTrials, "limit", 0.0)
+    figures, _ = hard_fmax.measure(flop_dut(tmp_path), None, (200e-12, 50e-12))
+    assert figures["hard_fmax_ghz"] == 0.0 and figures["hard_fmax_bound"] == -1
+    assert figures["hard_fmax_fail_ghz"] == SLOW

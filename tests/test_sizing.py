@@ -182,3 +182,11 @@ def test_widen_refuses_an_unknown_kind_a_netlist_without_one_or_another_cell():
                           ["pass"], 2.0)
     with pytest.raises(SizingError, match="no .subckt hx_dlxp_1"):
         sizing.widen_text(text, "hx_dlxp_1", "hx_dlxp_1_w", ["pass"], 2.0)
+
+
+@pytest.mark.parametrize("low", ["tt", "ff"])
+def test_hard_fmax_is_the_least_over_the_corners_wherever_it_lies(tmp_path, low):
+    full_records(tmp_path, "x")
+    for c, v in (("tt", 0.2), ("ss", 0.1), ("ff", 0.3)):
+        record(tmp_path, "x", "qcrit", c, {"single_flips": 0, "hard_fmax_ghz": 0.05 if c == low else v})
+    assert sizing.standing("x", sizing.read_records("x", tmp_path)).hard_fmax == 0.05
