@@ -17,7 +17,8 @@ run with fixed seeds. Stages:
     qcrit     qcrit.measure: every figure of the qcrit bench with hard_fmax_ghz
     power     power.measure: supply power dividing by two at 500, 50 and 5 MHz beside the kit's
     char      leakage of every Liberty state, and D and CLK capacitance as the characteriser takes them
-    history   CLK to Q and setup with D set, or the master open, 2 ns, 200 ns, 1 us and 100 us before the edge
+    history   CLK to Q with D set 2 ns, 200 ns, 1 us and 100 us before the edge, setup with the master
+              open that long before D moves
 """
 
 import argparse
@@ -258,8 +259,8 @@ def crossings(cell: cells.Cell, values: dict, start: float) -> dict:
 
 
 def history_figures(name: str, corner: ngspice.Corner, folder: Path) -> dict[str, float]:
-    """CLK to Q at the Verilog point and setup at the least constraint slew, D set (CLK to Q)
-    or the master transparent (setup) for each of HISTORIES before the measured edge."""
+    """CLK to Q at the Verilog point with D set each of HISTORIES before the measured edge, and
+    setup at the least constraint slew with the master transparent that long before D moves."""
     cell = load(name)
     vdd = corner.vdd
     cslew = grids(cell, corner.name)[2][0]

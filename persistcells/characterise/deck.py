@@ -17,8 +17,8 @@ def ramp(slew: float) -> float:
 
 
 def when(t: float) -> str:
-    """A time for a deck: six digits keep every time before 1 us within 5 fs, later times take
-    twelve so that an edge after a long hold keeps its ramp."""
+    """A time for a deck: six digits keep every time before 1 us within 0.5 ps, later times
+    take twelve so that an edge after a long hold keeps its ramp."""
     return f"{t:.6g}" if abs(t) < 1e-6 else f"{t:.12g}"
 
 

@@ -48,7 +48,7 @@ of this document are those of 2026-12-21 on this machine (8 cores).
 | qcrit | settled single flips at 5 pC, pairs, output glitches, every time after a write, `hard_fmax_ghz` | `qcrit.measure` |
 | power | average supply power dividing by two at 500, 50 and 5 MHz, beside the kit flop | `power.measure` |
 | char | leakage of every Liberty state, D and CLK capacitance | the characteriser's leakage and capacitance trials |
-| history | CLK to Q (0.0966 ns, 23.4 fF) and setup (18.6 ps) with D set, or the master open, 2 ns, 200 ns, 1 us and 100 us before the edge | the characteriser's write and setup trials |
+| history | CLK to Q (0.0966 ns, 23.4 fF) with D set 2 ns, 200 ns, 1 us and 100 us before the edge, and setup (18.6 ps) with the master open that long before D moves | the characteriser's write and setup trials |
 
 The first history, 2 ns, is the characteriser's own trial, and the 100 us one stands for the
 settled hold. Trials with a long history step at most the history over 2000 and every 10 ps
