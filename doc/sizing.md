@@ -31,6 +31,7 @@ below into `build/sizing/table.md`:
 
     make variants && signoff extract signoff/variants.toml CELL ...
     make sizing-screen     # toggle at tt and ss, the after-write screen at ss, every flop built
+    make sizing-widened    # the committed flop with pass devices, clock inverters or both widened in place
     make sizing-full       # qcrit at tt, ss and ff, power and capacitance at tt, timing after a pause at tt and ss
     make sizing-table
 
@@ -45,7 +46,7 @@ of this document are those of 2026-12-21 on this machine (8 cores).
 |---|---|---|
 | toggle | divide-by-two rate over the extracted sg13g2_dfrbp_1's, strict and steady (from the third counted edge) | `toggle.measure` |
 | after | the least charge that flips each node 0.5 ns after the capturing edge, with D at 0 and at 1 in the hold | qcrit's writes, ladder and search for those cases |
-| qcrit | settled single flips at 5 pC, pairs, output glitches, every time after a write, `hard_fmax_ghz` | `qcrit.measure` |
+| qcrit | settled single flips up to 5 pC, pairs, output glitches, every time after a write, `hard_fmax_ghz` | `qcrit.measure` |
 | power | average supply power dividing by two at 500, 50 and 5 MHz, beside the kit flop | `power.measure` |
 | char | leakage of every Liberty state, D and CLK capacitance | the characteriser's leakage and capacitance trials |
 | history | CLK to Q (0.0966 ns, 23.4 fF) with D set 2 ns, 200 ns, 1 us and 100 us before the edge, and setup (18.6 ps) with the master open that long before D moves | the characteriser's write and setup trials |
