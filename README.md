@@ -373,6 +373,9 @@ sign-off figures of 2026-12-21; later runs may differ.
 | `.ci/run` with energy per event, the tail runs, the power bench, steady toggle and glitches after a write, commit 834deba, same conditions | 1768 s: venv 40 s, build 751 s, tests 110 s (443 passed), signoff 865 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit 834deba | hx_dlxp_1 71, 59, 87 s; hx_dfxp_1 168, 194, 152 s (tt, ss, ff): one 30 us run after each write in place of the 20 us runs of every event and their twins | the `.ci/run` above |
 | spec benches on 2 cores, commit 834deba | toggle_hx_dfxp_1 200 and 198 s (tt, ss; 52 and 54 ngspice runs with the steady search), qcrit_hx_dfxp_1 309, 373, 216 s (1786, 2074, 1273 hit runs with the glitch searches after a write), qcrit_hx_dlxp_1 53, 61, 37 s (tt, ss, ff), side by side with the rest of signoff | the `.ci/run` above |
+| `.ci/run` with hard_fmax_ghz in qcrit_hx_dfxp_1, commit c6a818f, same conditions | 1505 s: venv 30 s, build 577 s, tests 80 s (507 passed), signoff 817 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
+| characterisation on 2 cores, commit c6a818f | hx_dlxp_1 55.7, 51.4, 57.4 s; hx_dfxp_1 127.8, 139.6, 128.0 s (tt, ss, ff): 9.3 minutes for the two cells | the `.ci/run` above |
+| spec benches on 2 cores, commit c6a818f | toggle_hx_dfxp_1 133 and 198 s (tt, ss), qcrit_hx_dfxp_1 317, 357, 252 s with 18 hard_fmax runs at each corner, qcrit_hx_dlxp_1 43, 61, 47 s (tt, ss, ff), side by side with the rest of signoff in a spec check of 817 s | the `.ci/run` above |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
 three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
