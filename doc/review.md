@@ -6,12 +6,12 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 
 | id | finding (short) | answer | state |
 |---|---|---|---|
-| R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the stack depth is the step 5 sizing study |
+| R1 | lclayout draws every gate at one length, so a long-L weak device never reaches the layout | Weak devices are stacks of two 0.15/0.13 um devices in `cells/parts/hx_half.spice`, written as drawn. `signoff run`: lvs of hx_dlxp_1 passes, "26 devices and 6 ports match", with the four weak stacks. | answered for hx_dlxp_1; the sizing study chose stacks of 4 (doc/sizing.md), adopted in step 5c |
 | R2 | check-taps finds no tap as first written; one strip is one device | check-taps and hx_tapfill come in step 7, with the per-site islands and a one-tap-removed fault. | open: step 7 (signoff/pending project:check:check-taps) |
 | R3 | rebuilt compared a view with itself | Builds write only under build/; `make views` copies build/lef to lef/; `.ci/run` fails when `git status --porcelain` is not empty after `make`; [[rebuilt]] pairs lef/*.lef with build/lef/*.lef and passes in `signoff run`. Run: a copy of the project with one RECT of lef/hx_dlxp_1.lef moved by 0.05 um, `signoff run signoff/persistcells.toml --only rebuilt`: "FAIL rebuilt ... lef/hx_dlxp_1.lef: differs from build/lef/hx_dlxp_1.lef". | answered for LEF; Liberty and Verilog join [[rebuilt]] in step 2 |
-| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.570 at tt and 0.605 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); wiring is step 5a, sizing 5b |
+| R4 | the toggle ratio already fails on the schematic; area near 2x | hx_dfxp_1 is drawn (70 sites, 127.01 um2, 2.41 x sg13g2_dfrbp_1). `signoff run` (toggle_hx_dfxp_1, extracted against extracted): 0.570 at tt and 0.605 at ss. The schematic flop against the extracted kit flop gave 1.28 and 1.29, so the extraction costs most of it (cells/hx_dfxp_1/README.md). | open: missed (signoff/pending spec:hx_dfxp_1_toggle_vs_kit); the sizing study found no lever that reaches it (S1, S5) |
 | R5 | run counts of the critical-charge search and characterisation | Characterisation: R12. Critical charge: every state is written and settled once per cell, corner, section, value and D level (4 for hx_dlxp_1, 8 for hx_dfxp_1), and each hit restarts from the saved node voltages (`.ic`) of the settled state or of one of six times after the write (`persistcells/benches/qcrit.py`). The runs of one state share one ngspice process and each bisection runs inside one process. `signoff run` (2026-12-21, 6 cores): hx_dlxp_1 43, 57 and 40 ngspice processes with 311, 466 and 284 hit runs, hx_dfxp_1 110, 125 and 90 processes with 1003, 1228 and 778 hit runs (tt, ss, ff). | answered; the CI minutes are R11 |
-| R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15). `qcrit_hx_dfxp_1` prints the least flipping charge of every node 0.5, 1, 2, 5, 20 and 100 ns after the capturing edge, the data of the clock rate at which the flop stays hard; the search of that rate (`hard_fmax_ghz`) is not built. | open: hard_fmax_ghz (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
+| R6 | the toggle rate sits on the failure edge; hardness at speed | The toggle bench judges every storage node once settled (R15). `qcrit_hx_dfxp_1` prints the least flipping charge of every node 0.5, 1, 2, 5, 20 and 100 ns after the capturing edge, and `hard_fmax_ghz`, the clock rate at which the flop stays hard (R23): `signoff run` (2026-12-21) gives 0 at tt, ss and ff. | answered; the figure is missed (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
 | R7 | a hit judged at a fixed time reads a slow recovery as a flip | The bench compares the hit section's nodes with the run without a hit and the opposite state's run at checks from 2 ns to 1 us after the hit; a rail node must be within 50 mV, a degraded node within 50 mV, beyond it or on its side of VDD/2, at two checks in a row (README, "Critical charge"). An undecided run at 1 us, an ngspice error or a missing value fails the bench naming the case. `tests/test_qcrit.py::test_decision_at_each_threshold` puts each node just inside and just past its limit; `signoff run` decided every run of both cells at tt, ss and ff. | answered |
 | R8 | storage nodes vanish from the top cell under a layout fault | The fix-up labels n1 n2 p1 p2 on their Metal1 in the top cell with no pin shape; tests/test_layout.py checks the labels against storage.toml and fails on a node missing from the layout. `signoff run`: lvs matches 6 ports (D GATE Q Q_N VDD VSS), so the labels are not taken as ports. | answered |
 | R9 | layout time of three section variants | One half-section part is laid out once per build (3.6 to 4.1 s) and placed twice; input stage and buffers are separate parts; tries are counted (three). | answered for hx_dlxp_1 |
@@ -40,8 +40,8 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | L5 | the latch's ss leakage write lands on the other state after its joins change | Joined by the `bands` search, hx_dlxp_1 failed `make lib` at ss: the operating point of state !D&!GATE&Q, solved from node sets taken 4 ns after the write, came out with n1 at 0 V, while the transient held n1 at 0.76 V and a 20 us transient held it at 0.81 V; from node sets taken after 20 us the solver landed on the state written (the decks of build/char/runs run directly with ngspice). A 20 us hold before the node sets passed `make lib` for both re-joined cells at tt, ss and ff. The landed cells kept their joins, so the characteriser keeps its 4 ns node sets for now (signoff/pending project:characterise:leakage-node-sets). | open |
 | L6 | lclayout 0.0.18 spaces a wire from a rail by M1.b alone (M1.e asks 0.22 um beside a rail for over 1 um), and grows a device's active around a contact on the lines at 0.48 and 3.30 um, 0.18 um from the tap strips that the fix-up draws (Act.b, pSD.d) | `layout/run_lclayout.py` removes from lclayout's routing graph the horizontal Metal1 edges outside `rail_clear_y` and the diffusion contacts outside `diffusion_contact_y` (`tech/sg13g2_lclayout.py`, from M1.e, Act.b and the template); the landed parts keep their diffusion contacts, because with that removal lclayout routes hx_half differently. The three landed parts come out with equal geometry (tests/test_layout.py, two builds). `make variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21): the eight variants that failed M1.e pass drc; the first try of the removal gave Act.b and pSD.d errors in the k4s15 halves, which the contact limit cleared. tests/test_layout.py: an edge at each limit stays and one grid step nearer goes, on both rails. | answered |
 | L7 | lclayout leaves a notch of 0.10 um between a pad and a wire of one net (M1.b) in halves with two-finger strong devices | `minimum_notch` of the tech file has Metal1 at M1.b, so lclayout fills such a notch in each polygon after routing; the landed parts have none and come out equal. With it the flop variants at depths 4 and 6 with strong devices 1x, drawn in two fingers, pass drc (`signoff run signoff/variants.toml`, 2026-12-21). | answered |
-| C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). A D buffer is a lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-d-capacitance) |
-| C2 | after every write the split-gate buffers draw a tail current that decays over microseconds (about 12 uA at tt just after the write) | The characterisation's 30 us run after each write reads it: 0.584, 0.096, 0.021 and 0.016 uA at 0.1, 1, 10 and 30 us at tt for the latch, 2.98 to 0.097 uA for the flop (`make lib`, 2026-12-21, cell READMEs); the Liberty's energies leave it out (R18) and the power bench shows its cost at speed (R19). A C-element output stage is the lever of the sizing study. | open (signoff/pending project:design:hx_dlxp_1-write-current) |
+| C1 | D loads its driver with about 29 fF while GATE = 1 (6 fF holding) against 2.3 fF for sg13g2_dlhq_1: D drives the section's pass devices and storage nodes directly | Measured by the characteriser and signoff's capacitance item (README of hx_dlxp_1). The sizing study did not build a D buffer (doc/sizing.md). | open (signoff/pending project:design:hx_dlxp_1-d-capacitance, project:study:levers-not-built) |
+| C2 | after every write the split-gate buffers draw a tail current that decays over microseconds (about 12 uA at tt just after the write) | The characterisation's 30 us run after each write reads it: 0.584, 0.096, 0.021 and 0.016 uA at 0.1, 1, 10 and 30 us at tt for the latch, 2.98 to 0.097 uA for the flop (`make lib`, 2026-12-21, cell READMEs); the Liberty's energies leave it out (R18) and the power bench shows its cost at speed (R19). The C-element flops of the sizing study do not write their slave (S3). | open (signoff/pending project:design:hx_dlxp_1-write-current) |
 | S1 | the sizing study of the hardened flop | doc/sizing.md: the flop in 11 of the 14 section variants, the committed flop and three netlists of the committed flop widened in place, on their extracted netlists, screened by toggle rate at tt and ss and the least flipping charge 0.5 ns after a write at ss; four flops with every figure at tt, ss and ff (`make sizing`, 2026-12-21; tables in build/sizing/table.md). By the order of locked items, then `hard_fmax_ghz`, power and area, the choice is hx_dfxp_1_k4s15sg. | answered; the adoption is step 5c |
 | S2 | the plan read the flop as hard at 5 pC for clocks below some 0.005 to 0.025 GHz at ss, as if a slower clock left the nodes older | The capturing edge itself couples the clock into the degraded nodes through the pass devices: on the committed flop at tt with a 500 ns clock, m_n1 falls from 0.874 V to 0.688 V 0.1 ns after CLK rises and needs 100 ns to come back to 0.80 V; s_p2 rises from 0.32 V to 0.60 V 1 ns after CLK falls. So no clock is slow enough: `hard_fmax_ghz` = 0 at every corner. Sizing is the lever: hx_dfxp_1_k4s15sg is hard up to 0.186, 0.0568 and 0.231 GHz (tt, ss, ff), and pass devices twice as wide bring it down to 0.00235 GHz at ss. | contradicts the plan; answered by the study |
 | S3 | the plan's C-element output stage cuts the static current and holds Q | Drawn as the master-to-slave stage as well as the output stage, the C-element's two series devices do not overwrite the slave through its pass devices: every `ce` flop of the study fails the toggle bench at every period from 130 ps to 1.5 ns, and qcrit's runs without a hit end in the other state. A C-element only at the output, or one sized to write the slave, was not built. | contradicts the plan; open (signoff/pending project:study:levers-not-built) |
