@@ -50,8 +50,9 @@ class Variant:
         self.weak_stack, self.strong, self.output = weak_stack, strong, output
         self.pass_width, self.clock = pass_width, clock
         self.committed = committed
-        levers = (f"p{round(pass_width * 10)}" if pass_width != 1.0 else "") + (f"c{clock}" if clock != 1 else "")
-        size = "" if committed else f"_k{weak_stack}s{round(strong * 10)}" + (f"p{round(pass_width * 10)}" if pass_width != 1.0 else "")
+        wider = f"p{round(pass_width * 10)}" if pass_width != 1.0 else ""
+        levers = wider + (f"c{clock}" if clock != 1 else "")
+        size = "" if committed else f"_k{weak_stack}s{round(strong * 10)}{wider}"
         self.half, self.section = f"hx_half{size}", f"hx_section{size}"
         self.outbuf = OUTPUT_PART[output]
         self.inputs = f"hx_inputs_c{clock}" if clock != 1 else "hx_inputs"
@@ -137,11 +138,10 @@ def half_netlist(v):
 def inputs_netlist(v):
     """The committed input stage with each clock inverter device drawn as V.clock fingers of
     its committed width."""
-    out = header(f"{v.inputs}: input stage, clock inverters of {v.clock} fingers", "cells/parts/hx_inputs.spice")
-    for line in read(os.path.join(PARTS, "hx_inputs.spice")).splitlines():
-        if line.startswith("*"):
-            continue
-        line = re.sub(r"(?<![\w.])hx_inputs(?![\w])", v.inputs, line)
+    text = renamed(read(os.path.join(PARTS, "hx_inputs.spice")), {"hx_inputs": v.inputs},
+                   "cells/parts/hx_inputs.spice", f"{v.inputs}: input stage, clock inverters of {v.clock} fingers")
+    out = []
+    for line in text.splitlines():
         words = line.split()
         out.append(line)
         if words and re.fullmatch(r"XMCKN?_[np]", words[0]):

@@ -234,7 +234,7 @@ def coarse(history: float, slew: float) -> float:
 
 def fine(trial):
     """TRIAL with corners every FINE_STEP from FINE_BEFORE before its measured edge to
-    FINE_AFTER after it, where its step cap is coarse."""
+    FINE_AFTER after it, so that its edge steps as finely at every history."""
     edge = trial.marks["start"]
     trial.waves["MARK"] = decks.marks(edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)
     return trial

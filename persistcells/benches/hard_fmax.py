@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from persistcells import benches, ngspice
 from persistcells.benches import BenchError, Setting, hits
 from persistcells.benches.toggle import level, section_value
+from persistcells.characterise import deck as decks
 from persistcells.characterise.deck import Wave
 
 HIT_CHARGE = 5e-12
@@ -145,9 +146,9 @@ def deck(dut, setting: Setting, tau: tuple[float, float], run: Run) -> str:
         vector = hits.exp_vector(HIT_CHARGE, *tau).split()
         vector[2] = vector[4] = f"{start:.9g}"
         ends = f"xdut.{run.hit.node} 0" if run.hit.direction == hits.DOWN else f"0 xdut.{run.hit.node}"
-        marks = " ".join(f"{start + k * MARK_STEP:.9g} 0" for k in range(int(MARK_SPAN / MARK_STEP) + 1))
+        marks = decks.marks(start, start + MARK_SPAN, MARK_STEP)
         # an idle source whose corners make the run step through the hit
-        lines += [f"ihit {ends} exp({' '.join(vector)})", f"vmark mark 0 pwl(0 0 {marks})", "rmark mark 0 1"]
+        lines += [f"ihit {ends} exp({' '.join(vector)})", f"vmark mark 0 pwl({marks.pwl(setting.vdd)})", "rmark mark 0 1"]
     lines.append(f".tran {TSTEP:g} {end + 1e-9:.9g} 0 {min(run.period / 20, 10e-9):.6g}")
     for j, t in enumerate(sample_times(dut, run)):
         lines += [f".meas tran {p.lower()}_s{j} FIND v({p.lower()}) AT={t:.9g}" for p in dut.outputs]

@@ -51,8 +51,8 @@ of this document are those of 2026-12-21 on this machine (8 cores).
 | char | leakage of every Liberty state, D and CLK capacitance | the characteriser's leakage and capacitance trials |
 | history | CLK to Q (0.0966 ns, 23.4 fF) with D set 2 ns, 200 ns, 1 us and 100 us before the edge, and setup (18.6 ps) with the master open that long before D moves | the characteriser's write and setup trials |
 
-The first history, 2 ns, is the characteriser's own trial, and the 100 us one stands for the
-settled hold. Trials with a long history step at most the history over 2000 and every 10 ps
+The first history, 2 ns, is the characteriser's own stimulus, and the 100 us one stands for
+the settled hold. Trials with a long history step at most the history over 2000 and every 10 ps
 from 2 ns before to 4 ns after the measured edge; their crossings are measured from CLK's
 crossing, because a time 100 us into a run prints to 100 ps.
 
