@@ -1,8 +1,10 @@
 # persistcells
 
 A small open library of radiation-hardened standard cells for the IHP SG13G2 kit: flip-flops and a
-latch that keep their state when a particle hits one storage node, and the row cells (tap fill,
-decap, tie, antenna, spare) that a hardened block needs around them. The review table is
+latch that keep their state when a particle hits one storage node of a settled cell, and the row
+cells (tap fill, decap, tie, antenna, spare) that a hardened block needs around them. For some time
+after each write the flip-flops and the latch are much softer (cell READMEs, "Critical charge"),
+and a clocked flop is not hard at 5 pC (signoff/pending). The review table is
 [doc/review.md](doc/review.md).
 
 ## Set-up and use
@@ -228,7 +230,9 @@ a command bench of `signoff run`, once for each corner, on the netlist that sign
 It injects I(t) = Q / (tau_d - tau_r) (exp(-t/tau_d) - exp(-t/tau_r)) into a storage node, with
 tau_r and tau_d from SIGNOFF_TAU_R and SIGNOFF_TAU_D (200 ps and 50 ps in the locked rows). A
 node whose net has n-type source or drain diffusion in the netlist is pulled down, one with
-p-type diffusion is pulled up, and one with both is hit both ways.
+p-type diffusion is pulled up, and one with both is hit both ways. The 5 pC target covers storage
+nodes. A hit on the internal clock nets ck or ckn opens a holding section's pass devices and can
+flip or split either cell far below 5 pC.
 
 Each state is one holding section, its stored value and the level of D during the hold (equal
 to the stored value or opposite). It is written through D and the clock: the clock starts with
@@ -358,8 +362,8 @@ sign-off figures of 2026-12-21; later runs may differ.
 | hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0; from the third counted edge on 2.12 and 1.28 GHz; the second counted edge fails first | `signoff run --only spec`, toggle_hx_dfxp_1, 2026-12-21 |
 | hx_dfxp_1 dividing by two against sg13g2_dfrbp_1, supply power | 146.7 against 30.03 uW at 500 MHz, 28.59 against 3.012 at 50 MHz, 6.112 against 0.3024 at 5 MHz (tt) | `signoff sim signoff/persistcells.toml power_hx_dfxp_1 --corner tt`, 2026-12-21 |
 | hx_dfxp_1 CLK charge over its ramp against sg13g2_dfrbp_1 | 2.08 against 2.67 fF (tt), 1.94 against 2.38 fF (ss), 2.26 against 3.01 fF (ff) | `signoff run`, clkcap_hx_dfxp_1 |
-| hx_dlxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold; pairs 18.07 / 15.30 / 20.65 fC; output glitch from 10.8 / 7.7 / 16.2 fC; least flipping charge 0.5 ns after a write 2176 / 80.8 fC / none | `signoff run`, qcrit_hx_dlxp_1 |
-| hx_dfxp_1 critical charge (tt / ss / ff) | no single-node flip up to 5 pC in the settled hold, none with CLK falling after a master hit; pairs 18.07 / 15.82 / 21.35 fC; output glitch from 12.3 / 8.8 / 17.4 fC; least flipping charge 0.5 ns after a write 37.6 / 16.4 / 191.8 fC | `signoff run`, qcrit_hx_dfxp_1 |
+| hx_dlxp_1 critical charge (tt / ss / ff) | no single storage-node flip up to 5 pC in the settled hold (tt, ss at 125 C, ff); pairs 18.07 / 15.30 / 20.65 fC; output glitch from 10.8 / 7.7 / 16.2 fC; least flipping charge 0.5 ns after a write 2176 / 80.8 fC / none | `signoff run`, qcrit_hx_dlxp_1 |
+| hx_dfxp_1 critical charge (tt / ss / ff) | no single storage-node flip up to 5 pC in the settled hold (tt, ss at 125 C, ff), none with CLK falling after a master hit; pairs 18.07 / 15.82 / 21.35 fC; output glitch from 12.3 / 8.8 / 17.4 fC; least flipping charge 0.5 ns after a write 37.6 / 16.4 / 191.8 fC | `signoff run`, qcrit_hx_dfxp_1 |
 | qcrit bench, one corner, run alone on 6 cores | hx_dlxp_1 91 / 125 / 75 core-seconds, hx_dfxp_1 462 / 493 / 369 (tt / ss / ff); about 2 ms a time point and 200 time points a hit run | `python -m persistcells.benches.qcrit` with signoff's environment |
 | characterisation of hx_dlxp_1, one corner | 637 (tt), 640 (ss), 628 (ff) ngspice runs in 282 to 287 processes; 63 to 66 s on 8 cores, 146 to 201 s on 2 | `make lib` (8 cores); the two `.ci/run` below (2 cores) |
 | the same, tt, 2 processes against 8 | every figure of the JSON equal | `python -m persistcells.characterise hx_dlxp_1 --corner tt --processes 2` |

@@ -3,8 +3,10 @@
 Two hardened storage sections (Idaho paper, "SEU Hardening of CMOS Memory Circuits", "Flip Flop
 Design", Figure 6) as master and slave. The master is transparent while CLK = 0 and holds while
 CLK = 1, and the slave does the opposite, so Q takes the value of D at the rising edge of CLK.
-Q_N is its complement. Storage nodes are m_n1 m_n2 m_p1 m_p2 (master) and s_n1 s_n2 s_p1 s_p2
-(slave), listed with their holding clock levels in `storage.toml`.
+Q_N is its complement. On slow silicon at -40 C a section can power up split, with Q and Q_N
+both low and the cell drawing tens of microamps, until its first write. Storage nodes are m_n1
+m_n2 m_p1 m_p2 (master) and s_n1 s_n2 s_p1 s_p2 (slave), listed with their holding clock levels
+in `storage.toml`.
 
 | pin | direction | what |
 |---|---|---|
@@ -341,6 +343,10 @@ So 100 ns after a write at ss a hit of 27.9 fC on m_p2 crosses Q_N, which a deck
 from the bench reproduces within 5% (tests/test_qcrit_second_sim.py, master glitch; the deck is
 tests/cases/qcrit/master_glitch.sp). Before 2026-12-21 the bench searched glitches in the
 settled hold only, where master hits move no output; its settled figures are unchanged.
+
+These tables after a write are at tt, ss (125 C) and ff only. On slow silicon at 1.08 V the
+cells stay soft far longer at lower temperature: 5 pC on a vulnerable storage node still flips
+the flop microseconds after a write at 25 C and tens of microseconds after it at -40 C.
 
 Pairs, the total charge split equally between the two nodes (the stretch row asks at least
 20 fC):

@@ -1,10 +1,11 @@
 # hx_dlxp_1: hardened latch
 
 One hardened storage section (Idaho paper, "SEU Hardening of CMOS Memory Circuits", Figures 1
-and 5) used as a latch: transparent while GATE = 1, holding while
-GATE = 0. Q follows D; Q_N is its complement. Storage nodes n1 n2 p1 p2 (`storage.toml`): n1 and
-p1 carry the value of D, n2 and p2 its complement; n1, n2 touch only n-channel devices, p1, p2
-only p-channel devices.
+and 5) used as a latch: transparent while GATE = 1, holding while GATE = 0. Q follows D; Q_N is
+its complement. On slow silicon at -40 C a section can power up split, with Q and Q_N both low
+and the cell drawing tens of microamps, until its first write. Storage nodes n1 n2 p1 p2
+(`storage.toml`): n1 and p1 carry the value of D, n2 and p2 its complement; n1, n2 touch only
+n-channel devices, p1, p2 only p-channel devices.
 
 | pin | direction | what |
 |---|---|---|
@@ -167,6 +168,10 @@ D levels:
 | n2 (ff) | 30.78 | 30.78 | 30.78 | 30.78 | 31.82 | 31.82 |
 | p1 (ff) | 15.82 | 15.82 | 15.82 | 16.36 | 16.36 | 16.36 |
 | p2 (ff) | 13.85 | 13.85 | 13.85 | 14.32 | 14.8 | 15.3 |
+
+These tables after a write are at tt, ss (125 C) and ff only. On slow silicon at 1.08 V the
+cells stay soft far longer at lower temperature: 5 pC on a vulnerable storage node still flips
+the flop microseconds after a write at 25 C and tens of microseconds after it at -40 C.
 
 Pairs, the total charge split equally between the two nodes:
 
