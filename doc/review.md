@@ -24,7 +24,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R16 | a setup criterion on levels never passes | Setup, hold and pulse width are judged by the final logical state 20 ns after the last edge (every storage node on its value's side of VDD/2, outputs within 10% of their rails), plus a push-out of at most 10% of the reference delay for setup and pulse width and a glitch of at most 10% of VDD for hold (`judge.py`). `signoff run`: setup, hold and pulse items of hx_dlxp_1 pass at tt, ss and ff (works at the table value, disturbed 30% short). `tests/test_second_sim.py::test_setup_criterion_30_percent_either_side`: with its own deck, D 30% earlier than the tt setup is captured in time and 30% later is not. | answered for hx_dlxp_1 |
 | R17 | the assembler finds no joins at weak-stack depth 6 | `layout/assemble.py` has a second search, `bands`: one CP-SAT model over every net of the cell (pieces between neighbouring pins, a step of track at a pin, Metal2 bars for hops up to 4.32 um) that keeps Metal2 and Metal3 out of the rail bands. `make -k -j8 variants` and `signoff run signoff/variants.toml --only drc,abutment,lvs,lef` (2026-12-21, with the lclayout limits of L6 and L7 and two-finger strong devices in every variant but the committed sizing): 22 of the 24 variant cells pass drc, abutment, lvs and lef, every hx_dlxp_1 variant and hx_dfxp_1 at depths 2, 4 and 6 included; hx_dfxp_1_k2s15sg and _k2s15ce find no joins (cells/hx_dfxp_1/README.md, "Section variants"; signoff/pending project:layout:variants). `tests/test_variants.py` builds hx_dlxp_1_k6s10sg in CI twice, compares the geometry and checks its rail bands. The landed cells keep the landed search (project:layout:rail-bands). | answered for depth 6; open for hx_dfxp_1_k2s15 |
 | R18 | the Liberty integrated a write's tail for microseconds, so power tools read it 5x high at 500 MHz; seven energy items were 'tool:' rows | `persistcells/characterise/energy.py`: an event's energy is taken over a window that ends 2 ns after the later of its input ramp and its outputs' settling within 2% of VDD, with the supply current at the window's end taken off, as signoff's arcs decks do (their figure for the latch's D writes at tt, 133.4 fJ, was rerun in ngspice from the same stimulus with a probe deck that is not in the repository: 55.28 and 97.98 fC drawn, 9.11 and 9.77 uA at the end). The issue asked for the new state's leakage to be taken off; with it the latch's write items stood 1.36 to 1.38 times signoff's and failed. The tail is reported as current 0.1, 1, 10 and 30 us after a write (`write_tail`, cell READMEs). `make -j8` and `signoff run --only arcs` (2026-12-21): every arcs item of both cells passes at tt, ss and ff, and signoff/pending holds no energy row. tests/test_characterise.py: the window's end at and one step past each bound, the later output in both orders, a missing settling time fails; tests/test_second_sim.py: a write of each cell against a deck of its own within 5%. | answered |
-| R19 | power at speed beside the kit was not measured by the project | `persistcells/benches/power.py` (`power_hx_dfxp_1`): both flops divide by two with 5 fF on Q, 8 counted cycles after 4 warm-up cycles, at 500, 50 and 5 MHz. `signoff sim ... power_hx_dfxp_1` at tt, ss and ff (2026-12-21): 146.7, 28.59 and 6.112 uW against 30.03, 3.012 and 0.3024 uW at tt (cells/hx_dfxp_1/README.md, "Benches"). tests/test_power.py: a switched 100 fF capacitor gives C VDD^2 f = 72 uW within 2%, a flop that does not divide and a missing or garbled value fail. `signoff run` does not run a bench that no locked row reads (signoff/pending project:spec:power_hx_dfxp_1). | answered but for the sign-off run |
+| R19 | power at speed beside the kit was not measured by the project | `persistcells/benches/power.py` (`power_hx_dfxp_1`): both flops divide by two with 5 fF on Q, 8 counted cycles after 4 warm-up cycles, at 500, 50 and 5 MHz. `signoff sim ... power_hx_dfxp_1` at tt, ss and ff (2026-12-21): 146.7, 28.59 and 6.112 uW against 30.03, 3.012 and 0.3024 uW at tt (cells/hx_dfxp_1/README.md, "Benches"). tests/test_power.py: a switched 100 fF capacitor gives C VDD^2 f = 72 uW within 2%, a flop that does not divide and a missing or garbled value fail. The lock's stretch row hx_dfxp_1_power_vs_kit now reads it in `signoff run` (2026-12-22: 4.39 at ss, 5.37 at ff). | answered; the stretch row is missed (signoff/pending project:stretch:hx_dfxp_1_power_vs_kit) |
 | R20 | the toggle bench is stricter than a plain divide-by-two and says so nowhere | `persistcells/benches/toggle.py` prints `steady_fmax_ghz` (the same runs judged from the third counted edge on), `failed_edge` and `failed_period_ps`; the strict `fmax_ghz` and `ratio` stay. `signoff run --only spec` (2026-12-21): 1.83 strict and 2.12 GHz steady at tt, 1.17 and 1.28 at ss, edge 2 failing at both. tests/test_toggle.py: a trial that misses only the second edge fails strictly and passes steadily; a miss at the third edge fails both; the steady and strict searches share their runs. | answered |
 | R21 | an independent deck sees master hits cross an output where the bench reported none | The bench searched output glitches in the settled hold only, where master hits indeed move no output (a 100 us hold at ss in a probe deck: m_p2 at 1 pC reaches 0.51 V on Q_N, below VDD/2). Right after a write they do: `qcrit_*` now searches, for every case after a write whose 5 pC hit moves an output across VDD/2, the least charge that does (`after_glitch_*`). `signoff run --only spec` (2026-12-21): 100 ns after a write at ss, m_p2 crosses at 27.86 fC and m_n1 at 726 fC (the independent deck's 28.3 and 668 fC). tests/test_qcrit_second_sim.py runs tests/cases/qcrit/master_glitch.sp: 1.05 times the bench's figure crosses Q_N through the transparent slave, 0.95 times does not, and the flop keeps 1; tests/test_qcrit.py covers the search and the figures. The glitch searches added 495 to 846 hit runs a corner to the flop's bench. | answered |
 | R22 | cells/hx_dlxp_1/bench is superseded and its figures are stale | The bench, its decks and tests/test_latch_bench.py are removed; the latch README takes its hit figures from `qcrit_hx_dlxp_1` (`signoff run --only spec`, 2026-12-21), and doc/design_review.rst marks the one run it quotes as of the removed bench. | answered |

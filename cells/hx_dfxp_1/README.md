@@ -210,9 +210,10 @@ one, because a block that starts its clock after a pause sees those first edges.
 
 `power_hx_dfxp_1` (`persistcells/benches/power.py`) divides by two with Q loaded by 5 fF, for
 hx_dfxp_1 and the extracted sg13g2_dfrbp_1, and averages the supply power over 8 counted cycles
-after 4 warm-up cycles. No row of the specification reads it, so `signoff run` does not run it
-("not run, as no row uses them"); these figures are of `signoff sim signoff/persistcells.toml
-power_hx_dfxp_1 --corner CORNER` (2026-12-21):
+after 4 warm-up cycles. `signoff run` runs it for the stretch row hx_dfxp_1_power_vs_kit, at
+most 2.0 times the kit flop's power at 500 MHz, which it misses (signoff/pending). The table is
+of `signoff sim signoff/persistcells.toml power_hx_dfxp_1 --corner CORNER` (2026-12-21);
+`signoff run` of 2026-12-22 read the same ratios at ss and ff, 4.39 and 5.37:
 
 | corner | rate | hx_dfxp_1 (uW) | sg13g2_dfrbp_1 (uW) | ratio |
 |---|---|---|---|---|
