@@ -1,0 +1,12 @@
+# recent_write cases
+
+Decks for tests/test_recent_write.py, written apart from the characteriser: each writes a value
+into the extracted hx_dlxp_1 or hx_dfxp_1 a few nanoseconds before the edge it then times, as a
+cell in normal use is written. The test fills `{header}` (the corner's model lines from
+persistcells.ngspice.header), `{netlist}` and the edge times.
+
+- `latch_hold.sp`: GATE rises on a latch that holds one value, with D at the other, and falls a
+  given time later; D moves back a given time after GATE falls. The outputs' extremes from 4 ns
+  on and the storage nodes at the end.
+- `latch_gate_delay.sp`: D writes 0 while GATE is high, GATE falls, D rises, and GATE rises; the
+  GATE to Q_N delay.
