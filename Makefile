@@ -37,7 +37,7 @@ LIB_tt   := persistcells_typ_1p20V_25C
 LIB_ss   := persistcells_slow_1p08V_125C
 LIB_ff   := persistcells_fast_1p32V_m40C
 CHAR_JSON := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.json))
-LIBS     := $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
+LIBS     := $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib build/lib/$(LIB_$(c))_min.lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
 WIRING   := $(CELLS:%=build/report/%.wiring.md)
@@ -100,13 +100,18 @@ define lib_rule
 build/lib/$(LIB_$(1)).lib: $(CELLS:%=build/char/$(1)/%.json) persistcells/liberty.py persistcells/files.py
 	mkdir -p build/lib
 	$(PY) -m persistcells.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json)
+# the same corner for hold analysis: delays of cells written shortly before their edges
+build/lib/$(LIB_$(1))_min.lib: $(CELLS:%=build/char/$(1)/%.json) persistcells/liberty.py persistcells/files.py
+	mkdir -p build/lib
+	$(PY) -m persistcells.liberty --corner $(1) --early --out $$@ $(CELLS:%=build/char/$(1)/%.json)
 endef
 $(foreach c,$(CORNERS),$(eval $(call lib_rule,$(c))))
 lib: $(LIBS)
 
-build/verilog/%.v: build/lib/$(LIB_tt).lib cells/%/function.toml persistcells/verilog.py persistcells/liberty.py persistcells/files.py
+build/verilog/%.v: build/lib/$(LIB_tt).lib build/lib/$(LIB_tt)_min.lib cells/%/function.toml persistcells/verilog.py persistcells/liberty.py persistcells/files.py
 	mkdir -p build/verilog
-	$(PY) -m persistcells.verilog $* --function cells/$*/function.toml --liberty build/lib/$(LIB_tt).lib --out $@
+	$(PY) -m persistcells.verilog $* --function cells/$*/function.toml --liberty build/lib/$(LIB_tt).lib \
+		--min-liberty build/lib/$(LIB_tt)_min.lib --out $@
 verilog: $(VERILOG)
 
 # wiring capacitance of the storage and clock nets, and clock to Q of schematic and extraction

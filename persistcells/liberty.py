@@ -330,8 +330,8 @@ class Checker:
         return values
 
 
-def load_cell(path):
-    """Read and check one characterisation file."""
+def load_cell(path, early=False):
+    """Read and check one characterisation file; EARLY takes its early delays."""
     try:
         with open(path, encoding="utf-8") as f:
             data = json.load(f)
@@ -339,13 +339,14 @@ def load_cell(path):
         raise LibertyError(f"{path}: cannot read ({e.strerror})") from None
     except ValueError as e:
         raise LibertyError(f"{path}: not JSON ({e})") from None
-    return check_cell(data, path)
+    return check_cell(data, path, early)
 
 
-def check_cell(data, source):
-    """The characterisation data with every key the writer needs checked."""
+def check_cell(data, source, early=False):
+    """The characterisation data with every key the writer needs checked. With EARLY, the delays
+    are the early ones, each no longer than the table's own at its point."""
     c = Checker(source)
-    for key in CELL_KEYS:
+    for key in CELL_KEYS + (("early_delays",) if early else ()):
         c.get(data, key, "")
     cell = {"source": source, "cell": c.pin(data["cell"], "cell"), "corner": c.text(data["corner"], "corner")}
     kind = data["kind"]
@@ -393,6 +394,11 @@ def check_cell(data, source):
         cell[key] = data[key]
 
     cell["delays"] = check_delays(c, data["delays"], inputs, outputs, slew, load)
+    if early:
+        history = c.get(data, "history", "")
+        cell["recent_ns"] = c.number(c.get(history, "recent_ns", "history"), "history.recent_ns")
+        cell["delays"] = check_early(c, check_delays(c, data["early_delays"], inputs, outputs, slew, load,
+                                                     "early_delays"), cell["delays"])
     cell["constraints"] = check_constraints(c, data["constraints"], kind, cell["clock"], inputs, constraint)
     cell["power"] = check_power(c, data["power"], inputs, outputs, slew, load)
     cell["leakage"] = [{"when": c.text(c.get(entry, "when", f"leakage[{k}]"), f"leakage[{k}].when"),
@@ -401,10 +407,10 @@ def check_cell(data, source):
     return cell
 
 
-def check_delays(c, delays, inputs, outputs, slew, load):
+def check_delays(c, delays, inputs, outputs, slew, load, key="delays"):
     out = []
-    for k, arc in enumerate(c.entries(delays, "delays")):
-        where = f"delays[{k}]"
+    for k, arc in enumerate(c.entries(delays, key)):
+        where = f"{key}[{k}]"
         entry = {key: c.get(arc, key, where) for key in ("pin", "related_pin", "timing_type", "timing_sense")}
         if entry["pin"] not in outputs:
             c.fail(f"{where}.pin", f"{entry['pin']!r} is not an output")
@@ -418,6 +424,22 @@ def check_delays(c, delays, inputs, outputs, slew, load):
             entry[name] = c.matrix(c.get(arc, name, where), len(slew), len(load), f"{where}.{name}", "slew", "load")
         out.append(entry)
     return out
+
+
+def check_early(c, early, delays):
+    """EARLY arcs, each matching an arc of DELAYS and no larger than it at any point."""
+    if len(early) != len(delays):
+        c.fail("early_delays", f"{len(early)} arcs, the delays have {len(delays)}")
+    for k, (arc, main) in enumerate(zip(early, delays)):
+        if (arc["pin"], arc["related_pin"]) != (main["pin"], main["related_pin"]):
+            c.fail(f"early_delays[{k}]", f"{arc['related_pin']} to {arc['pin']} where the delays have "
+                                         f"{main['related_pin']} to {main['pin']}")
+        for name in DELAY_TABLES:
+            for i, (row, top) in enumerate(zip(arc[name], main[name])):
+                for j, (v, limit) in enumerate(zip(row, top)):
+                    if v > limit:
+                        c.fail(f"early_delays[{k}].{name}[{i}][{j}]", f"{v} is above the delay table's {limit}")
+    return early
 
 
 def check_constraints(c, constraints, kind, clock, inputs, index):
@@ -669,16 +691,17 @@ def shown_path(path):
     return path if rel.startswith("..") else rel
 
 
-def write_library(corner, cells, name=None, limits=LIMITS, command=None):
+def write_library(corner, cells, name=None, limits=LIMITS, command=None, early=False):
     """The Liberty text of one corner. `cells` holds characterisation file paths or data already
-    read; `name` defaults to the stem of the corner's Liberty in the locked table."""
+    read; `name` defaults to the stem of the corner's Liberty in the locked table. With `early`,
+    the delays and transitions are the early ones, for hold analysis."""
     row = corner_row(corner, limits)
     checked = []
     for k, cell in enumerate(cells):
         if isinstance(cell, dict):
-            cell = check_cell(cell, cell.get("source", f"cell {cell.get('cell', k)}"))
+            cell = check_cell(cell, cell.get("source", f"cell {cell.get('cell', k)}"), early)
         else:
-            cell = load_cell(os.fspath(cell))
+            cell = load_cell(os.fspath(cell), early)
         if cell["corner"] != corner:
             raise LibertyError(f"{cell['source']}: corner: {cell['corner']!r}, the library is {corner!r}")
         checked.append(cell)
@@ -691,6 +714,14 @@ def write_library(corner, cells, name=None, limits=LIMITS, command=None):
     name = name or os.path.splitext(os.path.basename(row["lib"][0]))[0]
     sources = ", ".join(shown_path(cell["source"]) for cell in checked)
     lines = [f"/* Generated by persistcells/liberty.py from {sources}; do not edit."]
+    if early:
+        recent = {cell["recent_ns"] for cell in checked}
+        if len(recent) > 1:
+            raise LibertyError(f"corner {corner}: the cells were written {sorted(recent)} ns before their edges")
+        lines += ["   For hold analysis (OpenSTA: read_liberty -min): each delay and transition is the least",
+                  "   of the corner's other library's and that of the cell written",
+                  f"   {recent.pop():g} ns before its edge, or once the write's outputs are at their rails where",
+                  "   that takes longer."]
     if command:
         lines.append(f"   Command: {command}")
     lines += [f"   Remake: {REMAKE} */", ""]
@@ -700,12 +731,12 @@ def write_library(corner, cells, name=None, limits=LIMITS, command=None):
     return "\n".join(lines + ["}", ""])
 
 
-def write_file(corner, paths, out, limits=LIMITS):
+def write_file(corner, paths, out, limits=LIMITS, early=False):
     """Write the library; the file appears only when the whole text was made."""
     name = os.path.splitext(os.path.basename(out))[0]
-    command = " ".join(["python -m persistcells.liberty", "--corner", corner, "--out", shown_path(out),
-                        *(shown_path(p) for p in paths)])
-    text = write_library(corner, paths, name, limits, command)
+    command = " ".join(["python -m persistcells.liberty", "--corner", corner, *(["--early"] if early else []),
+                        "--out", shown_path(out), *(shown_path(p) for p in paths)])
+    text = write_library(corner, paths, name, limits, command, early)
     write_whole(out, text)
     return text
 
@@ -716,10 +747,11 @@ def main(argv=None):
     ap.add_argument("--corner", required=True, help="corner name of the locked table: tt, ss, ff")
     ap.add_argument("--out", required=True, help="Liberty file; its stem is the library name")
     ap.add_argument("--limits", default=LIMITS, help="the locked table with the [[corner]] rows")
+    ap.add_argument("--early", action="store_true", help="the early delays: the hold-analysis library")
     ap.add_argument("cells", nargs="+", help="characterisation JSON, one per cell")
     args = ap.parse_args(argv)
     try:
-        write_file(args.corner, args.cells, args.out, args.limits)
+        write_file(args.corner, args.cells, args.out, args.limits, args.early)
     except (LibertyError, OSError) as e:
         print(f"persistcells.liberty: error: {e}", file=sys.stderr)
         return 1

@@ -35,6 +35,7 @@ from persistcells import benches, ngspice, template, wiring
 from persistcells.benches import BenchError, power, qcrit, toggle
 from persistcells.characterise import cell as cells
 from persistcells.characterise import constraints, events, flop, judge, kinds, leakage
+from persistcells.characterise.history import coarse, fine
 from persistcells.characterise import deck as decks
 from persistcells.characterise.__main__ import MAY_FAIL, capacitances, grids
 from persistcells.characterise.runner import Batches
@@ -49,9 +50,6 @@ AFTER = 0.5e-9                # the after-write screen's time after the capturin
 KIT = "sg13g2_dfrbp_1"
 STAGES = ("toggle", "after", "qcrit", "power", "char", "history")
 HISTORIES = (2e-9, 200e-9, 1e-6, 100e-6)   # the first is the characteriser's own
-STEP_SHARE = 2000            # a history trial's step cap is its history over this, or tmax() ...
-FINE_STEP = 10e-12           # ... but for corners this far apart
-FINE_BEFORE, FINE_AFTER = 2e-9, 4e-9    # around its measured edge
 
 
 class SizingError(RuntimeError):
@@ -225,19 +223,6 @@ def characterised(name: str, corner: ngspice.Corner, folder: Path) -> dict[str, 
 
 def history_label(history: float) -> str:
     return f"{history * 1e9:g}ns" if history < 1e-6 else f"{history * 1e6:g}us"
-
-
-def coarse(history: float, slew: float) -> float:
-    """The step cap of a trial after HISTORY: tmax() or the history over STEP_SHARE."""
-    return max(events.tmax(slew), history / STEP_SHARE)
-
-
-def fine(trial):
-    """TRIAL with corners every FINE_STEP from FINE_BEFORE before its measured edge to
-    FINE_AFTER after it, so that its edge steps as finely at every history."""
-    edge = trial.marks["start"]
-    trial.waves["MARK"] = decks.marks(edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)
-    return trial
 
 
 def relative(trial, cell: cells.Cell, new: int, vdd: float):

@@ -335,3 +335,69 @@ def test_yosys_and_opensta_read_it_without_a_warning(tmp_path):
     assert sta.returncode == 0, log
     assert not [l for l in log.splitlines() if "warning" in l.lower() or "error" in l.lower()], log
     assert log.splitlines()[-1].strip() == "2", log
+
+
+# the hold-analysis library
+
+def early_case(tmp_path, scale=0.8, recent=2.0, name="early.json"):
+    data = case(LATCH)
+    data["early_delays"] = json.loads(json.dumps(data["delays"]))
+    for arc in data["early_delays"]:
+        for table in liberty.DELAY_TABLES:
+            arc[table] = [[v * scale for v in row] for row in arc[table]]
+    data["history"] = {"recent_ns": recent}
+    return write_json(tmp_path, data, name)
+
+
+def test_early_library_takes_the_early_delays_and_keeps_the_rest(tmp_path):
+    path = early_case(tmp_path)
+    main = liberty.parse(liberty.write_library("tt", [path]), "main")
+    early = liberty.parse(liberty.write_library("tt", [path], early=True), "early")
+    text = liberty.write_library("tt", [path], early=True)
+    assert "read_liberty -min" in text and "2 ns before its edge" in text
+    for name, scale in (("cell_rise", 0.8), ("fall_transition", 0.8), ("rise_constraint", 1.0)):
+        first = liberty.first_table(early.child("cell", "hx_dlxp_1"), name, lambda t: True)
+        base = liberty.first_table(main.child("cell", "hx_dlxp_1"), name, lambda t: True)
+        assert flat(liberty.table(first)[2]) == pytest.approx([v * scale for v in flat(liberty.table(base)[2])], rel=1e-5)
+
+
+def test_early_delay_above_the_table_is_refused(tmp_path):
+    path = early_case(tmp_path, scale=1.0)
+    assert liberty.write_library("tt", [path], early=True)
+    data = json.loads(Path(path).read_text())
+    data["early_delays"][1]["cell_fall"][2][3] *= 1.0001
+    with pytest.raises(liberty.LibertyError, match=r"early_delays\[1\].cell_fall\[2\]\[3\]: .* is above the delay table's"):
+        liberty.write_library("tt", [write_json(tmp_path, data, "above.json")], early=True)
+
+
+def test_early_library_without_early_delays_or_history_is_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="latch.json: early_delays: missing"):
+        liberty.write_library("tt", [str(LATCH)], early=True)
+    data = json.loads(Path(early_case(tmp_path)).read_text())
+    data["history"] = {"recent_ns": "2 ns"}
+    with pytest.raises(liberty.LibertyError, match="history.recent_ns: '2 ns' is not a number"):
+        liberty.write_library("tt", [write_json(tmp_path, data, "garbled.json")], early=True)
+    data["early_delays"].pop()
+    data["history"] = {"recent_ns": 2.0}
+    with pytest.raises(liberty.LibertyError, match="early_delays: 3 arcs, the delays have 4"):
+        liberty.write_library("tt", [write_json(tmp_path, data, "short.json")], early=True)
+
+
+def test_early_library_of_cells_written_at_other_times_is_refused(tmp_path):
+    flop = json.loads(FLOP.read_text())
+    flop["early_delays"] = flop["delays"]
+    flop["history"] = {"recent_ns": 3.0}
+    with pytest.raises(liberty.LibertyError, match=r"written \[2.0, 3.0\] ns before"):
+        liberty.write_library("tt", [early_case(tmp_path), write_json(tmp_path, flop, "flop.json")], early=True)
+
+
+def test_opensta_reads_the_early_library_without_a_warning(tmp_path):
+    out = tmp_path / f"{TYP}_min.lib"
+    liberty.write_file("tt", [early_case(tmp_path)], str(out), early=True)
+    assert f"library ({TYP}_min)" in out.read_text()
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty -min {out}\nputs [llength [get_lib_cells {TYP}_min/*]]\nexit\n")
+    sta = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    log = sta.stdout + sta.stderr
+    assert sta.returncode == 0 and log.splitlines()[-1].strip() == "1", log
+    assert not [line for line in log.splitlines() if "warning" in line.lower() or "error" in line.lower()], log

@@ -1,9 +1,11 @@
 """The committed Liberty files against cells written a few nanoseconds before their edges, as in
 normal use, with decks written apart from the characteriser (tests/cases/recent_write/) on the
 extracted netlists that `make` leaves. A hold check must not pass a path that fails: the hold
-must keep the value written shortly before the closing edge, and the Liberty's delays must be
-no slower than such a cell."""
+must keep the value written shortly before the closing edge, and the hold-analysis Liberty
+(*_min.lib) must be no slower than such a cell. OpenSTA must take its delays for hold paths."""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,6 +18,7 @@ LIBS = {"tt": "persistcells_typ_1p20V_25C", "ss": "persistcells_slow_1p08V_125C"
         "ff": "persistcells_fast_1p32V_m40C"}
 RAMP = 31e-12        # an 18.6 ps slew from 20% to 80%
 PREP = 50e-12        # the set-up edges' ramps in latch_gate_delay.sp and flop_delay.sp
+RECENT = 2e-9        # the characteriser's most recent write, to the start of the edge's ramp
 
 
 def lib_table(corner, cell, pin, related, timing_type, kind, early=False):
@@ -75,13 +78,23 @@ def latch_hold(tmp_path, corner, new, write, hold):
     return outputs_held and nodes_held, got
 
 
-# the fault: the latch's hold and delays held only for a settled latch
+# the fault: the latch's hold held only for a settled latch
 
 @pytest.mark.parametrize("new, kind", [(1, "rise_constraint"), (0, "fall_constraint")])
 def test_latch_hold_keeps_a_value_written_5_ns_before_gate_falls(tmp_path, new, kind):
     hold = first_point("ss", "hx_dlxp_1", "D", "GATE", "hold_falling", kind)
     kept, got = latch_hold(tmp_path, "ss", new, 5e-9, hold)
     assert kept, f"D {'rising' if new else 'falling'} {hold * 1e12:.2f} ps after GATE falls: {got}"
+
+
+@pytest.mark.parametrize("new, kind", [(1, "rise_constraint"), (0, "fall_constraint")])
+def test_latch_hold_at_the_recent_write_works_and_30_percent_short_is_disturbed(tmp_path, new, kind):
+    # the characteriser's history runs from the write to the start of GATE's falling ramp
+    hold = first_point("ss", "hx_dlxp_1", "D", "GATE", "hold_falling", kind)
+    write = RECENT + RAMP / 2
+    assert latch_hold(tmp_path / "at", "ss", new, write, hold)[0]
+    short = hold - max(0.3 * abs(hold), 5e-12)
+    assert not latch_hold(tmp_path / "short", "ss", new, write, short)[0]
 
 
 def gate_to_qn(tmp_path, corner, write, gate_fall, d_rise, gate_rise):
@@ -97,7 +110,61 @@ def gate_to_qn(tmp_path, corner, write, gate_fall, d_rise, gate_rise):
     return got["gate_qn"]
 
 
-def test_latch_gate_to_qn_written_3_5_ns_before_is_no_faster_than_the_liberty(tmp_path):
-    bound = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall")
+def test_latch_gate_to_qn_written_3_5_ns_before_is_no_faster_than_the_hold_liberty(tmp_path):
+    bound = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall", early=True)
     delay = gate_to_qn(tmp_path, "ss", 2e-9, 3e-9, 3.5e-9, 5.5e-9)
-    assert delay >= bound, f"{delay * 1e12:.1f} ps against the Liberty's {bound * 1e12:.1f} ps"
+    assert delay >= bound, f"{delay * 1e12:.1f} ps against the hold-analysis Liberty's {bound * 1e12:.1f} ps"
+
+
+def test_latch_early_delay_against_own_deck(tmp_path):
+    # the characteriser's early GATE arc: GATE falls a quarter of the history after the write, D
+    # moves halfway, GATE's ramp starts RECENT after the write
+    early = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall", early=True)
+    settled = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall")
+    assert early < 0.9 * settled
+    write = 2e-9
+    delay = gate_to_qn(tmp_path, "ss", write, write + RECENT / 4, write + RECENT / 2, write + RECENT + RAMP / 2)
+    assert early == pytest.approx(delay, rel=0.01)
+
+
+def test_flop_clk_to_qn_with_its_slave_written_4_ns_before_is_no_faster_than_the_hold_liberty(tmp_path):
+    bound = first_point("ff", "hx_dfxp_1", "Q_N", "CLK", "rising_edge", "cell_fall", early=True)
+    edge_at, clk_fall, d_rise = 8e-9, 6e-9, 6e-9
+    got = simulate(tmp_path, "flop_delay.sp", "ff", "hx_dfxp_1",
+                   clk_fall_0=edge(clk_fall, PREP)[0], clk_fall_1=edge(clk_fall, PREP)[1],
+                   d_rise_0=edge(d_rise, PREP)[0], d_rise_1=edge(d_rise, PREP)[1],
+                   edge_0=edge(edge_at)[0], edge_1=edge(edge_at)[1], clk_fall=f"{clk_fall:.4g}",
+                   d_rise=f"{d_rise:.4g}", edge=f"{edge_at:.4g}", after=f"{edge_at - 0.5e-9:.6g}",
+                   stop="14n", end="13.999n")
+    assert got["q_end"] > 0.9 * 1.32
+    assert got["clk_qn"] >= bound, (f"{got['clk_qn'] * 1e12:.1f} ps against the hold-analysis Liberty's "
+                                    f"{bound * 1e12:.1f} ps")
+
+
+# OpenSTA reads the hold-analysis Liberty as the README says
+
+def test_opensta_takes_the_min_liberty_for_hold_paths(tmp_path):
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta is not on PATH")
+    (tmp_path / "two.v").write_text(
+        "module two (clk, d, q);\n  input clk, d;\n  output q;\n  wire mid, mid_n, q_n;\n"
+        "  hx_dfxp_1 first (.D(d), .CLK(clk), .Q(mid), .Q_N(mid_n));\n"
+        "  hx_dfxp_1 second (.D(mid), .CLK(clk), .Q(q), .Q_N(q_n));\nendmodule\n")
+    arrivals = {}
+    for name, libs in (("one", f"read_liberty {REPO / 'lib' / LIBS['ss']}.lib"),
+                       ("both", f"read_liberty -max {REPO / 'lib' / LIBS['ss']}.lib\n"
+                                f"read_liberty -min {REPO / 'lib' / LIBS['ss']}_min.lib")):
+        script = tmp_path / f"{name}.tcl"
+        script.write_text(f"{libs}\nread_verilog {tmp_path / 'two.v'}\nlink_design two\n"
+                          "create_clock -name clk -period 10 [get_ports clk]\n"
+                          "set_input_delay 0 -clock clk [get_ports d]\n"
+                          "report_checks -path_delay min -from [get_pins first/CLK] -digits 4\nexit\n")
+        run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+        log = run.stdout + run.stderr
+        assert run.returncode == 0, log
+        assert not [line for line in log.splitlines() if "warning" in line.lower() or "error" in line.lower()], log
+        rows = [line.split() for line in log.splitlines() if line.strip().endswith("first/Q (hx_dfxp_1)")]
+        assert len(rows) == 1, log
+        arrivals[name] = float(rows[0][0])
+    assert arrivals["both"] < 0.95 * arrivals["one"], arrivals

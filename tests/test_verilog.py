@@ -172,3 +172,48 @@ def test_cli_fails_with_message_and_writes_nothing(tmp_path, lib, capsys):
     assert verilog.main([*args, "--function", str(FLOP_FUNCTION)]) == 1
     assert "no ff group" in capsys.readouterr().err and not out.exists()
     assert verilog.main([*args, "--function", str(LATCH_FUNCTION)]) == 0 and out.exists()
+
+
+# min:typ:max from the hold-analysis Liberty
+
+def early_lib(folder, scale):
+    """The typical hold-analysis Liberty of the two cases with every delay times SCALE."""
+    paths = []
+    for source in (LATCH_JSON, FLOP_JSON):
+        data = json.loads(source.read_text())
+        data["early_delays"] = [{**arc, **{t: [[v * scale for v in row] for row in arc[t]]
+                                           for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
+                                for arc in data["delays"]]
+        data["history"] = {"recent_ns": 2.0}
+        path = folder / source.name
+        path.write_text(json.dumps(data))
+        paths.append(str(path))
+    out = folder / f"{TYP}_min.lib"
+    liberty.write_file("tt", paths, str(out), early=True)
+    return out
+
+
+def test_delays_are_min_typ_max_with_the_least_from_the_hold_liberty(tmp_path, lib):
+    least = early_lib(tmp_path, 0.5)
+    out = tmp_path / "hx_dfxp_1.v"
+    text = verilog.write_model("hx_dfxp_1", str(FLOP_FUNCTION), str(lib), str(out), str(least))
+    data = json.loads(FLOP_JSON.read_text())
+    i, j = at_point(data)
+    q = next(a for a in data["delays"] if a["pin"] == "Q")
+    rise, fall = q["cell_rise"][i][j], q["cell_fall"][i][j]
+    assert specify(text)[0] == (f"(posedge CLK => (Q +: D)) = ({rise / 2:.3f}:{rise:.3f}:{rise:.3f}, "
+                                f"{fall / 2:.3f}:{fall:.3f}:{fall:.3f});")
+    assert f"// Delays are min:typ:max, the least from {least}." in text.splitlines()
+    assert "--min-liberty" in text.splitlines()[1]
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "a.out"), str(out)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+
+
+def test_hold_liberty_slower_than_the_typical_fails(tmp_path):
+    # given in swapped roles, the typical file is the faster one
+    (tmp_path / "fast").mkdir()
+    (tmp_path / "slow").mkdir()
+    fast, slow = early_lib(tmp_path / "fast", 0.5), early_lib(tmp_path / "slow", 1.0)
+    with pytest.raises(verilog.VerilogError, match=r"D to Q: .* ns is above the typical Liberty's"):
+        verilog.model_text("hx_dlxp_1", str(LATCH_FUNCTION), str(fast), None, str(slow))

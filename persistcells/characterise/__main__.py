@@ -12,7 +12,7 @@ from pathlib import Path
 
 from persistcells import liberty, ngspice
 from persistcells.characterise import cell as cells
-from persistcells.characterise import constraints, delays, energy, events, kinds, leakage
+from persistcells.characterise import constraints, delays, energy, events, history, kinds, leakage
 from persistcells.characterise.runner import Batches
 from persistcells.characterise.search import SearchError
 from persistcells.characterise.judge import JudgeError
@@ -61,20 +61,36 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
             waves, start, _ = stimuli.output_event(cell, kind, new, slews[0])
             tails[(kind, new)] = energy.tail_trial(f"l{kind}{new}", waves, start)
     trials += list(tails.values())
+    # the same arcs written a long time before their edges
+    trials += history.sweep_trials(cell, slews, loads, vdd) + history.pause_trials(cell, slews, loads, vdd)
     by_key = {t.key: t for t in trials}
     values = batches.run(trials, "tables")
+    # ... and a short time, once the write's outputs are at their rails
+    recent = history.early_histories(cell, values, by_key, loads)
+    values |= batches.run(history.early_trials(cell, slews, loads, vdd, recent), "early")
 
     refs = stimuli.references(cell, cslews, values)
     tables = stimuli.constraint_tables(cell, cslews, refs, vdd)
     constraints.solve(tables, batches, "constraints", MAY_FAIL)
+    hold_checks = history.check_holds(tables, batches, stimuli.HOLD_CHECKS)
     by_name = {t.name: [[v * 1e9 for v in row] for row in t.values()] for t in tables}
+    arcs = delays.tables(cell, slews, loads, values)
+    early = history.early_delays(cell, arcs, values)
 
     result = {
         "cell": cell.name, "corner": corner.name, "kind": cell.kind, "area": cell.area,
         "clock": cell.clock, "data": cell.data, "outputs": dict(cell.outputs),
         "index": {"slew": [s * 1e9 for s in slews], "load": [c * 1e12 for c in loads],
                   "constraint": [s * 1e9 for s in cslews]},
-        "delays": delays.tables(cell, slews, loads, values),
+        "delays": arcs,
+        "early_delays": early,
+        "history": {"recent_ns": events.RECENT * 1e9, "early_ns": [h * 1e9 for h in recent],
+                    "pause_us": events.PAUSE * 1e6,
+                    "flop_d_set_ns": [d * 1e9 for d in events.FLOP_D_SET] if cell.kind == "flop" else [],
+                    "sweep": history.sweep(cell, early, values),
+                    "pause": history.pause(cell, arcs, slews, loads, values),
+                    "late": history.late(cell, arcs, slews, loads, values),
+                    "hold_checks": hold_checks},
         "constraints": stimuli.constraint_json(cell, by_name),
         "power": output_power(cell, slews, loads, values, by_key, vdd)
                  + pin_power(cell, slews, values, by_key, vdd),
@@ -180,10 +196,12 @@ def main(argv=None) -> int:
         folder = Path(args.runs or REPO / "build" / "char" / "runs" / corner.name / cell.name)
         result = characterise(cell, corner, folder, args.processes)
     except (cells.CellError, ngspice.NgspiceError, liberty.LibertyError, SearchError, JudgeError,
-            leakage.LeakageError, CharacteriseError, ValueError, KeyError) as err:
+            leakage.LeakageError, history.HistoryError, CharacteriseError, ValueError,
+            KeyError) as err:
         print(f"characterise: error: {err}", file=sys.stderr)
         return 1
-    rows = result["delays"] + result["constraints"] + result["power"] + result["leakage"]
+    rows = result["delays"] + result["early_delays"] + result["constraints"] + result["power"]
+    rows += result["leakage"]
     rows += [{"pin": pin, **caps} for pin, caps in result["inputs"].items()]
     for row in rows:
         for v in row.values():

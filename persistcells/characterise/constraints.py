@@ -27,6 +27,7 @@ class Table:
     make: object
     verdict: object
     floor: object = None       # floor(i, j) -> least value, or None
+    later: object = None       # later(i, j, value, key, history) -> Trial, the write HISTORY before
     searches: dict = field(default_factory=dict)
 
     def ready(self) -> list[tuple[int, int, Search]]:
@@ -80,7 +81,8 @@ def solve(tables: list[Table], batches, title: str, may_fail: tuple[str, ...] = 
         for n, (search, value) in enumerate(asks):
             table, i, j = owner[id(search)]
             trial = table.make(i, j, value, f"c{n}")
-            trial.marks.update(row=i, column=j)
+            trial.marks.setdefault("row", i)
+            trial.marks.setdefault("column", j)
             trials.append(trial)
         values = batches.run(trials, title, may_fail)
         return [owner[id(s)][0].verdict(t, values[t.key]) for (s, _), t in zip(asks, trials)]

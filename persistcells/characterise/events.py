@@ -9,6 +9,13 @@ from persistcells.characterise.deck import Trial
 
 PREP_SLEW = 0.05e-9  # edges that only set up a state
 PREP_GAP = 2e-9      # between such edges, as signoff's arcs decks space them
+
+# time from the write of a stored value to the start of the edge that closes on it or overwrites
+# it: the degraded levels creep for microseconds after a write, so the time matters
+RECENT = 2e-9                     # the most recent write that hold and the early delays cover
+LATER = (5e-9, 20e-9, 200e-9)     # later writes at which every hold is checked
+PAUSE = 100e-6                    # D held this long before a flop's edge: its slowest delays
+FLOP_D_SET = (1e-9, 0.5e-9)       # D set this long before the edge of a flop written RECENT before
 SETTLE_FIXED = 3e-9  # after the last edge, before the output has surely switched ...
 SETTLE_PER_F = 60e3  # ... plus this many seconds per farad of load
 

@@ -10,9 +10,10 @@ from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, output_measures,
+                                              LATER, RECENT, crossing_measures, output_measures,
                                               state_measures, tmax, write_charges)
 
+HOLD_CHECKS = LATER                # later writes at which every hold is tried
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
 PULSE_FIRST_WIDTH = 2e-9
@@ -30,11 +31,26 @@ def prepared(cell: Cell, old: int, clock_low: bool):
     return clk, d, start
 
 
-def output_event(cell: Cell, kind: str, new: int, slew: float, history: float = PREP_GAP):
+def output_event(cell: Cell, kind: str, new: int, slew: float, history: float = PREP_GAP,
+                 slave: float | None = None):
     """Waves, edge start and state after a write of NEW: CLK rises on a flop that holds the
-    other value, with D = NEW set HISTORY before, while the master was transparent (kind "c")."""
+    other value, with D = NEW set HISTORY before, while the master was transparent (kind "c").
+    The slave holds the other value as the operating point leaves it, or, given SLAVE, from a
+    capture SLAVE before the edge starts on a flop that held NEW; CLK then falls halfway."""
     if kind != "c":
         raise ValueError(f"a flop has no write of kind {kind}")
+    if slave is not None:
+        if history > slave / 2:
+            raise ValueError(f"D set {history:.3g} s before the edge comes before the master opens")
+        clk, d = Wave(0), Wave(new)
+        clk.edge(PREP_GAP, PREP_SLEW).edge(2 * PREP_GAP, PREP_SLEW)
+        d.edge(3 * PREP_GAP, PREP_SLEW)
+        written = 4 * PREP_GAP
+        start = written + slave
+        clk.edge(written, PREP_SLEW).edge(written + slave / 2, PREP_SLEW)
+        d.edge(start - history, PREP_SLEW)
+        clk.edge(start + decks.ramp(slew) / 2, slew)
+        return {cell.data: d, cell.clock: clk}, start, {cell.data: new, cell.clock: 1, "stored": new}
     clk, d, start = prepared(cell, 1 - new, clock_low=True)
     d.edge(start, PREP_SLEW)
     start += history
@@ -93,10 +109,10 @@ def setup_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, se
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, hold: float,
-               vdd: float) -> Trial:
+               vdd: float, history: float = RECENT) -> Trial:
     """D moves to NEW HOLD after CLK rises (50% to 50%) on a flop holding NEW: CLK must still
-    capture the other value, which D held before, so the outputs switch."""
-    trial = d_against_clock(cell, key, d_slew, c_slew, new, new, hold)
+    capture the other value, which D held from HISTORY before, so the outputs switch."""
+    trial = d_against_clock(cell, key, d_slew, c_slew, new, new, hold, history - PREP_GAP)
     trial.measures += crossing_measures(cell, key, 1 - new, trial.marks["edge_start"], vdd)
     return trial
 
@@ -145,7 +161,9 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
             f"hold_{edge}", slews, slews, HOLD_FIRST,
             make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
             verdict=lambda t, values, new=new: judge.captured(
-                cell, values, 1 - new, t.marks["start"], refs[("c", t.marks["column"], 1 - new)], vdd)))
+                cell, values, 1 - new, t.marks["start"], refs[("c", t.marks["column"], 1 - new)], vdd),
+            later=lambda i, j, v, key, history, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd,
+                                                                    history)))
     for level, high in (("high", True), ("low", False)):
         for new in (1, 0):
             tables.append(constraints.Table(

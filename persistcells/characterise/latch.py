@@ -6,8 +6,8 @@ from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
 from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              crossing_measures, glitch_measures, output_measures,
-                                              state_measures, tmax, write_charges)
+                                              LATER, RECENT, crossing_measures, glitch_measures,
+                                              output_measures, state_measures, tmax, write_charges)
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
@@ -25,22 +25,37 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
 
 
 # constraints: the cell is judged by its final logical state, long after the last edge
+HOLD_CHECKS = (*LATER, None)       # later writes, and settled, at which every hold is tried
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
 PULSE_FIRST_WIDTH = 2e-9
 
 
 def d_against_gate(cell: Cell, key: str, d_slew: float, g_slew: float, new: int,
-                   d_after_gate: float) -> Trial:
-    """GATE falls, and D moves to NEW D_AFTER_GATE later (50% to 50%; negative: earlier)."""
+                   d_after_gate: float, history: float | None = None) -> Trial:
+    """GATE falls, and D moves to NEW D_AFTER_GATE later (50% to 50%; negative: earlier). The
+    latch holds the other value, settled from the operating point, or, given HISTORY, written
+    by GATE rising (with D at that value) HISTORY before GATE's falling ramp starts."""
     half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
-    t_g = T0 + max(half_g, half_d - d_after_gate)
+    if history is None:
+        d, gate = Wave(1 - new), Wave(1)
+        written = T0
+        t_g = T0 + max(half_g, half_d - d_after_gate)
+    else:
+        d, gate = Wave(new), Wave(1)
+        gate.edge(PREP_GAP, PREP_SLEW)
+        d.edge(2 * PREP_GAP, PREP_SLEW)
+        # room for a D edge that comes before the write
+        written = 3 * PREP_GAP + max(0.0, half_d - d_after_gate - history - half_g)
+        gate.edge(written, PREP_SLEW)
+        t_g = written + history + half_g
     t_d = t_g + d_after_gate
-    d, gate = Wave(1 - new).edge(t_d, d_slew), Wave(1).edge(t_g, g_slew)
+    d.edge(t_d, d_slew)
+    gate.edge(t_g, g_slew)
     tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
     trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
     trial.measures = state_measures(cell, key, tstop)
-    trial.marks.update(start=t_d, edge_start=t_d - half_d, stop=tstop)
+    trial.marks.update(start=t_d, edge_start=t_d - half_d, stop=tstop, written=written)
     return trial
 
 
@@ -53,10 +68,13 @@ def setup_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, se
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, hold: float,
-               vdd: float) -> Trial:
-    """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the old value."""
-    trial = d_against_gate(cell, key, d_slew, g_slew, new, hold)
-    trial.measures += glitch_measures(cell, key, 1 - new, T0, trial.marks["stop"])
+               vdd: float, history: float | None = RECENT) -> Trial:
+    """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the old value,
+    written HISTORY before GATE's ramp starts (None: settled). The outputs are watched from
+    RECENT / 2 after the write, once the write's own edges are over."""
+    trial = d_against_gate(cell, key, d_slew, g_slew, new, hold, history)
+    watched = T0 if history is None else trial.marks["written"] + RECENT / 2
+    trial.measures += glitch_measures(cell, key, 1 - new, watched, trial.marks["stop"])
     return trial
 
 
@@ -105,7 +123,9 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
         tables.append(constraints.Table(
             f"hold_{edge}", slews, slews, HOLD_FIRST,
             make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd)))
+            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd),
+            later=lambda i, j, v, key, history, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd,
+                                                                    history)))
     for new in (1, 0):
         tables.append(constraints.Table(
             f"pulse_{new}", [slews[0]], slews, (0.0, PULSE_FIRST_WIDTH),
@@ -176,9 +196,22 @@ def pin_event(cell: Cell, event: tuple, slew: float):
     return {cell.data: d, cell.clock: gate}, start, after
 
 
-def output_event(cell: Cell, kind: str, new: int, slew: float):
+def output_event(cell: Cell, kind: str, new: int, slew: float, history: float | None = None):
     """Waves, edge start and state after a write of NEW: kind "d" (D while transparent) or
-    "g" (GATE rising on the other value)."""
+    "g" (GATE rising on the other value). The old value is settled from the operating point, or,
+    given HISTORY, written by D with GATE high HISTORY before the edge starts; for kind "g" GATE
+    then falls a quarter of HISTORY after the write and D moves to NEW halfway."""
+    if history is not None:
+        d, gate = Wave(new), Wave(1)
+        d.edge(PREP_GAP, PREP_SLEW)
+        start = PREP_GAP + history
+        if kind == "d":
+            d.edge(start + decks.ramp(slew) / 2, slew)
+        else:
+            gate.edge(PREP_GAP + history / 4, PREP_SLEW)
+            d.edge(PREP_GAP + history / 2, PREP_SLEW)
+            gate.edge(start + decks.ramp(slew) / 2, slew)
+        return {cell.data: d, cell.clock: gate}, start, {cell.data: new, cell.clock: 1, "stored": new}
     if kind == "d":
         d = Wave(1 - new).edge(T0 + decks.ramp(slew) / 2, slew)
         return {cell.data: d, cell.clock: Wave(1)}, T0, {cell.data: new, cell.clock: 1, "stored": new}

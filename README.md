@@ -27,6 +27,27 @@ Magic, netgen and ngspice behind it; Python 3.11 with `venv`; GNU make; `setarch
 numpy, pytest). **The last line of `signoff run` is the verdict; only `SIGNOFF PASS` is signed
 off.** `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason.
 
+## Timing with the library
+
+Each corner has two Liberty files in `lib/`: `persistcells_CORNER.lib` for setup analysis and
+`persistcells_CORNER_min.lib` for hold analysis, where CORNER is `typ_1p20V_25C`,
+`slow_1p08V_125C` or `fast_1p32V_m40C`. They hold the same cells, pins, constraints, power and
+leakage and differ only in their delays and transitions. OpenSTA reads a corner as:
+
+    read_liberty -max lib/persistcells_slow_1p08V_125C.lib
+    read_liberty -min lib/persistcells_slow_1p08V_125C_min.lib
+
+A hardened section is overwritten faster, and disturbed more easily as it closes, when its value
+was written shortly before the edge. So the hold constraints hold for a stored value written
+2 ns or more before the closing edge, and each delay and transition of the `_min` file is the
+least over a cell written 2 ns before its edge (or once the write's outputs are at their rails,
+where that takes longer), the settled cell and, for a flop, D held 100 us before the edge
+("Characterisation"). A tool that reads one file per corner takes the first for both analyses,
+and in its hold analysis a recently written cell is then up to 30% faster than the file says. A value
+written less than 2 ns before the closing edge needs more hold than the files give, and the
+setup-analysis file is faster than a flop after a pause (signoff/pending
+project:liberty:hold-within-2ns and project:liberty:timing-after-a-pause).
+
 ## Cells
 
 | cell | state | what |
@@ -131,15 +152,15 @@ the project's benches in signoff's environment, recorded under build/sizing/, an
 
 `make lib` characterises every drawn cell at the three locked corners from the netlist that
 `signoff extract` writes (`build/extracted/CELL.spice`), writes one JSON file per cell and corner
-under `build/char/`, and turns each corner's files into one Liberty file under `build/lib/`;
-`make verilog` writes each cell's Verilog model with a specify block read from the typical
-Liberty. The cell's `function.toml` gives its kind and pins, and `storage.toml` its storage
+under `build/char/`, and turns each corner's files into its two Liberty files under
+`build/lib/`; `make verilog` writes each cell's Verilog model with a specify block read from the
+typical Liberty, each delay as min:typ:max with the least from the typical `_min` file. The cell's `function.toml` gives its kind and pins, and `storage.toml` its storage
 nodes.
 
 | module | what |
 |---|---|
 | `persistcells/ngspice.py` | the one ngspice runner: a run folder per deck under `build/`, one thread a run, one run per core; a run fails on an ngspice error line, a failed or missing measure, or a garbled `name = value` line |
-| `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`) and sharing edge timing and measures (`events.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
+| `persistcells/characterise/` | stimuli of a latch (`latch.py`) and of a rising-edge flop (`flop.py`), picked by the kind in `function.toml` (`kinds.py`) and sharing edge timing and measures (`events.py`), delay tables (`delays.py`), constraint searches (`constraints.py`, `search.py`, `judge.py`), the time since a write (`history.py`), leakage (`leakage.py`), energy (`energy.py`), batches of trials (`runner.py`, `deck.py`) |
 | `persistcells/wiring.py` | wiring capacitance of the storage and clock nets from the extracted netlist, and the clock-to-Q delay of the schematic beside the extracted netlist at tt |
 | `persistcells/benches/` | command benches for signoff: `toggle.py` (divide-by-two rate beside the extracted sg13g2_dfrbp_1, strict and from the third counted edge, with the edge that failed), `clkcap.py` (CLK charge over its swing), `power.py` (supply power dividing by two at 500, 50 and 5 MHz beside the kit flop) and `qcrit.py` with `hits.py` (critical charge, "Critical charge" below); `qcrit_screen.py`, a study of that bench's 5 pC screen |
 | `persistcells/liberty.py` | Liberty reader (the kit's files) and writer |
@@ -180,12 +201,34 @@ signoff's arcs check makes it; it passes like a setup trial, with the other valu
 time. The pulse widths are those of a CLK high pulse that lets the slave take the master's new
 value, and of a CLK low pulse in which the master must take D before CLK rises again.
 
-The written nodes creep toward their rails for microseconds, so a criterion on levels never
-passes; the final logical state does. The first point of each table is bisected 8 steps from a
+A latch's hold trial writes the value it must keep by GATE rising, with D at that value, 2 ns
+before GATE's falling ramp starts, on a latch that held the other value. A flop's hold trial has
+D at the value to capture from 2 ns before CLK's ramp. The written nodes creep toward their
+rails for microseconds, so a criterion on levels never passes; the final logical state does. The first point of each table is bisected 8 steps from a
 2 ns bracket, every other point 6 steps from a bracket around a finished neighbour's answer
 (0.05 ns plus a quarter of the slew step on either side), moved by its width where both ends
 land on one side. The reported value is the passing end. The pulse width is the wider of the
 pulses that write 1 and 0, and no narrower than its two edges.
+
+### Time since a write
+
+A section's degraded levels (n-half high, p-half low) creep toward their rails for microseconds
+after each write. A section written shortly before an edge is overwritten faster and is
+disturbed more easily while it closes than a settled one, and a flop whose D was held long
+before the edge is slower on some arcs. `persistcells/characterise/history.py` takes this into
+the Liberty files:
+
+| figure | history | Liberty |
+|---|---|---|
+| hold | searched with the kept value written 2 ns before the closing edge starts; every point then tried at its value with the value written 5, 20 and 200 ns before and, for the latch, settled from the operating point; a point where one fails is searched again from its value up and the larger answer kept | both files |
+| delays and transitions, table trials | the latch from its operating point (settled); the flop with its slave as the operating point leaves it and D set 2 ns before the edge | setup-analysis file |
+| the same, early trials | the latch's old value written by D 2 ns before the edge starts (for a GATE arc GATE falls 0.5 ns after the write and D moves 1 ns after it); the flop's slave written by CLK 2 ns before the edge starts, CLK falling 1 ns later and D set 1 ns and 0.5 ns before the edge; where the write's outputs come within 2% of their rails later than 2 ns after it, at that time | `_min` file: the least of the table trial, the early trials and the pause trial |
+| the same, pause trials (flop) | D set 100 us before the edge, the slave settled, steps of at most 50 ns and 10 ps steps from 2 ns before to 4 ns after the edge | `_min` file as above; each arc's worst excess over the setup-analysis file is listed (JSON `history.late`) |
+
+At the least slews and load every arc is also taken with the old value (the flop's slave) written
+5, 20 and 200 ns before the edge; a delay more than 0.5% below the `_min` file's fails the
+characterisation. The JSON's `history` holds these delays, the time of each early write, the
+tables after a pause and the outcome of every hold check.
 
 Leakage of each state (six for the latch, four holding and two transparent; eight for the flop,
 every D, CLK and stored value) comes from an operating point
@@ -358,6 +401,7 @@ sign-off figures of 2026-12-21; later runs may differ.
 | drawn checks of the variants | drc, abutment, lvs and lef pass for 22 of 24 cells, 1.5 min (cells/hx_dfxp_1/README.md, "Section variants") | `signoff run signoff/variants.toml --only drc,abutment,lvs,lef`, 2026-12-21 |
 | variant wiring | 47 s on 8 cores for 22 cells, five C-element flops with no clock-to-Q delay | `make variant-wiring`, 2026-12-21 |
 | arrangements of hx_dfxp_1_k2s15sg | no solution in any of 512 (either half of each section first, each part mirrored or not), 23 to 28 s each with six probes side by side; a probe script, not in the repository | `build` of layout/assemble.py called per arrangement, 2026-12-21 |
+| characterisation with the trials after a recent write and after a pause | hx_dlxp_1 905, 908 and 898 ngspice runs, 227 to 232 s; hx_dfxp_1 942, 945 and 944 runs, 348 to 365 s (tt, ss, ff); all six side by side on 8 cores | `make -j8 lib verilog`, 2026-12-22 |
 | characterisation of hx_dfxp_1, one corner | 622 (tt), 625 (ss), 614 (ff) ngspice runs in 300 to 311 processes; 159 to 169 s on 8 cores | `make lib`, 2026-12-21 |
 | hx_dfxp_1 divide-by-two against the extracted sg13g2_dfrbp_1 | 1.83 against 3.21 GHz (tt), 1.17 against 1.94 GHz (ss): 0.570 and 0.605, a miss of the row's 1.0; from the third counted edge on 2.12 and 1.28 GHz; the second counted edge fails first | `signoff run --only spec`, toggle_hx_dfxp_1, 2026-12-21 |
 | hx_dfxp_1 dividing by two against sg13g2_dfrbp_1, supply power | 146.7 against 30.03 uW at 500 MHz, 28.59 against 3.012 at 50 MHz, 6.112 against 0.3024 at 5 MHz (tt) | `signoff sim signoff/persistcells.toml power_hx_dfxp_1 --corner tt`, 2026-12-21 |

@@ -30,7 +30,7 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | R22 | cells/hx_dlxp_1/bench is superseded and its figures are stale | The bench, its decks and tests/test_latch_bench.py are removed; the latch README takes its hit figures from `qcrit_hx_dlxp_1` (`signoff run --only spec`, 2026-12-21), and doc/design_review.rst marks the one run it quotes as of the removed bench. | answered |
 | R23 | hard_fmax_ghz as first written hit the master where it opens, so the trial could not fail | `persistcells/benches/hard_fmax.py`, run by `qcrit_hx_dfxp_1`: the flop is clocked at the trial period with alternating data and each section is hit 0.1 ns after the edge that starts its own hold, the master after CLK rises, the slave after CLK falls (README, "Critical charge"). `tests/test_hard_fmax.py::test_master_is_hit_after_clk_rises_and_slave_after_it_falls` checks the times; `tests/test_qcrit_second_sim.py::test_hits_at_the_start_of_each_hold_flip_the_flop_at_the_slowest_rate`, with decks of its own at tt and 500 ns, flips the flop with m_p2 hit after CLK rises and s_n1 after CLK falls, and not with m_p2 hit after CLK falls. `signoff run` (2026-12-21): `hard_fmax_ghz` = 0 at tt, ss and ff, the slowest rate tried (0.002 GHz) failing. | answered; the figure is missed (signoff/pending project:stretch:hx_dfxp_1_hard_at_speed) |
 | R24 | a qcrit figure at the flop's own toggle period would read another bench's output | Dropped: `hard_fmax_ghz` bisects its own trial periods between 0.002 and 2 GHz, and the qcrit bench reads no file of another bench. | answered |
-| R25 | the Liberty's CLK to Q is taken 2 ns after a write, faster than the cell after a pause | doc/sizing.md, "Timing after a pause" (`make sizing-full`, 2026-12-21): CLK to Q with D set 2 ns, 200 ns, 1 us and 100 us before the edge, and setup with the master open that long before D moves, at tt and ss. On the committed flop CLK to Q falling is 534.4 ps 2 ns after a write and 574.0 ps after 100 us at ss (+7.4%, +5.2% after 200 ns), rising 604.1 to 625.3 ps; setup with D rising grows from 398 ps to 2828 ps at ss, because its reference is the CLK to Q of a D held as long, which is faster. | measured; step 5c takes the slowest into the Liberty |
+| R25 | the Liberty's CLK to Q is taken 2 ns after a write, faster than the cell after a pause | doc/sizing.md, "Timing after a pause" (`make sizing-full`, 2026-12-21): CLK to Q with D set 2 ns, 200 ns, 1 us and 100 us before the edge, and setup with the master open that long before D moves, at tt and ss. On the committed flop CLK to Q falling is 534.4 ps 2 ns after a write and 574.0 ps after 100 us at ss (+7.4%, +5.2% after 200 ns), rising 604.1 to 625.3 ps; setup with D rising grows from 398 ps to 2828 ps at ss, because its reference is the CLK to Q of a D held as long, which is faster. `make lib` now takes every CLK to Q point 100 us after D was set (`history.late`). | measured; the miss is listed (signoff/pending project:liberty:timing-after-a-pause) |
 | case 1 | a master hit, then a falling CLK, can corrupt the slave (doc/design_review.rst) | `qcrit_hx_dfxp_1` repeats each settled master hit (every node, both values, D equal and opposite, five charges) with CLK falling 0.25, 1 and 4 ns after the hit's start, and judges the slave from 1 ns after the edge. `signoff run` (2026-12-21): `edge_flips` = 0 at tt, ss and ff. | answered |
 | case 2 | the settled state saved only with D equal to the held value | Every state of `qcrit_*` is written with D equal and with D opposite during the hold, and every single, edge and pair hit runs from both; a flip in either counts. Right after a write the D level decides most: `signoff run` (2026-12-21, tt), m_p1 of hx_dfxp_1 hit 0.5 ns after a write of 0 flips at 45.9 fC with D at 1 and at 2936 fC with D at 0. | answered |
 | L1 | lclayout 0.0.18 gives a different layout on each run even with PYTHONHASHSEED fixed (sets of objects hashed by address) | `layout/run_lclayout.py` runs each try under `setarch -R`; three runs of hx_half gave equal geometry; tests/test_layout.py rebuilds parts, cell and LEF and compares them with build/. | answered |
@@ -49,3 +49,4 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | S5 | the third review found that the wiring costs more rate than any sizing lever wins back | The joins are the largest lever measured (the landed joins give 14% more rate at tt and 31% at ss than the same sizing joined between the rail bands), but pass devices and clock inverters twice as wide, widened in place on the extracted committed flop, raise its toggle ratio from 0.570 to 0.795 at tt and drawn in hx_dfxp_1_k4s15sgp20c2 from 0.485 to 0.570; no lever reaches the locked 1.0. | partly contradicts the review; the toggle row stays missed |
 | S6 | a qcrit hit run of some variants stops on a too small step | In the flops with wider strong devices or deeper stacks ngspice 45 stops a hit run with `Timestep too small` when it resumes at a check with steps of up to 10 ns; the same hit runs through with steps of up to 1 ns, or without the stops (probe decks cut from the failing deck and run directly with ngspice; not in the repository). The bench runs such a deck again with 1 ns steps and prints `retried_decks`; `tests/test_qcrit.py` checks the retry with a stand-in ngspice. The committed cells need none (`signoff run`, 2026-12-21: `retried_decks` = 0). | answered |
 | D1 | documents called the cells hard beyond the settled cases | The README and both cell READMEs limit hardness to settled cells at tt, ss (125 C) and ff, and name softness at lower temperature, clock-net hits and split power-up. | answered |
+| T1 | the Liberty's hold and delays held only for settled cells | Hold is searched with the value written 2 ns before, then tried at later writes; `_min` files bound recent writes and pauses (tests/test_recent_write.py). | answered; later writes listed |

@@ -142,9 +142,11 @@ project:layout:rail-bands). Joined between the bands (the row k2s10sg above), it
 
 ## Liberty
 
-`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-21 (`make -j8`, both
-cells at three corners side by side on 8 cores) this took 582, 585 and 574 ngspice runs.
-`signoff run --only arcs` then passed every arcs item of the flop at the three corners, the
+`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-22 (`make -j8`, both
+cells at three corners side by side on 8 cores) this took 942, 945 and 944 ngspice runs, 348
+to 365 s a corner, with the trials of the flop written shortly before its edge and after a
+pause.
+`signoff run` of that day then passed every arcs item of the flop at the three corners, the
 energies included: each event's energy is taken over its window of nanoseconds with the supply
 current at the window's end taken off (project README, "Characterisation"). At tt, 18.6 ps and
 1 fF, CLK's rise plus fall into Q is 204 fJ in the Liberty against signoff's 184.7 fJ.
@@ -183,6 +185,29 @@ Setup and hold are taken with the outputs switching (README, "Characterisation")
 is positive where the kit's is negative. D drives the master's pass devices directly, as in
 hx_dlxp_1, so it loads its driver with about 29 fF while CLK = 0. The split-gate buffers set
 the leakage.
+
+The hold is taken with D at the value to capture from 2 ns before CLK's ramp, the most recent
+write the Liberty covers (project README, "Timing with the library"). Every hold point was also
+tried with D set 5, 20 and 200 ns before; at ff one point (D rising at 2.507 ns, CLK at
+0.0186 ns) needed 2 ps more with D set 200 ns before, and takes that (`make lib`, 2026-12-22).
+
+The setup-analysis file's delays are those of the table trials. The hold-analysis files
+(`lib/persistcells_*_min.lib`) take the least of those, of the flop whose slave was written
+2 ns before the edge with D set 1 ns or 0.5 ns before it, and of the flop whose D was held
+100 us before the edge. At the Verilog point (0.0966 ns, 0.0234 pF), in ps (`make lib`,
+2026-12-22, build/char/CORNER/hx_dfxp_1.json):
+
+| arc | edge | tt | tt `_min` | tt after 100 us | ss | ss `_min` | ss after 100 us | ff | ff `_min` | ff after 100 us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CLK to Q | rise | 417.2 | 386.6 | 403.3 | 604.1 | 591.6 | 625.3 | 286.5 | 272.0 | 277.8 |
+| CLK to Q | fall | 352.8 | 321.9 | 377.6 | 534.4 | 468.9 | 574.0 | 248.7 | 236.2 | 261.5 |
+| CLK to Q_N | rise | 405.0 | 383.1 | 408.1 | 628.6 | 584.4 | 629.2 | 277.7 | 268.7 | 280.3 |
+| CLK to Q_N | fall | 404.0 | 368.9 | 375.2 | 575.8 | 562.3 | 571.1 | 275.5 | 259.4 | 259.4 |
+
+A settled master drives the slave faster on some arcs (CLK to Q_N falling at ff) and slower on
+others: CLK to Q falling after a pause is up to 11.6% slower than the setup-analysis file at ss
+(392.4 against 351.5 ps at 0.0186 ns and 1 fF; signoff/pending
+project:liberty:timing-after-a-pause).
 
 ## Benches
 

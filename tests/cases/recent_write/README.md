@@ -10,3 +10,5 @@ persistcells.ngspice.header), `{netlist}` and the edge times.
   on and the storage nodes at the end.
 - `latch_gate_delay.sp`: D writes 0 while GATE is high, GATE falls, D rises, and GATE rises; the
   GATE to Q_N delay.
+- `flop_delay.sp`: CLK writes 0 into the slave at 4 ns, falls, D rises, and CLK rises again; the
+  CLK to Q_N delay of that edge and Q at the end.
