@@ -38,14 +38,14 @@ leakage and differ only in their delays and transitions. OpenSTA reads a corner 
     read_liberty -min lib/persistcells_slow_1p08V_125C_min.lib
 
 A hardened section is overwritten faster, and disturbed more easily as it closes, when its value
-was written shortly before the edge. So the hold constraints hold for a stored value written
-2 ns or more before the closing edge, and each delay and transition of the `_min` file is the
+was written shortly before the edge. So the hold constraints hold for a stored value written 2
+ns or more before the closing edge, and each delay and transition of the `_min` file is the
 least over a cell written 2 ns before its edge (or once the write's outputs are at their rails,
 where that takes longer), the settled cell and, for a flop, D held 100 us before the edge
 ("Characterisation"). A tool that reads one file per corner takes the first for both analyses,
-and in its hold analysis a recently written cell is then up to 30% faster than the file says. A value
-written less than 2 ns before the closing edge needs more hold than the files give, and the
-setup-analysis file is faster than a flop after a pause (signoff/pending
+and in its hold analysis a recently written cell is then up to 30% faster than the file says. A
+value written less than 2 ns before the closing edge needs more hold than the files give, and
+the setup-analysis file is faster than a flop after a pause (signoff/pending
 project:liberty:hold-within-2ns and project:liberty:timing-after-a-pause).
 
 ## Cells
@@ -151,11 +151,11 @@ the project's benches in signoff's environment, recorded under build/sizing/, an
 ## Characterisation
 
 `make lib` characterises every drawn cell at the three locked corners from the netlist that
-`signoff extract` writes (`build/extracted/CELL.spice`), writes one JSON file per cell and corner
-under `build/char/`, and turns each corner's files into its two Liberty files under
+`signoff extract` writes (`build/extracted/CELL.spice`), writes one JSON file per cell and
+corner under `build/char/`, and turns each corner's files into its two Liberty files under
 `build/lib/`; `make verilog` writes each cell's Verilog model with a specify block read from the
-typical Liberty, each delay as min:typ:max with the least from the typical `_min` file. The cell's `function.toml` gives its kind and pins, and `storage.toml` its storage
-nodes.
+typical Liberty, each delay as min:typ:max with the least from the typical `_min` file. The
+cell's `function.toml` gives its kind and pins, and `storage.toml` its storage nodes.
 
 | module | what |
 |---|---|
@@ -204,11 +204,12 @@ value, and of a CLK low pulse in which the master must take D before CLK rises a
 A latch's hold trial writes the value it must keep by GATE rising, with D at that value, 2 ns
 before GATE's falling ramp starts, on a latch that held the other value. A flop's hold trial has
 D at the value to capture from 2 ns before CLK's ramp. The written nodes creep toward their
-rails for microseconds, so a criterion on levels never passes; the final logical state does. The first point of each table is bisected 8 steps from a
-2 ns bracket, every other point 6 steps from a bracket around a finished neighbour's answer
-(0.05 ns plus a quarter of the slew step on either side), moved by its width where both ends
-land on one side. The reported value is the passing end. The pulse width is the wider of the
-pulses that write 1 and 0, and no narrower than its two edges.
+rails for microseconds, so a criterion on levels never passes; the final logical state does. The
+first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps
+from a bracket around a finished neighbour's answer (0.05 ns plus a quarter of the slew step on
+either side), moved by its width where both ends land on one side. The reported value is the
+passing end. The pulse width is the wider of the pulses that write 1 and 0, and no narrower than
+its two edges.
 
 ### Time since a write
 
@@ -424,6 +425,9 @@ sign-off figures of 2026-12-21; later runs may differ.
 | `.ci/run` with hard_fmax_ghz in qcrit_hx_dfxp_1, commit c6a818f, same conditions | 1505 s: venv 30 s, build 577 s, tests 80 s (507 passed), signoff 817 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
 | characterisation on 2 cores, commit c6a818f | hx_dlxp_1 55.7, 51.4, 57.4 s; hx_dfxp_1 127.8, 139.6, 128.0 s (tt, ss, ff): 9.3 minutes for the two cells | the `.ci/run` above |
 | spec benches on 2 cores, commit c6a818f | toggle_hx_dfxp_1 133 and 198 s (tt, ss), qcrit_hx_dfxp_1 317, 357, 252 s with 18 hard_fmax runs at each corner, qcrit_hx_dlxp_1 43, 61, 47 s (tt, ss, ff), side by side with the rest of signoff in a spec check of 817 s | the `.ci/run` above |
+| `.ci/run` with the trials after a recent write and after a pause, the hold-analysis Liberty and the power bench's stretch row, commit 94e3954, same conditions | 2248 s: venv 30 s, build 1260 s, tests 110 s (565 passed), signoff 846 s; SIGNOFF OPEN, every open item in signoff/pending | `CI=true bash .ci/run` |
+| characterisation on 2 cores, commit 94e3954 | hx_dlxp_1 115.3, 112.8, 112.5 s (905, 908, 898 ngspice runs); hx_dfxp_1 291.0, 300.2, 309.7 s (942, 945, 944 runs) (tt, ss, ff): 20.7 minutes for the two cells | the `.ci/run` above |
+| spec benches on 2 cores, commit 94e3954 | qcrit_hx_dfxp_1 324, 350, 224 s, qcrit_hx_dlxp_1 66, 76, 46 s (tt, ss, ff), with toggle, clkcap and power_hx_dfxp_1 side by side in a spec check of 846 s | the `.ci/run` above |
 
 The characterisation line of the CI budget (about 12 minutes for the three sequential cells at
 three corners, before any was measured) is rebuilt from these runs: hx_dlxp_1 takes 7.9 to 9.8
@@ -435,7 +439,8 @@ before every trial and 20 ns after it), and its 14 events each run twice for 20 
 a twin without the event's edge (signoff/pending project:budget:characterisation). Since
 commit 834deba each event is simulated over its energy window only and one 30 us run follows
 each write for its tail current: hx_dfxp_1 takes 168, 194 and 152 s and hx_dlxp_1 71, 59 and
-87 s on 2 cores (rows above).
+87 s on 2 cores (rows above). The trials after a recent write and after a pause of commit 94e3954 bring
+the two cells to 20.7 minutes on 2 cores.
 
 The spec-bench line (12 minutes for toggle, clkcap and qcrit, before qcrit was measured) is
 rebuilt the same way. A hit run of hx_dfxp_1 takes about 200 time points at about 2 ms each;
