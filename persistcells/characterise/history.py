@@ -59,8 +59,7 @@ def delay_trial(cell, key: str, kind: str, slew: float, load: float, new: int, v
     waves, start, _ = stimuli.output_event(cell, kind, new, slew, **event)
     pin = cell.clock if kind != "d" else cell.data
     direction = "RISE" if kind != "d" or new else "FALL"
-    longest = max(v for v in event.values() if v is not None)
-    trial = Trial(key, waves, load, start + decks.ramp(slew) + settle(load), coarse(longest, slew))
+    trial = Trial(key, waves, load, start + decks.ramp(slew) + settle(load), coarse(max(event.values()), slew))
     trial.measures = output_measures(cell, key, pin, direction, new, start - 1e-12, vdd)
     trial.marks.update(start=start)
     return fine(trial) if trial.tmax > tmax(slew) else trial
@@ -68,8 +67,8 @@ def delay_trial(cell, key: str, kind: str, slew: float, load: float, new: int, v
 
 def write_over(cell, values: dict, by_key: dict, load_index: int, old: int) -> float:
     """Time from a write of OLD at the least slew and the load of LOAD_INDEX to the last of its
-    outputs coming within SETTLED of its rail, from the table trial of that write: a latch
-    written by D, a flop by CLK."""
+    outputs coming within 2% of its rail (the energy window's measure), from the table trial of
+    that write: a latch written by D, a flop by CLK."""
     key = f"{'c' if cell.kind == 'flop' else 'd'}0x{load_index}x{old}"
     return max(values[key][f"{p.lower()}_settled"] for p in cell.outputs) - by_key[key].marks["start"]
 
@@ -118,49 +117,49 @@ def edge_name(cell, pin: str, new: int) -> str:
     return "rise" if cell.output_value(pin, new) else "fall"
 
 
+def arc_kind(cell, arc: dict) -> str:
+    """The trial letter of the arc whose related pin ARC has."""
+    return next(kind for kind, related, *_ in kinds.of(cell).arcs(cell) if related == arc["related_pin"])
+
+
+def entries(cell, arc: dict):
+    """(Liberty table, measure name, the keys of a point's early and pause trials) of each delay
+    and transition table of ARC."""
+    kind, name = arc_kind(cell, arc), arc["pin"].lower()
+    count = len(variants(cell, RECENT))
+    for new in (1, 0):
+        edge = edge_name(cell, arc["pin"], new)
+        def keys(i, j, new=new):
+            paused = [f"a{i}x{j}x{new}"] if cell.kind == "flop" else []
+            return [f"e{kind}{i}x{j}x{new}x{v}" for v in range(count)] + paused
+        yield f"cell_{edge}", f"{name}_delay", keys
+        yield f"{edge}_transition", f"{name}_slew", keys
+
+
 def early_delays(cell, delays: list[dict], values: dict) -> list[dict]:
     """DELAYS (the Liberty's arcs, ns) with each entry the least of its own, the early trials'
     and, for a flop, the trial's after a pause at that point."""
-    keys = [f"x{v}" for v in range(len(variants(cell, RECENT)))]
     out = []
-    kind_of = {related: kind for kind, related, *_ in kinds.of(cell).arcs(cell)}
     for arc in delays:
-        kind, name = kind_of[arc["related_pin"]], arc["pin"].lower()
         early = dict(arc)
-        for new in (1, 0):
-            edge = edge_name(cell, arc["pin"], new)
-            for table, measure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                early[table] = [[min([value] + [values[key][f"{name}_{measure}"] * 1e9
-                                                for key in trial_keys(cell, kind, i, j, new, keys)])
-                                 for j, value in enumerate(row)] for i, row in enumerate(arc[table])]
+        for table, measure, keys in entries(cell, arc):
+            early[table] = [[min([value] + [values[key][measure] * 1e9 for key in keys(i, j)])
+                             for j, value in enumerate(row)] for i, row in enumerate(arc[table])]
         out.append(early)
     return out
-
-
-def trial_keys(cell, kind: str, i: int, j: int, new: int, variant_keys: list[str]) -> list[str]:
-    """Keys of the early trials, and of the trial after a pause, of one point."""
-    early = [f"e{kind}{i}x{j}x{new}{v}" for v in variant_keys]
-    return early + ([f"a{i}x{j}x{new}"] if cell.kind == "flop" else [])
 
 
 def late(cell, delays: list[dict], slews, loads, values: dict) -> list[dict]:
     """For each table of DELAYS (ns), the entry that a trial written shortly before, or after a
     pause, exceeds by the largest share: what setup analysis on the Liberty misses."""
-    keys = [f"x{v}" for v in range(len(variants(cell, RECENT)))]
-    kind_of = {related: kind for kind, related, *_ in kinds.of(cell).arcs(cell)}
     out = []
     for arc in delays:
-        kind, name = kind_of[arc["related_pin"]], arc["pin"].lower()
-        for new in (1, 0):
-            edge = edge_name(cell, arc["pin"], new)
-            for table, measure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                worst = max((values[key][f"{name}_{measure}"] * 1e9 / arc[table][i][j], i, j, key)
-                            for i in range(len(slews)) for j in range(len(loads))
-                            for key in trial_keys(cell, kind, i, j, new, keys))
-                ratio, i, j, key = worst
-                out.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "table": table,
-                            "ratio": ratio, "slew_ns": slews[i] * 1e9, "load_pf": loads[j] * 1e12,
-                            "after": "pause" if key.startswith("a") else "recent write"})
+        for table, measure, keys in entries(cell, arc):
+            ratio, i, j, key = max((values[key][measure] * 1e9 / arc[table][i][j], i, j, key)
+                                   for i in range(len(slews)) for j in range(len(loads)) for key in keys(i, j))
+            out.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "table": table,
+                        "ratio": ratio, "slew_ns": slews[i] * 1e9, "load_pf": loads[j] * 1e12,
+                        "after": "pause" if key.startswith("a") else "recent write"})
     return out
 
 
@@ -171,7 +170,7 @@ def sweep(cell, early: list[dict], values: dict) -> list[dict]:
     count = len(variants(cell, RECENT))
     rows = []
     for arc in early:
-        kind = {related: k for k, related, *_ in kinds.of(cell).arcs(cell)}[arc["related_pin"]]
+        kind = arc_kind(cell, arc)
         for new in (1, 0):
             edge = edge_name(cell, arc["pin"], new)
             bound = arc[f"cell_{edge}"][i][j]
@@ -189,10 +188,10 @@ def sweep(cell, early: list[dict], values: dict) -> list[dict]:
 
 def pause(cell, delays: list[dict], slews, loads, values: dict) -> list[dict]:
     """A flop's delay tables after a pause (ns), by arc and edge."""
+    if cell.kind != "flop":
+        return []
     rows = []
     for arc in delays:
-        if cell.kind != "flop":
-            break
         for new in (1, 0):
             edge = edge_name(cell, arc["pin"], new)
             rows.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "edge": edge,
@@ -205,29 +204,26 @@ def check_holds(tables: list, batches, histories: tuple) -> list[dict]:
     """Try every hold point of TABLES at its value with the kept value written at each of
     HISTORIES; search a point again for a history that fails there, from its value up, and keep
     the larger answer in the table's search. Returns what was tried, by table and point."""
-    holds = [t for t in tables if t.later is not None]
     trials, asked = [], []
-    for table in holds:
+    for table in (t for t in tables if t.later is not None):
         for (i, j), search in table.searches.items():
-            for n, history in enumerate(histories):
+            for history in histories:
                 trial = table.later(i, j, search.answer, f"k{len(trials)}", history)
                 trial.marks.update(row=i, column=j)
                 trials.append(trial)
                 asked.append((table, i, j, history))
     values = batches.run(trials, "hold_checks", ("q_cross", "q_n_cross"))
-    again = []
-    for trial, (table, i, j, history) in zip(trials, asked):
-        if not table.verdict(trial, values[trial.key]):
-            again.append(research(table, i, j, history))
+    failed = [point for trial, point in zip(trials, asked) if not point[0].verdict(trial, values[trial.key])]
+    again = [research(*point) for point in failed]
     if again:
         constraints.solve(again, batches, "hold_again", ("q_cross", "q_n_cross"))
-    for one in again:
-        (i, j), point = one.point, one.parent.searches[one.point]
+    for (table, i, j, _), one in zip(failed, again):
+        point = table.searches[(i, j)]
         # the larger answer stands as the point's: a search's answer is its passing end
         point.hi = max(point.answer, one.searches[(0, 0)].answer)
-    bound = {(t.parent.name, *t.point, t.history) for t in again}
+    binding = {(id(table), i, j, history) for table, i, j, history in failed}
     return [{"table": table.name, "row": i, "column": j, "history_ns": None if history is None else history * 1e9,
-             "binds": (table.name, i, j, history) in bound}
+             "binds": (id(table), i, j, history) in binding}
             for table, i, j, history in asked]
 
 
@@ -241,7 +237,5 @@ def research(table, i: int, j: int, history) -> constraints.Table:
         trial.marks.update(row=i, column=j)
         return trial
 
-    again = constraints.Table(f"{table.name}[{i},{j}]@{history}", [table.rows[i]], [table.columns[j]],
-                              (value, value + RESEARCH_WIDTH), make=make, verdict=table.verdict)
-    again.parent, again.point, again.history = table, (i, j), history
-    return again
+    return constraints.Table(f"{table.name}[{i},{j}]@{history}", [table.rows[i]], [table.columns[j]],
+                             (value, value + RESEARCH_WIDTH), make=make, verdict=table.verdict)
