@@ -141,6 +141,89 @@ def test_flop_clk_to_qn_with_its_slave_written_4_ns_before_is_no_faster_than_the
                                     f"{bound * 1e12:.1f} ps")
 
 
+# the fault: holds and hold-analysis delays covered only a value written 2 ns or more before
+
+def flop_hold(tmp_path, corner, d_set, hold):
+    """Run flop_hold.sp: D rises D_SET before CLK rises on a flop holding 0 and falls HOLD after
+    (midpoints). The capture of 1 must be in state 20 ns later, each output crossing no more
+    than 10% later than with D held. Returns (captured, values, values with D held)."""
+    vdd = ngspice.corners()[corner].vdd
+    edge_at = 4e-9
+
+    def run(folder, back):
+        stop = edge_at + max(back, 0) + 20e-9
+        return simulate(folder, "flop_hold.sp", corner, "hx_dfxp_1",
+                        d_set_0=edge(edge_at - d_set)[0], d_set_1=edge(edge_at - d_set)[1],
+                        edge_0=edge(edge_at)[0], edge_1=edge(edge_at)[1],
+                        d_back_0=edge(edge_at + back)[0], d_back_1=edge(edge_at + back)[1],
+                        d_set=f"{edge_at - d_set:.4g}", edge=f"{edge_at:.4g}", d_back=f"{edge_at + back:.4g}",
+                        after=f"{edge_at - 0.3e-9:.6g}", stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
+
+    held = run(tmp_path / "held", 10e-9)
+    got = run(tmp_path / "back", hold)
+    in_time = got["clk_q"] <= 1.1 * held["clk_q"] and got["clk_qn"] <= 1.1 * held["clk_qn"]
+    # n1 and p1 of both sections carry the captured 1, n2 and p2 its complement
+    in_state = (got["q_end"] > 0.9 * vdd and got["qn_end"] < 0.1 * vdd
+                and all((got[f"{s}_{n}"] > vdd / 2) == (n[1] == "1") for s in ("m", "s")
+                        for n in ("n1", "p1", "n2", "p2")))
+    return in_time and in_state, got, held
+
+
+def test_flop_hold_captures_d_set_0_5_ns_before_clk_rises(tmp_path):
+    hold = first_point("ss", "hx_dfxp_1", "D", "CLK", "hold_rising", "fall_constraint")
+    captured, got, held = flop_hold(tmp_path, "ss", 0.5e-9, hold)
+    assert captured, (f"D falling {hold * 1e12:.2f} ps after CLK rises: Q at {got['clk_q'] * 1e12:.1f} ps "
+                      f"against {held['clk_q'] * 1e12:.1f} ps with D held; {got}")
+
+
+def latch_hold_by_d(tmp_path, corner, write, hold):
+    """Run latch_hold_by_d.sp: D writes 0 WRITE before GATE falls and rises HOLD after it
+    (midpoints). Kept: each output crosses the 10% band of its rail once, and every node and
+    output is at 0's side 20 ns later. Returns (kept, values)."""
+    vdd = ngspice.corners()[corner].vdd
+    fall = 6e-9
+    stop = fall + max(hold, 0) + 20e-9
+    got = simulate(tmp_path, "latch_hold_by_d.sp", corner, "hx_dlxp_1",
+                   write_0=edge(fall - write)[0], write_1=edge(fall - write)[1],
+                   gate_fall_0=edge(fall)[0], gate_fall_1=edge(fall)[1],
+                   d_back_0=edge(fall + hold)[0], d_back_1=edge(fall + hold)[1],
+                   write=f"{fall - write:.4g}", gate_fall=f"{fall:.4g}", d_back=f"{fall + hold:.4g}",
+                   low=f"{0.1 * vdd:.4g}", high=f"{0.9 * vdd:.4g}", stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
+    once = abs(got["q_last"] - got["q_first"]) < 1e-13 and abs(got["qn_last"] - got["qn_first"]) < 1e-13
+    # n1 and p1 carry the stored value, n2 and p2 its complement
+    in_state = (got["q_end"] < 0.1 * vdd and got["qn_end"] > 0.9 * vdd
+                and all((got[n] > vdd / 2) == (n[1] == "2") for n in ("n1", "p1", "n2", "p2")))
+    return once and in_state, got
+
+
+def test_latch_hold_keeps_0_written_by_d_0_6_ns_before_gate_falls(tmp_path):
+    hold = first_point("ss", "hx_dlxp_1", "D", "GATE", "hold_falling", "rise_constraint")
+    kept, got = latch_hold_by_d(tmp_path, "ss", 0.6e-9, hold)
+    assert kept, f"D rising {hold * 1e12:.2f} ps after GATE falls: {got}"
+
+
+def flop_period(tmp_path, corner, period, d_set):
+    """Run flop_period.sp: CLK writes 1 into the slave PERIOD before the edge, falls halfway, D
+    falls D_SET before the edge, and the edge writes 0 (midpoints). Returns the values."""
+    write = 4e-9
+    at = write + period
+    stop = at + 6e-9
+    return simulate(tmp_path, "flop_period.sp", corner, "hx_dfxp_1",
+                    write_0=edge(write)[0], write_1=edge(write)[1],
+                    clk_fall_0=edge(at - period / 2)[0], clk_fall_1=edge(at - period / 2)[1],
+                    d_fall_0=edge(at - d_set)[0], d_fall_1=edge(at - d_set)[1],
+                    edge_0=edge(at)[0], edge_1=edge(at)[1], write=f"{write:.4g}",
+                    clk_fall=f"{at - period / 2:.4g}", d_fall=f"{at - d_set:.4g}", edge=f"{at:.4g}",
+                    after=f"{at - 0.2e-9:.6g}", stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
+
+
+def test_flop_clk_to_q_clocked_at_1_ns_is_no_faster_than_the_hold_liberty(tmp_path):
+    bound = first_point("tt", "hx_dfxp_1", "Q", "CLK", "rising_edge", "cell_fall", early=True)
+    got = flop_period(tmp_path, "tt", 1e-9, 0.5e-9)
+    assert got["q_end"] < 0.1 * 1.2
+    assert got["clk_q"] >= bound, f"{got['clk_q'] * 1e12:.1f} ps against the hold-analysis Liberty's {bound * 1e12:.1f} ps"
+
+
 # OpenSTA reads the hold-analysis Liberty as the README says
 
 def test_opensta_takes_the_min_liberty_for_hold_paths(tmp_path):

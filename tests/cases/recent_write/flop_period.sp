@@ -1,0 +1,22 @@
+hx_dfxp_1 CLK to Q clocked at a short period, written apart from the characteriser
+{header}
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.14e-09
+.include {netlist}
+x1 d clk q q_n vdd vss hx_dfxp_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+* CLK rises at 1 ns with D = 0 and captures 0, and falls at 2 ns; D rises at 2.5 ns and CLK
+* rising at {write} writes 1 into the slave; CLK falls at {clk_fall}, D falls at {d_fall} and
+* CLK rising at {edge} writes 0 (midpoints, every ramp 31 ps: 18.6 ps from 20% to 80%)
+vclk clk 0 pwl(0 0 0.9845n 0 1.0155n {vdd} 1.9845n {vdd} 2.0155n 0 {write_0} 0 {write_1} {vdd} {clk_fall_0} {vdd} {clk_fall_1} 0 {edge_0} 0 {edge_1} {vdd})
+vd d 0 pwl(0 0 2.4845n 0 2.5155n {vdd} {d_fall_0} {vdd} {d_fall_1} 0)
+cq q 0 1f
+cqn q_n 0 1f
+.control
+set num_threads=1
+tran 1p {stop} 0 10p
+meas tran clk_q TRIG v(clk) VAL={half} RISE=1 TD={after} TARG v(q) VAL={half} FALL=1 TD={after}
+meas tran clk_qn TRIG v(clk) VAL={half} RISE=1 TD={after} TARG v(q_n) VAL={half} RISE=1 TD={after}
+meas tran q_end FIND v(q) AT={end}
+.endc
+.end
