@@ -116,6 +116,66 @@ def test_missing_worst_value_fails():
         judge.glitched(CELL, {"q_worst": VDD}, 1, VDD)
 
 
+def band_values(stored, excursion, twin=None):
+    """A written hold trial's values that leave the cell in STORED, each output's furthest
+    excursion from its rail once in its band as given (V), crossing VDD/2 once at 1 ns."""
+    values = settled(stored)
+    for p in CELL.outputs:
+        rail = VDD * CELL.output_value(p, stored)
+        inward = 1 if rail == 0 else -1
+        values[f"{p.lower()}_band_worst"] = rail + inward * excursion
+        values[f"twin_{p.lower()}_band_worst"] = rail + inward * (twin if twin is not None else 0.0)
+        values.update({f"{p.lower()}_half_first": 1e-9, f"{p.lower()}_half_last": 1e-9,
+                       f"twin_{p.lower()}_half_last": 1e-9})
+    return values
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+def test_kept_as_twin_against_the_band_and_its_slack(stored):
+    limit = (judge.OUTPUT_RAIL + judge.BAND_SLACK) * VDD
+    assert judge.kept_as_twin(CELL, band_values(stored, limit - MILLIVOLT), stored, VDD)
+    assert not judge.kept_as_twin(CELL, band_values(stored, limit + MILLIVOLT), stored, VDD)
+
+
+def test_kept_as_twin_allows_what_the_twin_does_too():
+    twin = 0.3 * VDD
+    limit = twin + judge.BAND_SLACK * VDD
+    assert judge.kept_as_twin(CELL, band_values(1, limit - MILLIVOLT, twin), 1, VDD)
+    assert not judge.kept_as_twin(CELL, band_values(1, limit + MILLIVOLT, twin), 1, VDD)
+
+
+@pytest.mark.parametrize("own, twin, kept", [(2e-9, 1e-9, False), (1e-9, 2e-9, True), (2e-9, 2e-9, True)])
+def test_kept_as_twin_counts_crossings_of_half_beyond_the_twins(own, twin, kept):
+    values = band_values(1, 0.0)
+    values.update({"q_half_last": own, "twin_q_half_last": twin})
+    assert judge.kept_as_twin(CELL, values, 1, VDD) is kept
+
+
+@pytest.mark.parametrize("name", ["q_band_worst", "twin_q_n_band_worst"])
+def test_kept_as_twin_without_a_value_fails(name):
+    values = band_values(1, 0.0)
+    del values[name]
+    with pytest.raises(judge.JudgeError, match=f"no value {name}"):
+        judge.kept_as_twin(CELL, values, 1, VDD)
+
+
+def test_kept_as_twin_whose_output_never_crossed_half_is_not_kept():
+    values = band_values(1, 0.0)
+    values["q_n_half_first"] = None
+    assert not judge.kept_as_twin(CELL, values, 1, VDD)
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+def test_a_capture_that_leaves_the_band_is_not_clean(stored):
+    crossings = {f"{p.lower()}_cross": START + REFERENCE[p] for p in CELL.outputs}
+    limit = (judge.OUTPUT_RAIL + judge.BAND_SLACK) * VDD
+    values = {**band_values(stored, limit - MILLIVOLT), **crossings}
+    assert judge.captured_clean(CELL, values, stored, START, REFERENCE, VDD)
+    values = {**band_values(stored, limit + MILLIVOLT), **crossings}
+    assert judge.captured(CELL, values, stored, START, REFERENCE, VDD)
+    assert not judge.captured_clean(CELL, values, stored, START, REFERENCE, VDD)
+
+
 # bisection
 
 def step(v):
@@ -190,6 +250,14 @@ def test_floor_below_the_boundary_bisects():
 def test_inverted_trial_fails():
     with pytest.raises(SearchError, match="s: passes at 0 but fails at 1"):
         run_rounds(once(Search("s", 0.0, 1.0, steps=4)), trials(lambda v: v < 0.3))
+
+
+def test_an_upward_search_moves_above_a_failure_that_passes_below():
+    # passes below 0.1, fails from 0.1 to 1.5, passes from 1.5 on: the answer is the top edge
+    search = Search("s", 0.0, 1.0, steps=6, upward=True)
+    run_rounds(once(search), trials(lambda v: v < 0.1 or v >= 1.5))
+    assert tried(search)[:3] == pytest.approx([0.0, 1.0, 3.0])
+    assert 1.5 <= search.answer <= 1.5 + 2.0 / 2 ** 6
 
 
 def test_second_search_starts_when_the_first_is_done():

@@ -109,7 +109,7 @@ def test_data_edge_sits_its_offset_from_the_clock_edge(after, held):
 
 
 def test_hold_trial_captures_the_value_d_held_before():
-    trial = flop.hold_trial(FLOP, "h", 0.05e-9, 0.2e-9, 1, 0.1e-9, VDD)
+    trial = flop.hold_trial(FLOP, "h", 0.05e-9, 0.2e-9, 1, 0.1e-9, VDD, "d", 1e-9)
     d = trial.waves["D"]
     assert level_at(d, trial.marks["start"]) == 0 and d.level == 1
     assert any("q_cross" in m and "FALL" in m for m in trial.measures)

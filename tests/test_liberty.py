@@ -339,13 +339,13 @@ def test_yosys_and_opensta_read_it_without_a_warning(tmp_path):
 
 # the hold-analysis library
 
-def early_case(tmp_path, scale=0.8, recent=2.0, name="early.json"):
+def early_case(tmp_path, scale=0.8, name="early.json"):
     data = case(LATCH)
     data["early_delays"] = json.loads(json.dumps(data["delays"]))
     for arc in data["early_delays"]:
         for table in liberty.DELAY_TABLES:
             arc[table] = [[v * scale for v in row] for row in arc[table]]
-    data["history"] = {"recent_ns": recent}
+    data["history"] = {"early": "period"}
     return write_json(tmp_path, data, name)
 
 
@@ -354,7 +354,7 @@ def test_early_library_takes_the_early_delays_and_keeps_the_rest(tmp_path):
     main = liberty.parse(liberty.write_library("tt", [path]), "main")
     early = liberty.parse(liberty.write_library("tt", [path], early=True), "early")
     text = liberty.write_library("tt", [path], early=True)
-    assert "read_liberty -min" in text and "2 ns before its edge" in text
+    assert "read_liberty -min" in text and "shortest period its" in text
     for name, scale in (("cell_rise", 0.8), ("fall_transition", 0.8), ("rise_constraint", 1.0)):
         first = liberty.first_table(early.child("cell", "hx_dlxp_1"), name, lambda t: True)
         base = liberty.first_table(main.child("cell", "hx_dlxp_1"), name, lambda t: True)
@@ -374,21 +374,16 @@ def test_early_library_without_early_delays_or_history_is_refused(tmp_path):
     with pytest.raises(liberty.LibertyError, match="latch.json: early_delays: missing"):
         liberty.write_library("tt", [str(LATCH)], early=True)
     data = json.loads(Path(early_case(tmp_path)).read_text())
-    data["history"] = {"recent_ns": "2 ns"}
-    with pytest.raises(liberty.LibertyError, match="history.recent_ns: '2 ns' is not a number"):
+    data["history"] = {"early": "recent"}
+    with pytest.raises(liberty.LibertyError, match="history.early: 'recent' is not period"):
         liberty.write_library("tt", [write_json(tmp_path, data, "garbled.json")], early=True)
+    data["history"] = {}
+    with pytest.raises(liberty.LibertyError, match="history.early: missing"):
+        liberty.write_library("tt", [write_json(tmp_path, data, "none.json")], early=True)
     data["early_delays"].pop()
-    data["history"] = {"recent_ns": 2.0}
+    data["history"] = {"early": "period"}
     with pytest.raises(liberty.LibertyError, match="early_delays: 3 arcs, the delays have 4"):
         liberty.write_library("tt", [write_json(tmp_path, data, "short.json")], early=True)
-
-
-def test_early_library_of_cells_written_at_other_times_is_refused(tmp_path):
-    flop = json.loads(FLOP.read_text())
-    flop["early_delays"] = flop["delays"]
-    flop["history"] = {"recent_ns": 3.0}
-    with pytest.raises(liberty.LibertyError, match=r"written \[2.0, 3.0\] ns before"):
-        liberty.write_library("tt", [early_case(tmp_path), write_json(tmp_path, flop, "flop.json")], early=True)
 
 
 def test_opensta_reads_the_early_library_without_a_warning(tmp_path):

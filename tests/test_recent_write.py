@@ -1,9 +1,10 @@
-"""The committed Liberty files against cells written a few nanoseconds before their edges, as in
-normal use, with decks written apart from the characteriser (tests/cases/recent_write/) on the
-extracted netlists that `make` leaves. A hold check must not pass a path that fails: the hold
-must keep the value written shortly before the closing edge, and the hold-analysis Liberty
-(*_min.lib) must be no slower than such a cell. OpenSTA must take its delays for hold paths."""
+"""The committed Liberty files against cells written shortly before their edges, as in normal
+use, with decks written apart from the characteriser (tests/cases/recent_write/) on the extracted
+netlists that `make` leaves. A hold check must not pass a path that fails: the hold must keep a
+value written as late as setup allows, and the hold-analysis Liberty (*_min.lib) must be no
+slower than a cell clocked at a short period. OpenSTA must take its delays for hold paths."""
 
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -18,7 +19,6 @@ LIBS = {"tt": "persistcells_typ_1p20V_25C", "ss": "persistcells_slow_1p08V_125C"
         "ff": "persistcells_fast_1p32V_m40C"}
 RAMP = 31e-12        # an 18.6 ps slew from 20% to 80%
 PREP = 50e-12        # the set-up edges' ramps in latch_gate_delay.sp and flop_delay.sp
-RECENT = 2e-9        # the characteriser's most recent write, to the start of the edge's ramp
 
 
 def lib_table(corner, cell, pin, related, timing_type, kind, early=False):
@@ -45,15 +45,23 @@ def edge(t50, ramp=RAMP):
     return f"{t50 - ramp / 2:.6g}", f"{t50 + ramp / 2:.6g}"
 
 
-def simulate(tmp_path, deck, corner, cell, **fields):
+def simulate(tmp_path, deck, corner, cell, may_fail=(), **fields):
     c = ngspice.corners()[corner]
     text = (CASES / deck).read_text()
     fields = {"header": ngspice.header(c), "netlist": REPO / "build" / "extracted" / f"{cell}.spice",
               "vdd": c.vdd, "half": c.vdd / 2, **fields}
     for name, value in fields.items():
         text = text.replace("{" + name + "}", str(value))
-    assert "{" not in text.split(".control")[1], "a field of the deck was left unfilled"
-    return ngspice.run(ngspice.Job(text, tmp_path / deck))
+    assert "{" not in text.split(".control")[1].replace("$&", ""), "a field of the deck was left unfilled"
+    return ngspice.run(ngspice.Job(text, tmp_path / deck, may_fail=may_fail))
+
+
+def characterised(corner, cell):
+    """The characteriser's record of CELL at CORNER that `make` leaves."""
+    path = REPO / "build" / "char" / corner / f"{cell}.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make")
+    return json.loads(path.read_text())
 
 
 def latch_hold(tmp_path, corner, new, write, hold):
@@ -87,14 +95,59 @@ def test_latch_hold_keeps_a_value_written_5_ns_before_gate_falls(tmp_path, new, 
     assert kept, f"D {'rising' if new else 'falling'} {hold * 1e12:.2f} ps after GATE falls: {got}"
 
 
-@pytest.mark.parametrize("new, kind", [(1, "rise_constraint"), (0, "fall_constraint")])
-def test_latch_hold_at_the_recent_write_works_and_30_percent_short_is_disturbed(tmp_path, new, kind):
-    # the characteriser's history runs from the write to the start of GATE's falling ramp
+def binding_write(data, table, row, column):
+    """The time before GATE falls of D's write that sets the hold at a point: the latest check
+    that bound it, else the write of its own search, at the setup of that point."""
+    bound = [c for c in data["history"]["hold_checks"]
+             if (c["table"], c["row"], c["column"], c["written_by"]) == (table, row, column, "d") and c["binds"]]
+    if bound:
+        return bound[-1]["history_ns"] * 1e-9
+    setup = next(g for g in data["constraints"] if g["timing_type"] == "setup_falling")
+    # the kept value is written by D moving the other way: hold_rise keeps 0, set by D falling
+    return setup["fall_constraint" if table == "hold_rise" else "rise_constraint"][row][column] * 1e-9
+
+
+def latch_hold_as_characterised(tmp_path, corner, new, write, hold):
+    """Run latch_hold_by_d.sp at HOLD and with D held, and judge it as the characteriser's hold
+    trials are judged: kept, and each output, once in the band within 10% of VDD of its rail,
+    leaving it by no more than the twin's excursion (or that band) and 1% of VDD, crossing VDD/2
+    no more often than the twin."""
+    vdd = ngspice.corners()[corner].vdd
+    old = 1 - new
+    fall = 6e-9
+
+    def run(folder, back):
+        stop = fall + max(hold, 0) + 20e-9
+        return simulate(folder, "latch_hold_by_d.sp", corner, "hx_dlxp_1", may_fail=("q_in", "qn_in"),
+                        v_new=new * vdd, v_old=old * vdd,
+                        write_0=edge(fall - write)[0], write_1=edge(fall - write)[1],
+                        gate_fall_0=edge(fall)[0], gate_fall_1=edge(fall)[1],
+                        d_back_0=edge(back)[0], d_back_1=edge(back)[1],
+                        write=f"{fall - write:.4g}", gate_fall=f"{fall:.4g}", d_back=f"{back:.4g}",
+                        write_start=f"{fall - write - RAMP / 2:.6g}",
+                        q_band=f"{(0.9 if old else 0.1) * vdd:.4g}", qn_band=f"{(0.1 if old else 0.9) * vdd:.4g}",
+                        q_extreme="MIN" if old else "MAX", qn_extreme="MAX" if old else "MIN",
+                        stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
+
+    got = run(tmp_path / "back", fall + hold)
+    twin = run(tmp_path / "held", fall + hold + 30e-9)
+    kept = all((got[n] > vdd / 2) == bool(old if n in ("n1", "p1") else new) for n in ("n1", "p1", "n2", "p2"))
+    for name, rail in (("q", old * vdd), ("qn", new * vdd)):
+        kept = kept and abs(got[f"{name}_end"] - rail) <= 0.1 * vdd
+        allowed = max(0.1 * vdd, abs(twin[f"{name}_worst"] - rail)) + 0.01 * vdd
+        kept = kept and abs(got[f"{name}_worst"] - rail) <= allowed
+        kept = kept and got[f"{name}_half_last"] <= max(got[f"{name}_half_first"], twin[f"{name}_half_last"]) + 1e-13
+    return kept, got
+
+
+@pytest.mark.parametrize("new, table, kind", [(1, "hold_rise", "rise_constraint"), (0, "hold_fall", "fall_constraint")])
+def test_latch_hold_at_its_binding_write_works_and_30_percent_short_is_disturbed(tmp_path, new, table, kind):
+    # hold_rise (D rising) keeps 0, hold_fall keeps 1
     hold = first_point("ss", "hx_dlxp_1", "D", "GATE", "hold_falling", kind)
-    write = RECENT + RAMP / 2
-    assert latch_hold(tmp_path / "at", "ss", new, write, hold)[0]
+    write = binding_write(characterised("ss", "hx_dlxp_1"), table, 0, 0)
+    assert latch_hold_as_characterised(tmp_path / "at", "ss", new, write, hold)[0]
     short = hold - max(0.3 * abs(hold), 5e-12)
-    assert not latch_hold(tmp_path / "short", "ss", new, write, short)[0]
+    assert not latch_hold_as_characterised(tmp_path / "short", "ss", new, write, short)[0]
 
 
 def gate_to_qn(tmp_path, corner, write, gate_fall, d_rise, gate_rise):
@@ -116,15 +169,38 @@ def test_latch_gate_to_qn_written_3_5_ns_before_is_no_faster_than_the_hold_liber
     assert delay >= bound, f"{delay * 1e12:.1f} ps against the hold-analysis Liberty's {bound * 1e12:.1f} ps"
 
 
+def latch_clocked_gate_to_qn(tmp_path, corner, period, high, d_after):
+    """GATE to Q_N falling (s) of latch_clocked.sp: 0 written by GATE rising PERIOD before the
+    measured edge, GATE falling HIGH after it and D rising D_AFTER after that (midpoints)."""
+    write = 6e-9
+    at = write + period
+    times = {}
+    for name, t50 in (("write", write), ("gate_fall", write + high), ("d_rise", write + high + d_after), ("edge", at)):
+        times[f"{name}_0"], times[f"{name}_1"] = edge(t50)
+        times[name] = f"{t50:.6g}"
+    got = simulate(tmp_path, "latch_clocked.sp", corner, "hx_dlxp_1", stop=f"{at + 6e-9:.6g}",
+                   after=f"{write - 0.1e-9:.6g}", **times)
+    return got["gate_qn"]
+
+
 def test_latch_early_delay_against_own_deck(tmp_path):
-    # the characteriser's early GATE arc: GATE falls a quarter of the history after the write, D
-    # moves halfway, GATE's ramp starts RECENT after the write
+    # the hold-analysis file's GATE to Q_N falling at the least slew and load is the least of the
+    # table's entry and the characteriser's trials there: the latch clocked at its two clock
+    # shapes, and the latch whose old value D wrote recently; decks of our own give the trials
     early = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall", early=True)
     settled = first_point("ss", "hx_dlxp_1", "Q_N", "GATE", "rising_edge", "cell_fall")
+    data = characterised("ss", "hx_dlxp_1")
+    clock = next(r for r in data["history"]["period"] if (r["kind"], r["new"]) == ("g", 1))
+    delays = [latch_clocked_gate_to_qn(tmp_path / f"shape{k}", "ss", clock["period"][0][0][k] * 1e-9,
+                                       clock["high"][0][0][k] * 1e-9, clock["d_after"][0][0][k] * 1e-9)
+              for k in range(2)]
+    # GATE falls a quarter of the history after the write, D moves halfway, GATE's ramp starts
+    # the history after the write
+    write, recent = 2e-9, data["history"]["recent_ns"][0] * 1e-9
+    delays.append(gate_to_qn(tmp_path / "recent", "ss", write, write + recent / 4, write + recent / 2,
+                             write + recent + RAMP / 2))
     assert early < 0.9 * settled
-    write = 2e-9
-    delay = gate_to_qn(tmp_path, "ss", write, write + RECENT / 4, write + RECENT / 2, write + RECENT + RAMP / 2)
-    assert early == pytest.approx(delay, rel=0.01)
+    assert early == pytest.approx(min(delays + [settled]), rel=0.01), (early, delays, settled)
 
 
 def test_flop_clk_to_qn_with_its_slave_written_4_ns_before_is_no_faster_than_the_hold_liberty(tmp_path):
@@ -152,7 +228,8 @@ def flop_hold(tmp_path, corner, d_set, hold):
 
     def run(folder, back):
         stop = edge_at + max(back, 0) + 20e-9
-        return simulate(folder, "flop_hold.sp", corner, "hx_dfxp_1",
+        return simulate(folder, "flop_hold.sp", corner, "hx_dfxp_1", may_fail=("q_in", "qn_in"),
+                        q_band=f"{0.9 * vdd:.4g}", qn_band=f"{0.1 * vdd:.4g}",
                         d_set_0=edge(edge_at - d_set)[0], d_set_1=edge(edge_at - d_set)[1],
                         edge_0=edge(edge_at)[0], edge_1=edge(edge_at)[1],
                         d_back_0=edge(edge_at + back)[0], d_back_1=edge(edge_at + back)[1],
@@ -169,6 +246,22 @@ def flop_hold(tmp_path, corner, d_set, hold):
     return in_time and in_state, got, held
 
 
+def flop_hold_as_characterised(tmp_path, corner, d_set, hold):
+    """flop_hold() judged as the characteriser's hold trials are: also, once within 10% of VDD
+    of their rails, the outputs stay there but for 1% of VDD."""
+    vdd = ngspice.corners()[corner].vdd
+    captured, got, held = flop_hold(tmp_path, corner, d_set, hold)
+    return captured and vdd - got["q_worst"] <= 0.11 * vdd and got["qn_worst"] <= 0.11 * vdd
+
+
+def test_flop_hold_at_its_setup_write_works_and_30_percent_short_is_disturbed(tmp_path):
+    # the hold with D falling keeps the 1 that D rising set, searched with D set at the setup
+    hold = first_point("ss", "hx_dfxp_1", "D", "CLK", "hold_rising", "fall_constraint")
+    setup = first_point("ss", "hx_dfxp_1", "D", "CLK", "setup_rising", "rise_constraint")
+    assert flop_hold_as_characterised(tmp_path / "at", "ss", setup, hold)
+    assert not flop_hold_as_characterised(tmp_path / "short", "ss", setup, hold - max(0.3 * abs(hold), 5e-12))
+
+
 def test_flop_hold_captures_d_set_0_5_ns_before_clk_rises(tmp_path):
     hold = first_point("ss", "hx_dfxp_1", "D", "CLK", "hold_rising", "fall_constraint")
     captured, got, held = flop_hold(tmp_path, "ss", 0.5e-9, hold)
@@ -183,12 +276,13 @@ def latch_hold_by_d(tmp_path, corner, write, hold):
     vdd = ngspice.corners()[corner].vdd
     fall = 6e-9
     stop = fall + max(hold, 0) + 20e-9
-    got = simulate(tmp_path, "latch_hold_by_d.sp", corner, "hx_dlxp_1",
-                   write_0=edge(fall - write)[0], write_1=edge(fall - write)[1],
+    got = simulate(tmp_path, "latch_hold_by_d.sp", corner, "hx_dlxp_1", may_fail=("q_in", "qn_in"),
+                   v_new=vdd, v_old=0, write_0=edge(fall - write)[0], write_1=edge(fall - write)[1],
                    gate_fall_0=edge(fall)[0], gate_fall_1=edge(fall)[1],
                    d_back_0=edge(fall + hold)[0], d_back_1=edge(fall + hold)[1],
                    write=f"{fall - write:.4g}", gate_fall=f"{fall:.4g}", d_back=f"{fall + hold:.4g}",
-                   low=f"{0.1 * vdd:.4g}", high=f"{0.9 * vdd:.4g}", stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
+                   write_start=f"{fall - write:.4g}", q_band=f"{0.1 * vdd:.4g}", qn_band=f"{0.9 * vdd:.4g}",
+                   q_extreme="MAX", qn_extreme="MIN", stop=f"{stop:.6g}", end=f"{stop - 1e-12:.6g}")
     once = abs(got["q_last"] - got["q_first"]) < 1e-13 and abs(got["qn_last"] - got["qn_first"]) < 1e-13
     # n1 and p1 carry the stored value, n2 and p2 its complement
     in_state = (got["q_end"] < 0.1 * vdd and got["qn_end"] > 0.9 * vdd
@@ -221,7 +315,8 @@ def test_flop_clk_to_q_clocked_at_1_ns_is_no_faster_than_the_hold_liberty(tmp_pa
     bound = first_point("tt", "hx_dfxp_1", "Q", "CLK", "rising_edge", "cell_fall", early=True)
     got = flop_period(tmp_path, "tt", 1e-9, 0.5e-9)
     assert got["q_end"] < 0.1 * 1.2
-    assert got["clk_q"] >= bound, f"{got['clk_q'] * 1e12:.1f} ps against the hold-analysis Liberty's {bound * 1e12:.1f} ps"
+    assert got["clk_q"] >= bound, (f"{got['clk_q'] * 1e12:.1f} ps against the hold-analysis Liberty's "
+                                   f"{bound * 1e12:.1f} ps")
 
 
 # OpenSTA reads the hold-analysis Liberty as the README says

@@ -103,13 +103,17 @@ def test_setup_criterion_30_percent_either_side(tmp_path):
     assert setup > 0
     reference = simulate(tmp_path, "delay.sp", "tt")["dq"]
     half = 0.6
-    early = simulate(tmp_path / "early", "setup.sp", "tt", ("q_cross",), setup=setup * 1.3, **gate_edge(setup * 1.3))
-    late = simulate(tmp_path / "late", "setup.sp", "tt", ("q_cross",), setup=setup * 0.7, **gate_edge(setup * 0.7))
+    bands = {"q_band": 0.9 * 1.2, "qn_band": 0.1 * 1.2}
+    may_fail = ("q_cross", "q_in", "qn_in")
+    early = simulate(tmp_path / "early", "setup.sp", "tt", may_fail, setup=setup * 1.3, **gate_edge(setup * 1.3), **bands)
+    late = simulate(tmp_path / "late", "setup.sp", "tt", may_fail, setup=setup * 0.7, **gate_edge(setup * 0.7), **bands)
 
     def works(run):
         stored = run["q_end"] > 0.9 * 1.2 and run["n1_end"] > half and run["p2_end"] < half
         in_time = run["q_cross"] is not None and run["q_cross"] - 1e-9 <= 1.1 * reference
-        return stored and in_time
+        # once within 10% of VDD of their rails, the outputs stay there but for 1% of VDD
+        kept = 1.2 - run["q_worst"] <= 0.11 * 1.2 and run["qn_worst"] <= 0.11 * 1.2
+        return stored and in_time and kept
 
     assert works(early)
     assert not works(late)

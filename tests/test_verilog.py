@@ -184,7 +184,7 @@ def early_lib(folder, scale):
         data["early_delays"] = [{**arc, **{t: [[v * scale for v in row] for row in arc[t]]
                                            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
                                 for arc in data["delays"]]
-        data["history"] = {"recent_ns": 2.0}
+        data["history"] = {"early": "period"}
         path = folder / source.name
         path.write_text(json.dumps(data))
         paths.append(str(path))

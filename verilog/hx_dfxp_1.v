@@ -20,10 +20,10 @@ module hx_dfxp_1 (D, CLK, Q, Q_N);
   assign Q_N = ~q;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.387:0.417:0.417, 0.322:0.353:0.353);
-    (posedge CLK => (Q_N -: D)) = (0.383:0.405:0.405, 0.369:0.404:0.404);
-    $setuphold(posedge CLK, posedge D, 0.289, 0.062);
-    $setuphold(posedge CLK, negedge D, 0.266, 0.016);
+    (posedge CLK => (Q +: D)) = (0.371:0.417:0.417, 0.300:0.353:0.353);
+    (posedge CLK => (Q_N -: D)) = (0.374:0.405:0.405, 0.345:0.404:0.404);
+    $setuphold(posedge CLK, posedge D, 0.289, 0.093);
+    $setuphold(posedge CLK, negedge D, 0.266, 0.052);
     $width(posedge CLK, 0.208);
     $width(negedge CLK, 0.416);
   endspecify

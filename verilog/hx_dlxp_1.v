@@ -20,12 +20,12 @@ module hx_dlxp_1 (D, GATE, Q, Q_N);
   assign Q_N = ~q;
 
   specify
-    (D => Q) = (0.278:0.311:0.311, 0.306:0.352:0.352);
-    (D => Q_N) = (0.244:0.285:0.285, 0.213:0.244:0.244);
-    (GATE => Q) = (0.312:0.341:0.341, 0.306:0.356:0.356);
-    (GATE => Q_N) = (0.295:0.325:0.325, 0.246:0.284:0.284);
-    $setuphold(negedge GATE, posedge D, 0.117, 0.000);
-    $setuphold(negedge GATE, negedge D, 0.164, 0.016);
+    (D => Q) = (0.268:0.311:0.311, 0.284:0.352:0.352);
+    (D => Q_N) = (0.219:0.285:0.285, 0.201:0.244:0.244);
+    (GATE => Q) = (0.285:0.341:0.341, 0.276:0.356:0.356);
+    (GATE => Q_N) = (0.282:0.325:0.325, 0.223:0.284:0.284);
+    $setuphold(negedge GATE, posedge D, 0.180, 0.066);
+    $setuphold(negedge GATE, negedge D, 0.258, 0.219);
     $width(posedge GATE, 0.169);
   endspecify
 endmodule

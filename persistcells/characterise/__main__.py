@@ -21,7 +21,9 @@ REPO = Path(__file__).resolve().parents[2]
 KIT_CELL = {"latch": "sg13g2_dlhq_1", "flop": "sg13g2_dfrbp_1"}
 # three of the kit's four constraint slews: its smallest, its second and its largest
 CONSTRAINT_POINTS = (0, 1, 3)
-MAY_FAIL = ("q_cross", "q_n_cross")
+# crossings that a failing trial never makes
+MAY_FAIL = ("q_cross", "q_n_cross",
+            *(f"{p}_{m}" for p in ("q", "q_n") for m in ("half_first", "half_last", "band_in")))
 
 
 class CharacteriseError(RuntimeError):
@@ -65,15 +67,25 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
     trials += history.sweep_trials(cell, slews, loads, vdd) + history.pause_trials(cell, slews, loads, vdd)
     by_key = {t.key: t for t in trials}
     values = batches.run(trials, "tables")
-    # ... and a short time, once the write's outputs are at their rails
-    recent = history.early_histories(cell, values, by_key, loads)
-    values |= batches.run(history.early_trials(cell, slews, loads, vdd, recent), "early")
 
     refs = stimuli.references(cell, cslews, values)
     tables = stimuli.constraint_tables(cell, cslews, refs, vdd)
     constraints.solve(tables, batches, "constraints", MAY_FAIL)
-    hold_checks = history.check_holds(tables, batches, stimuli.HOLD_CHECKS)
-    by_name = {t.name: [[v * 1e9 for v in row] for row in t.values()] for t in tables}
+    # hold searched with the value written as late as setup allows, then at every later write
+    holds = stimuli.hold_tables(cell, cslews, {t.name: t.values() for t in tables}, vdd)
+    constraints.solve(holds, batches, "hold", MAY_FAIL)
+    hold_checks = history.check_holds(holds, batches, MAY_FAIL)
+    tables += holds
+    seconds = {t.name: t.values() for t in tables}
+    by_name = {name: [[v * 1e9 for v in row] for row in rows] for name, rows in seconds.items()}
+    # the arcs of a cell clocked at its shortest period, once the write before has settled
+    plans = history.clock_plans(cell, slews, loads, cslews, seconds)
+    writes = history.write_trials(cell, slews, loads, vdd, plans)
+    values |= batches.run(writes, "writes")
+    clocked = history.settled(cell, plans, {t.key: t for t in writes}, values)
+    timed, clocked, lengthened = history.clocked_values(cell, slews, loads, vdd, clocked, batches)
+    recent = history.recent_histories(cell, values, by_key, loads)
+    values |= timed | batches.run(history.recent_trials(cell, slews, loads, vdd, recent), "recent")
     arcs = delays.tables(cell, slews, loads, values)
     early = history.early_delays(cell, arcs, values)
 
@@ -84,9 +96,11 @@ def characterise(cell: cells.Cell, corner: ngspice.Corner, folder: Path, process
                   "constraint": [s * 1e9 for s in cslews]},
         "delays": arcs,
         "early_delays": early,
-        "history": {"recent_ns": events.RECENT * 1e9, "early_ns": [h * 1e9 for h in recent],
+        "history": {"early": "period", "period": history.periods(cell, slews, loads, clocked),
+                    "lengthened": lengthened,
+                    "recent_ns": [h * 1e9 for h in recent],
                     "pause_us": events.PAUSE * 1e6,
-                    "flop_d_set_ns": [d * 1e9 for d in events.FLOP_D_SET] if cell.kind == "flop" else [],
+                    "sweep_d_set_ns": [d * 1e9 for d in events.FLOP_D_SET] if cell.kind == "flop" else [],
                     "sweep": history.sweep(cell, early, values),
                     "pause": history.pause(cell, arcs, slews, loads, values),
                     "late": history.late(cell, arcs, slews, loads, values),

@@ -6,18 +6,30 @@ from persistcells.characterise import deck as decks
 from persistcells.characterise import energy
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial
+from persistcells.characterise.judge import OUTPUT_RAIL
 
 PREP_SLEW = 0.05e-9  # edges that only set up a state
 PREP_GAP = 2e-9      # between such edges, as signoff's arcs decks space them
 
-# time from the write of a stored value to the start of the edge that closes on it or overwrites
-# it: the degraded levels creep for microseconds after a write, so the time matters
-RECENT = 2e-9                     # the most recent write that hold and the early delays cover
-LATER = (5e-9, 20e-9, 200e-9)     # later writes at which every hold is checked
+# time from the write of a stored value to the edge that closes on it or overwrites it: the
+# degraded levels creep for microseconds after a write, so the time matters
+RECENT = 2e-9                     # the prepared writes' spacing, and the first sweep point
+LATER = (5e-9, 20e-9, 200e-9)     # later writes of the delay sweep
+HOLD_HISTORIES = (0.5e-9, 1e-9, RECENT, 5e-9)    # D's writes at which a hold is tried ...
+HOLD_NEAR = (25e-12, 50e-12, 100e-12, 200e-12)  # ... beside these beyond the setup's own
+GATE_HISTORIES = (RECENT,)         # a latch's writes by GATE at which a hold is tried
+SWEEP = (RECENT, *LATER)          # writes of one delay point, bounded by the early delays
 PAUSE = 100e-6                    # D held this long before a flop's edge: its slowest delays
-FLOP_D_SET = (1e-9, 0.5e-9)       # D set this long before the edge of a flop written RECENT before
+FLOP_D_SET = (1e-9, 0.5e-9)       # D set this long before the edge of a flop in the sweep
+WIDER = 1.001        # a pulse this much wider than its ramp at least
 SETTLE_FIXED = 3e-9  # after the last edge, before the output has surely switched ...
 SETTLE_PER_F = 60e3  # ... plus this many seconds per farad of load
+
+
+def written_after(setup: float, histories: tuple[float, ...] = HOLD_HISTORIES) -> list[float]:
+    """The times before the closing edge at which a hold is tried again with the kept value
+    written by D, beyond SETUP, the hold's own search: HOLD_NEAR beyond it and HISTORIES."""
+    return sorted({setup + d for d in HOLD_NEAR} | {h for h in histories if h > setup})
 
 
 def settle(load: float) -> float:
@@ -43,6 +55,40 @@ def output_measures(cell: Cell, key: str, trig: str, trig_dir: str, stored: int,
         out.append(decks.slew(key, f"{name}_slew", decks.pin(p), direction, vdd, after))
     return out
 
+
+def band_level(cell: Cell, pin: str, stored: int, vdd: float) -> float:
+    """The edge of the band within OUTPUT_RAIL of PIN's rail when the cell stores STORED."""
+    return vdd * (1 - OUTPUT_RAIL if cell.output_value(pin, stored) else OUTPUT_RAIL)
+
+
+def rail_measures(cell: Cell, key: str, stored: int, after: float, vdd: float) -> list[str]:
+    """The time each output first enters the band of the rail of STORED after AFTER."""
+    return [decks.cross(key, f"{p.lower()}_rail", decks.pin(p), direction, band_level(cell, p, stored, vdd), after)
+            for p, direction in output_edges(cell, stored).items()]
+
+
+
+
+def half_measures(cell: Cell, key: str, after: float, vdd: float) -> list[str]:
+    """The first and last crossing of VDD/2 by each output after AFTER (P_half_first,
+    P_half_last): the two are equal where it crosses once."""
+    return [f"meas tran {key}_{p.lower()}_half_{which} WHEN {decks.pin(p)}={vdd / 2:.6g} CROSS={count} "
+            f"TD={decks.when(after)}" for p in cell.outputs for which, count in (("first", "1"), ("last", "LAST"))]
+
+
+def band_measures(cell: Cell, key: str, stored: int, after: float, stop: float, vdd: float) -> list[str]:
+    """Each output's furthest excursion from the rail of STORED (P_band_worst) from the time it
+    first enters the band of that rail after AFTER (P_band_in) to STOP; from STOP itself where it
+    never does."""
+    out = []
+    for p, direction in output_edges(cell, stored).items():
+        name, probe = f"{key}_{p.lower()}", decks.pin(p)
+        kind = "MIN" if cell.output_value(p, stored) else "MAX"
+        out += [f"let {name}_band_in = {decks.when(stop - 1e-12)}",
+                f"meas tran {name}_band_in WHEN {probe}={band_level(cell, p, stored, vdd):.6g} CROSS=1 "
+                f"TD={decks.when(after)}",
+                f"meas tran {name}_band_worst {kind} {probe} FROM=$&{name}_band_in TO={decks.when(stop)}"]
+    return out
 
 def write_charges(cell: Cell, key: str, pin: str, start: float, slew: float, load: float, new: int,
                   vdd: float) -> tuple[float, list[str]]:

@@ -9,13 +9,14 @@ from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
-from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              LATER, RECENT, crossing_measures, output_measures,
-                                              state_measures, tmax, write_charges)
+from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, written_after,
+                                              PREP_GAP, PREP_SLEW, WIDER, band_measures, crossing_measures,
+                                              output_measures, state_measures, tmax,
+                                              write_charges)
 
-HOLD_CHECKS = LATER                # later writes at which every hold is tried
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
+HOLD_MOVES = 6                     # a hold's bracket may move to a neighbour's ns away
 PULSE_FIRST_WIDTH = 2e-9
 
 
@@ -31,6 +32,15 @@ def prepared(cell: Cell, old: int, clock_low: bool):
     return clk, d, start
 
 
+def slave_ready(new: int):
+    """CLK and D waves that capture NEW with one slow cycle, then set D to the other value, and
+    the time from which a CLK rise writes that value into the slave."""
+    clk, d = Wave(0), Wave(new)
+    clk.edge(PREP_GAP, PREP_SLEW).edge(2 * PREP_GAP, PREP_SLEW)
+    d.edge(3 * PREP_GAP, PREP_SLEW)
+    return clk, d, 4 * PREP_GAP
+
+
 def output_event(cell: Cell, kind: str, new: int, slew: float, history: float = PREP_GAP,
                  slave: float | None = None):
     """Waves, edge start and state after a write of NEW: CLK rises on a flop that holds the
@@ -42,10 +52,7 @@ def output_event(cell: Cell, kind: str, new: int, slew: float, history: float = 
     if slave is not None:
         if history > slave / 2:
             raise ValueError(f"D set {history:.3g} s before the edge comes before the master opens")
-        clk, d = Wave(0), Wave(new)
-        clk.edge(PREP_GAP, PREP_SLEW).edge(2 * PREP_GAP, PREP_SLEW)
-        d.edge(3 * PREP_GAP, PREP_SLEW)
-        written = 4 * PREP_GAP
+        clk, d, written = slave_ready(new)
         start = written + slave
         clk.edge(written, PREP_SLEW).edge(written + slave / 2, PREP_SLEW)
         d.edge(start - history, PREP_SLEW)
@@ -68,6 +75,21 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
     trial.measures = output_measures(cell, key, cell.clock, "RISE", new, start - 1e-12, vdd) + charges
     trial.marks.update(start=start, ramp=decks.ramp(slew))
     return trial
+
+
+def period_event(cell: Cell, kind: str, new: int, slew: float, period: float, high: float, d_set: float,
+                 d_slew: float):
+    """Waves, edge start and state after CLK rising at SLEW writes NEW into a flop clocked at
+    PERIOD (kind "c"): CLK rising PERIOD before wrote the other value into the slave, CLK fell
+    HIGH later, and D (at D_SLEW) moved to NEW D_SET before the edge (midpoints)."""
+    if kind != "c":
+        raise ValueError(f"a flop has no write of kind {kind}")
+    clk, d, written = slave_ready(new)
+    at = written + period
+    clk.edge(written, slew).edge(written + high, slew).edge(at, slew)
+    d.edge(at - d_set, d_slew)
+    start = at - decks.ramp(slew) / 2
+    return {cell.data: d, cell.clock: clk}, start, {cell.data: new, cell.clock: 1, "stored": new}
 
 
 def arcs(cell: Cell) -> list[tuple[str, str, str, str]]:
@@ -105,15 +127,39 @@ def setup_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, se
     moves. STEP caps the time step in place of tmax()."""
     trial = d_against_clock(cell, key, d_slew, c_slew, 1 - new, new, -setup, history - PREP_GAP, step)
     trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
+    trial.measures += band_measures(cell, key, new, trial.marks["edge_start"], trial.marks["stop"], vdd)
     return trial
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, c_slew: float, new: int, hold: float,
-               vdd: float, history: float = RECENT) -> Trial:
-    """D moves to NEW HOLD after CLK rises (50% to 50%) on a flop holding NEW: CLK must still
-    capture the other value, which D held from HISTORY before, so the outputs switch."""
-    trial = d_against_clock(cell, key, d_slew, c_slew, new, new, hold, history - PREP_GAP)
-    trial.measures += crossing_measures(cell, key, 1 - new, trial.marks["edge_start"], vdd)
+               vdd: float, how: str, history: float, held: bool = False) -> Trial:
+    """D moves to NEW HOLD after CLK rises (50% to 50%) on a flop holding NEW: CLK must capture
+    the other value, written into the master as HOW says: "d", by D (at D_SLEW) HISTORY before
+    CLK rises (midpoints) with the master open; "clock", by CLK falling HISTORY before it rises,
+    D having taken the value while CLK was high. HELD: D stays, the run that the push-out is
+    judged against."""
+    half_d, half_c = decks.ramp(d_slew) / 2, decks.ramp(c_slew) / 2
+    if how == "d":
+        clk, d, start = prepared(cell, new, clock_low=True)
+        t_set = start + max(half_d, half_c - history)
+        t_c = t_set + history
+        clk.edge(t_c, c_slew)
+    elif how == "clock":
+        clk, d, start = prepared(cell, new, clock_low=False)
+        t_set = start + half_d
+        t_c = t_set + half_d + PREP_GAP / 2 + half_c + history
+        clk.edge(t_c - history, c_slew).edge(t_c, c_slew)
+    else:
+        raise ValueError(f"a flop's master is not written by {how!r}")
+    d.edge(t_set, d_slew)
+    if not held:
+        d.edge(t_c + hold, d_slew)
+    # a twin's run does not depend on the hold, so that one twin serves a whole search
+    tstop = (t_c + half_c if held else max(t_c + hold + half_d, t_c + half_c)) + FINAL_SETTLE
+    trial = Trial(key, {cell.data: d, cell.clock: clk}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, c_slew)))
+    trial.measures = state_measures(cell, key, tstop) + crossing_measures(cell, key, 1 - new, t_c - half_c, vdd)
+    trial.measures += band_measures(cell, key, 1 - new, t_c - half_c, tstop, vdd)
+    trial.marks.update(start=t_c, edge_start=t_c - half_c, stop=tstop, how=how, history=history)
     return trial
 
 
@@ -121,7 +167,7 @@ def pulse_trial(cell: Cell, key: str, c_slew: float, new: int, width: float, vdd
                 high: bool) -> Trial:
     """A CLK pulse WIDTH wide (50% to 50%) that must write NEW into a flop holding the other
     value, D = NEW: a high pulse after the master took NEW, or a low pulse during which the
-    master must take it before CLK rises."""
+    master must take NEW before CLK rises."""
     clk, d, start = prepared(cell, 1 - new, clock_low=high)
     d.edge(start, PREP_SLEW)
     first = start + PREP_GAP + decks.ramp(c_slew) / 2
@@ -148,22 +194,15 @@ def references(cell: Cell, slews: list[float], values: dict) -> dict:
 
 
 def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) -> list:
-    """Setup and hold of D against CLK rising, D rising and falling, and the width of a CLK
-    high and a CLK low pulse, writing either value."""
+    """Setup of D against CLK rising, D rising and falling, and the width of a CLK high and a
+    CLK low pulse, writing either value."""
     tables = []
     for new, edge in ((1, "rise"), (0, "fall")):
         tables.append(constraints.Table(
             f"setup_{edge}", slews, slews, SETUP_FIRST,
             make=lambda i, j, v, key, new=new: setup_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.captured(
+            verdict=lambda t, values, new=new: judge.captured_clean(
                 cell, values, new, t.marks["start"], refs[("c", t.marks["column"], new)], vdd)))
-        tables.append(constraints.Table(
-            f"hold_{edge}", slews, slews, HOLD_FIRST,
-            make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.captured(
-                cell, values, 1 - new, t.marks["start"], refs[("c", t.marks["column"], 1 - new)], vdd),
-            later=lambda i, j, v, key, history, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd,
-                                                                    history)))
     for level, high in (("high", True), ("low", False)):
         for new in (1, 0):
             tables.append(constraints.Table(
@@ -172,6 +211,41 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
                 verdict=lambda t, values, new=new: judge.captured(
                     cell, values, new, t.marks["start"], refs[("c", t.marks["column"], new)], vdd),
                 floor=constraints.ramp_floor(slews)))
+    return tables
+
+
+def hold_tables(cell: Cell, slews: list[float], by_name: dict, vdd: float) -> list:
+    """Hold of D against CLK rising, D rising and falling, searched with the value to capture
+    set by D as late as the setup of BY_NAME (s) allows, and tried again with it set by D at each
+    time of written_after() where D's pulse can swing fully, and by CLK falling its least low
+    pulse before it rises. D leaves no sooner than its own edge allows after a write at the
+    setup (constraints.full_pulse). Each trial is judged against its twin with D held."""
+    low = [max(a, b) for a, b in zip(by_name["pulse_low_1"][0], by_name["pulse_low_0"][0])]
+    tables = []
+    for new, edge in ((1, "rise"), (0, "fall")):
+        setup = by_name[f"setup_{'fall' if new else 'rise'}"]
+
+        def later(i, j, v, key, how, history, new=new):
+            return (hold_trial(cell, key, slews[i], slews[j], new, v, vdd, how, history),
+                    hold_trial(cell, key + "h", slews[i], slews[j], new, v, vdd, how, history, held=True))
+
+        def verdict(t, values, new=new):
+            reference = {}
+            for p in cell.outputs:
+                crossed = values.get(f"twin_{p.lower()}_cross")
+                if crossed is None:
+                    raise judge.JudgeError(f"{t.key}: {p} does not switch with D held")
+                reference[p] = crossed - t.marks["start"]
+            return judge.captured_clean(cell, values, 1 - new, t.marks["start"], reference, vdd)
+
+        tables.append(constraints.Table(
+            f"hold_{edge}", slews, slews, HOLD_FIRST,
+            make=lambda i, j, v, key, setup=setup, later=later: later(i, j, v, key, "d", setup[i][j]),
+            verdict=verdict, later=later, floor=constraints.full_pulse(slews, setup), moves=HOLD_MOVES,
+            upward=True,
+            checks=lambda i, j, v, setup=setup: ([("d", h) for h in written_after(setup[i][j])
+                                                  if h + v >= decks.ramp(slews[i]) * WIDER]
+                                                 + [("clock", low[j])])))
     return tables
 
 

@@ -5,9 +5,10 @@ from persistcells.characterise import constraints, judge
 from persistcells.characterise import deck as decks
 from persistcells.characterise.cell import Cell
 from persistcells.characterise.deck import Trial, Wave
-from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, PREP_GAP, PREP_SLEW,
-                                              LATER, RECENT, crossing_measures, glitch_measures,
-                                              output_measures, state_measures, tmax, write_charges)
+from persistcells.characterise.events import (CONSTRAINT_LOAD, FINAL_SETTLE, GATE_HISTORIES,
+                                              PREP_GAP, PREP_SLEW, WIDER, band_measures, crossing_measures,
+                                              glitch_measures, half_measures, output_measures, state_measures,
+                                              tmax, write_charges, written_after)
 
 T0 = 0.2e-9          # first measured edge starts here; the operating point is solved at 0
 def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: int,
@@ -25,17 +26,17 @@ def write_trial(cell: Cell, key: str, kind: str, slew: float, load: float, new: 
 
 
 # constraints: the cell is judged by its final logical state, long after the last edge
-HOLD_CHECKS = (*LATER, None)       # later writes, and settled, at which every hold is tried
 SETUP_FIRST = (-0.5e-9, 1.5e-9)    # first brackets, s
 HOLD_FIRST = (-1e-9, 1e-9)
+HOLD_MOVES = 6                     # a hold's bracket may move to a neighbour's ns away
 PULSE_FIRST_WIDTH = 2e-9
 
 
 def d_against_gate(cell: Cell, key: str, d_slew: float, g_slew: float, new: int,
-                   d_after_gate: float, history: float | None = None) -> Trial:
-    """GATE falls, and D moves to NEW D_AFTER_GATE later (50% to 50%; negative: earlier). The
-    latch holds the other value, settled from the operating point, or, given HISTORY, written
-    by GATE rising (with D at that value) HISTORY before GATE's falling ramp starts."""
+                   d_after_gate: float, history: float | None = None, held: bool = False) -> Trial:
+    """GATE falls, and D moves to NEW D_AFTER_GATE later (50% to 50%; negative: earlier), unless
+    HELD. The latch holds the other value, settled from the operating point, or, given HISTORY,
+    written by GATE rising (with D at that value) HISTORY before GATE's falling ramp starts."""
     half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
     if history is None:
         d, gate = Wave(1 - new), Wave(1)
@@ -49,13 +50,24 @@ def d_against_gate(cell: Cell, key: str, d_slew: float, g_slew: float, new: int,
         written = 3 * PREP_GAP + max(0.0, half_d - d_after_gate - history - half_g)
         gate.edge(written, PREP_SLEW)
         t_g = written + history + half_g
+    return closing(cell, key, d, gate, t_g, d_after_gate, d_slew, g_slew, held, written=written,
+                   write_start=written - decks.ramp(PREP_SLEW) / 2)
+
+
+def closing(cell: Cell, key: str, d: Wave, gate: Wave, t_g: float, d_after_gate: float, d_slew: float,
+            g_slew: float, held: bool, **marks) -> Trial:
+    """The trial whose GATE falls at T_G and whose D moves D_AFTER_GATE later (midpoints), unless
+    HELD, judged 20 ns after its last edge, with MARKS beside its own."""
+    half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
     t_d = t_g + d_after_gate
-    d.edge(t_d, d_slew)
+    if not held:
+        d.edge(t_d, d_slew)
     gate.edge(t_g, g_slew)
-    tstop = max(t_d + half_d, t_g + half_g) + FINAL_SETTLE
+    # a twin's run does not depend on the hold, so that one twin serves a whole search
+    tstop = (t_g + half_g if held else max(t_d + half_d, t_g + half_g)) + FINAL_SETTLE
     trial = Trial(key, {cell.data: d, cell.clock: gate}, CONSTRAINT_LOAD, tstop, tmax(min(d_slew, g_slew)))
     trial.measures = state_measures(cell, key, tstop)
-    trial.marks.update(start=t_d, edge_start=t_d - half_d, stop=tstop, written=written)
+    trial.marks.update(start=t_d, edge_start=t_d - half_d, stop=tstop, **marks)
     return trial
 
 
@@ -64,18 +76,45 @@ def setup_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, se
     """D moves to NEW SETUP before GATE falls (50% to 50%)."""
     trial = d_against_gate(cell, key, d_slew, g_slew, new, -setup)
     trial.measures += crossing_measures(cell, key, new, trial.marks["edge_start"], vdd)
+    trial.measures += band_measures(cell, key, new, trial.marks["edge_start"], trial.marks["stop"], vdd)
     return trial
 
 
 def hold_trial(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, hold: float,
-               vdd: float, history: float | None = RECENT) -> Trial:
-    """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the old value,
-    written HISTORY before GATE's ramp starts (None: settled). The outputs are watched from
-    RECENT / 2 after the write, once the write's own edges are over."""
-    trial = d_against_gate(cell, key, d_slew, g_slew, new, hold, history)
-    watched = T0 if history is None else trial.marks["written"] + RECENT / 2
-    trial.measures += glitch_measures(cell, key, 1 - new, watched, trial.marks["stop"])
+               vdd: float, how: str, history: float | None = None, held: bool = False) -> Trial:
+    """D moves to NEW HOLD after GATE falls (50% to 50%); the cell must keep the other value.
+    HOW it was written: "d", by D with GATE high from the operating point, HISTORY before GATE
+    falls (midpoints); "gate", by GATE rising with D at that value, HISTORY before GATE's
+    falling ramp starts; "settled", from the operating point. HELD: D stays, the run that a
+    written trial is judged against. After a write, each output's furthest excursion from its
+    rail is taken from the time it enters the band of that rail, its crossings of VDD/2 from the
+    write on; a settled trial's excursions from its start."""
+    if how == "d":
+        trial = d_written(cell, key, d_slew, g_slew, new, hold, history, held)
+    elif how == "gate":
+        trial = d_against_gate(cell, key, d_slew, g_slew, new, hold, history, held)
+    elif how == "settled":
+        trial = d_against_gate(cell, key, d_slew, g_slew, new, hold)
+        trial.measures += glitch_measures(cell, key, 1 - new, T0, trial.marks["stop"])
+    else:
+        raise ValueError(f"a latch's hold value is not written by {how!r}")
+    if how != "settled":
+        trial.measures += band_measures(cell, key, 1 - new, trial.marks["write_start"], trial.marks["stop"], vdd)
+        trial.measures += half_measures(cell, key, trial.marks["write_start"], vdd)
+    trial.marks["how"] = how
     return trial
+
+
+def d_written(cell: Cell, key: str, d_slew: float, g_slew: float, new: int, hold: float,
+              history: float, held: bool = False) -> Trial:
+    """The latch holds NEW with GATE high from the operating point; D takes the other value
+    HISTORY before GATE falls and moves back to NEW HOLD after it (midpoints), unless HELD."""
+    half_d, half_g = decks.ramp(d_slew) / 2, decks.ramp(g_slew) / 2
+    t_w = T0 + max(half_d, half_g - history)
+    d, gate = Wave(new), Wave(1)
+    d.edge(t_w, d_slew)
+    return closing(cell, key, d, gate, t_w + history, hold, d_slew, g_slew, held, history=history,
+                   write_start=t_w - half_d)
 
 
 def pulse_trial(cell: Cell, key: str, g_slew: float, new: int, width: float, vdd: float) -> Trial:
@@ -111,21 +150,15 @@ def references(cell: Cell, slews: list[float], values: dict) -> dict:
 
 
 def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) -> list:
-    """Setup and hold of D against GATE falling, D rising and falling, and the pulse width
-    of GATE high, writing either value."""
+    """Setup of D against GATE falling, D rising and falling, and the pulse width of GATE high,
+    writing either value."""
     tables = []
     for new, edge in ((1, "rise"), (0, "fall")):
         tables.append(constraints.Table(
             f"setup_{edge}", slews, slews, SETUP_FIRST,
             make=lambda i, j, v, key, new=new: setup_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.captured(
+            verdict=lambda t, values, new=new: judge.captured_clean(
                 cell, values, new, t.marks["start"], refs[("d", t.marks["row"], new)], vdd)))
-        tables.append(constraints.Table(
-            f"hold_{edge}", slews, slews, HOLD_FIRST,
-            make=lambda i, j, v, key, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd),
-            verdict=lambda t, values, new=new: judge.kept(cell, values, 1 - new, vdd),
-            later=lambda i, j, v, key, history, new=new: hold_trial(cell, key, slews[i], slews[j], new, v, vdd,
-                                                                    history)))
     for new in (1, 0):
         tables.append(constraints.Table(
             f"pulse_{new}", [slews[0]], slews, (0.0, PULSE_FIRST_WIDTH),
@@ -134,6 +167,43 @@ def constraint_tables(cell: Cell, slews: list[float], refs: dict, vdd: float) ->
                 cell, values, new, t.marks["start"], refs[("g", t.marks["column"], new)], vdd),
             floor=constraints.ramp_floor(slews)))
     return tables
+
+
+def hold_tables(cell: Cell, slews: list[float], by_name: dict, vdd: float) -> list:
+    """Hold of D against GATE falling, D rising and falling, searched with the kept value
+    written by D as late as the setup of BY_NAME (s) allows, and tried again with it written by
+    D at each time of written_after() where D's pulse can swing fully, by GATE rising at each of
+    GATE_HISTORIES before, and settled. D leaves no sooner than its own edge allows after a
+    write at the setup (full_pulse). A written trial is judged against its twin with D held."""
+    tables = []
+    for new, edge in ((1, "rise"), (0, "fall")):
+        setup = by_name[f"setup_{'fall' if new else 'rise'}"]
+
+        def later(i, j, v, key, how, history, new=new):
+            trial = hold_trial(cell, key, slews[i], slews[j], new, v, vdd, how, history)
+            if how == "settled":
+                return trial
+            return trial, hold_trial(cell, key + "h", slews[i], slews[j], new, v, vdd, how, history, held=True)
+
+        def verdict(t, values, new=new):
+            if t.marks["how"] == "settled":
+                return judge.kept(cell, values, 1 - new, vdd)
+            return judge.kept_as_twin(cell, values, 1 - new, vdd)
+
+        tables.append(constraints.Table(
+            f"hold_{edge}", slews, slews, HOLD_FIRST,
+            make=lambda i, j, v, key, setup=setup, later=later: later(i, j, v, key, "d", setup[i][j]),
+            verdict=verdict, later=later, floor=constraints.full_pulse(slews, setup), moves=HOLD_MOVES,
+            upward=True,
+            checks=lambda i, j, v, setup=setup: latch_checks(slews[i], setup[i][j], v)))
+    return tables
+
+
+def latch_checks(d_slew: float, setup: float, hold: float) -> list[tuple]:
+    """(how, history) of the writes at which a hold point is tried again: by D beyond SETUP
+    where its pulse can swing fully; by GATE; settled."""
+    by_d = [("d", h) for h in written_after(setup) if h + hold >= decks.ramp(d_slew) * WIDER]
+    return by_d + [("gate", h) for h in GATE_HISTORIES] + [("settled", None)]
 
 
 def constraint_json(cell: Cell, by_name: dict) -> list:
@@ -220,6 +290,27 @@ def output_event(cell: Cell, kind: str, new: int, slew: float, history: float | 
     d.edge(2 * PREP_GAP, PREP_SLEW)
     gate.edge(3 * PREP_GAP + decks.ramp(slew) / 2, slew)
     return {cell.data: d, cell.clock: gate}, 3 * PREP_GAP, {cell.data: new, cell.clock: 1, "stored": new}
+
+
+def period_event(cell: Cell, kind: str, new: int, slew: float, period: float, high: float,
+                 d_after: float, d_slew: float):
+    """Waves, edge start and state after a write of NEW at SLEW on a latch clocked at PERIOD,
+    the old value written one PERIOD before the edge (midpoints). Kind "d": D writes it with
+    GATE high and moves to NEW. Kind "g": the latch holds NEW, GATE rising writes the old value
+    with D at it, falls HIGH later, D (at D_SLEW) moves to NEW D_AFTER the fall, and GATE rises."""
+    if kind == "d":
+        d, gate = Wave(new), Wave(1)
+        written = PREP_GAP + decks.ramp(slew) / 2
+        d.edge(written, slew).edge(written + period, slew)
+    else:
+        gate, d = Wave(1), Wave(new)
+        gate.edge(PREP_GAP, PREP_SLEW)
+        d.edge(2 * PREP_GAP, PREP_SLEW)
+        written = 3 * PREP_GAP
+        gate.edge(written, slew).edge(written + high, slew).edge(written + period, slew)
+        d.edge(written + high + d_after, d_slew)
+    start = written + period - decks.ramp(slew) / 2
+    return {cell.data: d, cell.clock: gate}, start, {cell.data: new, cell.clock: 1, "stored": new}
 
 
 # arcs: (trial letter, related pin, Liberty timing_type, timing_sense of Q)

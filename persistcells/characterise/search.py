@@ -17,6 +17,7 @@ class Search:
     steps: int              # bisection steps once bracketed
     moves: int = 3          # bracket moves allowed when an end lands on the wrong side
     floor: float | None = None   # least value a trial can take
+    upward: bool = False    # a pass below a failure moves the bracket above the failure
     results: list = field(default_factory=list)   # (value, passed) in the order tried
     state: str = "bracket"
 
@@ -56,7 +57,9 @@ class Search:
         elif not lo_passed and not hi_passed:
             self.move(self.hi, self.hi + 2 * width)
         elif lo_passed and not hi_passed:
-            raise SearchError(f"{self.name}: passes at {self.lo:.4g} but fails at {self.hi:.4g}")
+            if not self.upward:
+                raise SearchError(f"{self.name}: passes at {self.lo:.4g} but fails at {self.hi:.4g}")
+            self.move(self.hi, self.hi + 2 * width)
         else:
             self.state = "bisect" if self.steps else "done"
 

@@ -17,6 +17,13 @@ set num_threads=1
 tran 1p {stop} 0 10p
 meas tran clk_q TRIG v(clk) VAL={half} RISE=1 TD={after} TARG v(q) VAL={half} RISE=1 TD={after}
 meas tran clk_qn TRIG v(clk) VAL={half} RISE=1 TD={after} TARG v(q_n) VAL={half} FALL=1 TD={after}
+* each output's furthest excursion from its new rail once within 10% of VDD of it
+let q_in = {end}
+meas tran q_in WHEN v(q)={q_band} RISE=1 TD={after}
+meas tran q_worst MIN v(q) FROM=$&q_in TO={end}
+let qn_in = {end}
+meas tran qn_in WHEN v(q_n)={qn_band} FALL=1 TD={after}
+meas tran qn_worst MAX v(q_n) FROM=$&qn_in TO={end}
 meas tran q_end FIND v(q) AT={end}
 meas tran qn_end FIND v(q_n) AT={end}
 meas tran m_n1 FIND v(x1.m_n1) AT={end}

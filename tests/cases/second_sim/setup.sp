@@ -17,5 +17,12 @@ meas tran q_end FIND v(q) AT=24.9n
 meas tran n1_end FIND v(x1.n1) AT=24.9n
 meas tran p2_end FIND v(x1.p2) AT=24.9n
 meas tran q_cross WHEN v(q)={half} RISE=1
+* each output's furthest excursion from its new rail once within 10% of VDD of it
+let q_in = 24.9n
+meas tran q_in WHEN v(q)={q_band} RISE=1
+meas tran q_worst MIN v(q) FROM=$&q_in TO=24.9n
+let qn_in = 24.9n
+meas tran qn_in WHEN v(q_n)={qn_band} FALL=1
+meas tran qn_worst MAX v(q_n) FROM=$&qn_in TO=24.9n
 .endc
 .end

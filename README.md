@@ -38,15 +38,20 @@ leakage and differ only in their delays and transitions. OpenSTA reads a corner 
     read_liberty -min lib/persistcells_slow_1p08V_125C_min.lib
 
 A hardened section is overwritten faster, and disturbed more easily as it closes, when its value
-was written shortly before the edge. So the hold constraints hold for a stored value written 2
-ns or more before the closing edge, and each delay and transition of the `_min` file is the
-least over a cell written 2 ns before its edge (or once the write's outputs are at their rails,
-where that takes longer), the settled cell and, for a flop, D held 100 us before the edge
-("Characterisation"). A tool that reads one file per corner takes the first for both analyses,
-and in its hold analysis a recently written cell is then up to 30% faster than the file says. A
-value written less than 2 ns before the closing edge needs more hold than the files give, and
-the setup-analysis file is faster than a flop after a pause (signoff/pending
-project:liberty:hold-within-2ns and project:liberty:timing-after-a-pause).
+was written shortly before the edge. So each hold constraint is the worst found over writes of
+the kept value from the setup constraint before the closing edge to settled, and each delay and
+transition of the `_min` file is the least over the cell clocked at the shortest period its
+pulse widths allow (the old value written one period before the edge, D as late as setup
+allows), the cell written 2 ns before its edge, the settled cell and, for a flop, D held 100 us
+before the edge ("Time since a write"). A value written at its setup limit is barely written, so
+these holds are far larger than a settled cell's: at ss and the least slews up to 1.36 ns for
+hx_dlxp_1 and 155 ps for hx_dfxp_1, and near 3 ns wherever D's slew is 2.5 ns. A tool that reads
+one file per corner takes the first for both analyses, and in its hold analysis a cell clocked
+at a short period is then up to 60% faster than the file says. The setup-analysis file is faster
+than a flop after a pause, the hold is tried at sampled write times only, and at some points
+neither cell works at its least pulse widths when D moves as setup allows (signoff/pending
+project:liberty:timing-after-a-pause, project:liberty:hold-sampled and
+project:liberty:pulse-width-with-d-moving).
 
 ## Cells
 
@@ -190,26 +195,39 @@ Constraints are 3 by 3 tables over the kit's constraint slews 0.0186, 0.516 and 
 - for setup and pulse width, each output crosses 50% no later than 10% beyond its delay in a
   run where the constraint is far from binding (the D to Q delay while transparent, or the GATE
   to Q delay with GATE staying high);
-- for hold, no output moves more than 10% of VDD from its rail.
+- for setup, each output, once within 10% of VDD of its new rail, never leaves it by more than
+  a further 1% of VDD (an output creeping to its rail may pass the band's edge that far), so
+  that a value written at the setup limit is one that a hold can keep;
+- for hold, each trial is judged against its twin, the same run with D held: a flop's outputs
+  cross 50% no later than 10% beyond the twin's and keep the band as for setup; a latch's
+  outputs, once within 10% of VDD of their rails, leave that band by no more than the twin's
+  do (and 1% of VDD), and cross 50% no more often than the twin's; a latch settled from its
+  operating point moves no output more than 10% of VDD from its rail.
 
 For a flop, setup and hold are taken against CLK rising and judged with CLK high at the end.
 Every flop trial first captures a known value with one slow clock cycle, because the operating
 point leaves the holding slave wherever the solver puts it. A setup trial writes the new value
-into a flop that holds the other one. A hold trial starts from a flop that holds the new value
-while D has been the other value for 2 ns, so that the capture must switch the outputs, as
-signoff's arcs check makes it; it passes like a setup trial, with the other value captured in
-time. The pulse widths are those of a CLK high pulse that lets the slave take the master's new
-value, and of a CLK low pulse in which the master must take D before CLK rises again.
+into a flop that holds the other one. A hold trial starts from a flop that holds the new value,
+D moving to the other value before CLK rises, so that the capture must switch the outputs, as
+signoff's arcs check makes it. The pulse widths are those of a CLK high pulse that lets the
+slave take the master's new value, and of a CLK low pulse in which the master must take D
+before CLK rises again, D held steady after it.
 
-A latch's hold trial writes the value it must keep by GATE rising, with D at that value, 2 ns
-before GATE's falling ramp starts, on a latch that held the other value. A flop's hold trial has
-D at the value to capture from 2 ns before CLK's ramp. The written nodes creep toward their
+Hold is searched with the kept value written by D (at D's slew) as late as the setup at the same
+slews allows, on a latch transparent from its operating point or a flop whose master is open; D
+then leaves no sooner than its own ramp allows, so where D's slew is 2.5 ns the hold is at least
+that ramp less the setup. Each point is then tried at its value with the value written by D 25,
+50, 100 and 200 ps beyond the setup and 0.5, 1, 2 and 5 ns before the edge (where D's pulse can
+still swing fully), a latch's written by GATE rising 2 ns before GATE's falling ramp and settled
+from its operating point, a flop's master opened by CLK falling its least low pulse before it
+rises; a point where one fails is searched again from its value up and the larger answer kept. A
+twin with D held is run once for each point and write. The written nodes creep toward their
 rails for microseconds, so a criterion on levels never passes; the final logical state does. The
 first point of each table is bisected 8 steps from a 2 ns bracket, every other point 6 steps
 from a bracket around a finished neighbour's answer (0.05 ns plus a quarter of the slew step on
-either side), moved by its width where both ends land on one side. The reported value is the
-passing end. The pulse width is the wider of the pulses that write 1 and 0, and no narrower than
-its two edges.
+either side), moved by its width where both ends land on one side (up to 6 times for a hold, and
+up past a failure above a pass). The reported value is the passing end. The pulse width is the
+wider of the pulses that write 1 and 0, and no narrower than its two edges.
 
 ### Time since a write
 
@@ -221,15 +239,17 @@ the Liberty files:
 
 | figure | history | Liberty |
 |---|---|---|
-| hold | searched with the kept value written 2 ns before the closing edge starts; every point then tried at its value with the value written 5, 20 and 200 ns before and, for the latch, settled from the operating point; a point where one fails is searched again from its value up and the larger answer kept | both files |
+| hold | as above: searched with the kept value written at the setup limit, tried at every later write up to settled | both files |
 | delays and transitions, table trials | the latch from its operating point (settled); the flop with its slave as the operating point leaves it and D set 2 ns before the edge | setup-analysis file |
-| the same, early trials | the latch's old value written by D 2 ns before the edge starts (for a GATE arc GATE falls 0.5 ns after the write and D moves 1 ns after it); the flop's slave written by CLK 2 ns before the edge starts, CLK falling 1 ns later and D set 1 ns and 0.5 ns before the edge; where the write's outputs come within 2% of their rails later than 2 ns after it, at that time | `_min` file: the least of the table trial, the early trials and the pause trial |
+| the same, clocked trials | the cell clocked by its pulse widths at the point's clock slew, read from the tables as STA reads them, in two shapes: the least high pulse and the least low phase, and both phases at the wider of the two. The flop's slave written one period before the edge, D (at 18.6 ps) set as late as setup allows or as the master opens; the latch's old value written by GATE one period before it, its low phase long enough for D to move a hold after GATE falls, or for a D arc written by D one such period (at the least clock slew) before it. A period is lengthened to the time the write before takes to bring its outputs within 10% of VDD of their rails, and a clock shape whose outputs are not there as the edge starts, or do not switch, is run again with its high pulse 0.25 ns wider, up to 12 times | `_min` file: the least of the table trial, the clocked trials, the recent trials and the pause trial |
+| the same, recent trials | the latch's old value written by D 2 ns before the edge starts (for a GATE arc GATE falls 0.5 ns after the write and D moves 1 ns after it); the flop's slave written by CLK 2 ns before the edge starts, CLK falling 1 ns later and D set 1 ns and 0.5 ns before the edge; where the write's outputs come within 2% of their rails later than 2 ns after it, at that time | `_min` file as above |
 | the same, pause trials (flop) | D set 100 us before the edge, the slave settled, steps of at most 50 ns and 10 ps steps from 2 ns before to 4 ns after the edge | `_min` file as above; each arc's worst excess over the setup-analysis file is listed (JSON `history.late`) |
 
 At the least slews and load every arc is also taken with the old value (the flop's slave) written
-5, 20 and 200 ns before the edge; a delay more than 0.5% below the `_min` file's fails the
-characterisation. The JSON's `history` holds these delays, the time of each early write, the
-tables after a pause and the outcome of every hold check.
+2, 5, 20 and 200 ns before the edge; a delay more than 0.5% below the `_min` file's fails the
+characterisation. The JSON's `history` holds these delays, the clocks of each point's clocked
+trials and the count of clock shapes whose high pulse was widened, the tables after a pause and
+the outcome of every hold check.
 
 Leakage of each state (six for the latch, four holding and two transparent; eight for the flop,
 every D, CLK and stored value) comes from an operating point

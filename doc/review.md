@@ -49,4 +49,5 @@ the test or run that answers it, or "open" with what will. Runs named here are o
 | S5 | the third review found that the wiring costs more rate than any sizing lever wins back | The joins are the largest lever measured (the landed joins give 14% more rate at tt and 31% at ss than the same sizing joined between the rail bands), but pass devices and clock inverters twice as wide, widened in place on the extracted committed flop, raise its toggle ratio from 0.570 to 0.795 at tt and drawn in hx_dfxp_1_k4s15sgp20c2 from 0.485 to 0.570; no lever reaches the locked 1.0. | partly contradicts the review; the toggle row stays missed |
 | S6 | a qcrit hit run of some variants stops on a too small step | In the flops with wider strong devices or deeper stacks ngspice 45 stops a hit run with `Timestep too small` when it resumes at a check with steps of up to 10 ns; the same hit runs through with steps of up to 1 ns, or without the stops (probe decks cut from the failing deck and run directly with ngspice; not in the repository). The bench runs such a deck again with 1 ns steps and prints `retried_decks`; `tests/test_qcrit.py` checks the retry with a stand-in ngspice. The committed cells need none (`signoff run`, 2026-12-21: `retried_decks` = 0). | answered |
 | D1 | documents called the cells hard beyond the settled cases | The README and both cell READMEs limit hardness to settled cells at tt, ss (125 C) and ff, and name softness at lower temperature, clock-net hits and split power-up. | answered |
-| T1 | the Liberty's hold and delays held only for settled cells | Hold is searched with the value written 2 ns before, then tried at later writes; `_min` files bound recent writes and pauses (tests/test_recent_write.py). | answered; later writes listed |
+| T1 | the Liberty's hold and delays held only for settled cells | Hold is searched with the value written 2 ns before, then tried at later writes; `_min` files bound recent writes and pauses (tests/test_recent_write.py). | answered; writes within 2 ns in T2 |
+| T2 | hold and `_min` delays held only for values written 2 ns or more before | Hold: worst over writes from the setup limit to settled; `_min` files bound the cell clocked at its least pulse widths (tests/test_recent_write.py). | answered; misses listed |

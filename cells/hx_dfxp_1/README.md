@@ -142,14 +142,14 @@ project:layout:rail-bands). Joined between the bands (the row k2s10sg above), it
 
 ## Liberty
 
-`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-22 (`make -j8`, both
-cells at three corners side by side on 8 cores) this took 942, 945 and 944 ngspice runs, 348
-to 365 s a corner, with the trials of the flop written shortly before its edge and after a
-pause.
-`signoff run` of that day then passed every arcs item of the flop at the three corners, the
-energies included: each event's energy is taken over its window of nanoseconds with the supply
-current at the window's end taken off (project README, "Characterisation"). At tt, 18.6 ps and
-1 fF, CLK's rise plus fall into Q is 204 fJ in the Liberty against signoff's 184.7 fJ.
+`make lib` characterises the extracted flop at tt, ss and ff. On 2026-12-23 (`make -j8`, both
+cells at three corners side by side on 8 cores) this took 1799, 1893 and 1770 ngspice runs
+(tt, ss, ff), 702 to 715 s a corner. `signoff run` of that day then passed every arcs item of
+the flop at the three corners but three of its holds, which signoff takes with D long at the
+value to capture (signoff/pending, 'tool:'), the energies included: each event's energy is
+taken over its window of nanoseconds with the supply current at the window's end taken off
+(project README, "Characterisation"). At tt, 18.6 ps and 1 fF, CLK's rise plus fall into Q is
+204 fJ in the Liberty against signoff's 184.7 fJ on 2026-12-22.
 
 After each write the split-gate buffers draw a tail current that decays over microseconds. The
 characterisation's 30 us runs after a CLK write (build/char/CORNER/hx_dfxp_1.json,
@@ -174,8 +174,8 @@ pins). The kit's figures are its Liberty's; they were not simulated here.
 | CLK to Q, fall | ps | 352.8 | 261.6 | 534.4 | 398.3 |
 | setup, D rise | ps | 289.1 | 112.5 | 406.2 | 188.3 |
 | setup, D fall | ps | 265.6 | 114.9 | 382.8 | 183.4 |
-| hold, D rise | ps | 62.5 | -56.24 | 109.4 | -92.92 |
-| hold, D fall | ps | 15.62 | -31.79 | 23.44 | -46.46 |
+| hold, D rise | ps | 93.34 | -56.24 | 155.1 | -92.92 |
+| hold, D fall | ps | 51.56 | -31.79 | 113.6 | -46.46 |
 | D capacitance | fF | 29.18 | 1.55 | 27.24 | 1.463 |
 | CLK capacitance | fF | 2.721 | 2.796 | 2.618 | 2.614 |
 | leakage, mean of states | nW | 123.6 | 0.567 | 350.8 | 2.634 |
@@ -186,23 +186,32 @@ is positive where the kit's is negative. D drives the master's pass devices dire
 hx_dlxp_1, so it loads its driver with about 29 fF while CLK = 0. The split-gate buffers set
 the leakage.
 
-The hold is taken with D at the value to capture from 2 ns before CLK's ramp, the most recent
-write the Liberty covers (project README, "Timing with the library"). Every hold point was also
-tried with D set 5, 20 and 200 ns before; at ff one point (D rising at 2.507 ns, CLK at
-0.0186 ns) needed 2 ps more with D set 200 ns before, and takes that (`make lib`, 2026-12-22).
+Each hold is the worst found over writes of the value to capture from the setup limit to settled
+(project README, "Timing with the library"): at these slews 93.3 and 51.6 ps (D rising, falling)
+at tt, 155.1 and 113.6 ps at ss, 59.4 and 26.3 ps at ff, against 62.5 and 15.6 ps (tt) and 109.4
+and 23.4 ps (ss) with D set 2 ns before (the Liberty of commit 5fefb29). Each is set by D at the
+setup itself; no later write tried needed more (build/char/CORNER/hx_dfxp_1.json,
+`hold_checks`). With D at 2.507 ns the hold is D's ramp less the setup or more, 2.7 to 3.6 ns.
 
 The setup-analysis file's delays are those of the table trials. The hold-analysis files
-(`lib/persistcells_*_min.lib`) take the least of those, of the flop whose slave was written
-2 ns before the edge with D set 1 ns or 0.5 ns before it, and of the flop whose D was held
-100 us before the edge. At the Verilog point (0.0966 ns, 0.0234 pF), in ps (`make lib`,
-2026-12-22, build/char/CORNER/hx_dfxp_1.json):
+(`lib/persistcells_*_min.lib`) take the least of those, of the flop clocked at its least pulse
+widths in two clock shapes with D set as late as setup allows or as the master opens, of the
+flop whose slave was written 2 ns before the edge with D set 1 ns or 0.5 ns before it, and of
+the flop whose D was held 100 us before the edge. At the Verilog point (0.0966 ns, 0.0234 pF),
+in ps (`make -j8`, 2026-12-23, build/char/CORNER/hx_dfxp_1.json):
 
 | arc | edge | tt | tt `_min` | tt after 100 us | ss | ss `_min` | ss after 100 us | ff | ff `_min` | ff after 100 us |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLK to Q | rise | 417.2 | 386.6 | 403.3 | 604.1 | 591.6 | 625.3 | 286.5 | 272.0 | 277.8 |
-| CLK to Q | fall | 352.8 | 321.9 | 377.6 | 534.4 | 468.9 | 574.0 | 248.7 | 236.2 | 261.5 |
-| CLK to Q_N | rise | 405.0 | 383.1 | 408.1 | 628.6 | 584.4 | 629.2 | 277.7 | 268.7 | 280.3 |
-| CLK to Q_N | fall | 404.0 | 368.9 | 375.2 | 575.8 | 562.3 | 571.1 | 275.5 | 259.4 | 259.4 |
+| CLK to Q | rise | 417.2 | 371.3 | 403.3 | 604.1 | 555.3 | 625.3 | 286.5 | 264.7 | 277.8 |
+| CLK to Q | fall | 352.8 | 299.5 | 377.6 | 534.4 | 425.7 | 574.0 | 248.7 | 215.1 | 261.5 |
+| CLK to Q_N | rise | 405.0 | 374.1 | 408.1 | 628.6 | 572.9 | 629.2 | 277.7 | 254.4 | 280.3 |
+| CLK to Q_N | fall | 404.0 | 345.3 | 375.2 | 575.8 | 523.4 | 571.1 | 275.5 | 246.1 | 259.4 |
+
+Over the whole tables the clocked flop is up to 34% (tt), 29% (ss) and 30% (ff) faster. At its
+least high pulse the slave can be left undecided, so that D's next move turns it back: the
+clocked trials widened the high pulse of 35, 55 and 21 of the 196 clock shapes at tt, ss and ff
+(signoff/pending project:liberty:pulse-width-with-d-moving), and a shape whose outputs are past
+80% of the way to their rails as the edge starts counts as working.
 
 A settled master drives the slave faster on some arcs (CLK to Q_N falling at ff) and slower on
 others: CLK to Q falling after a pause is up to 11.6% slower than the setup-analysis file at ss

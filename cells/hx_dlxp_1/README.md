@@ -69,8 +69,7 @@ sg13g2_dlhq_1, read from both Liberty files by `python -m persistcells.compare h
 sg13g2_dlhq_1 --corners tt ss`: delays at input slew 0.0966 ns and load 0.0234 pF (the point of
 the Verilog specify block), setup and hold at 0.0186 ns on both pins, capacitance as the
 Liberty's `capacitance` (the mean of rise and fall), leakage as `cell_leakage_power` (the mean of
-the states). Figures of the characterisation of 2026-12-22 (`make lib` on an 8-core machine); every
-row but hold is as on 2026-12-21.
+the states). Figures of `make -j8` of 2026-12-23 on an 8-core machine.
 
 | figure | unit | hx_dlxp_1 tt | sg13g2_dlhq_1 tt | hx_dlxp_1 ss | sg13g2_dlhq_1 ss |
 |---|---|---|---|---|---|
@@ -78,23 +77,25 @@ row but hold is as on 2026-12-21.
 | D to Q, fall | ps | 351.5 | 246.2 | 530.9 | 373.1 |
 | GATE to Q, rise | ps | 340.9 | 250.9 | 527.2 | 377.3 |
 | GATE to Q, fall | ps | 355.5 | 251.6 | 546.3 | 384.5 |
-| setup, D rise | ps | 117.2 | 102.7 | 187.5 | 158.9 |
-| setup, D fall | ps | 164.1 | 46.46 | 250 | 75.8 |
-| hold, D rise | ps | 0 | -95.36 | 0 | -146.7 |
-| hold, D fall | ps | 15.62 | -36.68 | 23.44 | -61.13 |
+| setup, D rise | ps | 179.7 | 102.7 | 312.5 | 158.9 |
+| setup, D fall | ps | 257.8 | 46.46 | 250 | 75.8 |
+| hold, D rise | ps | 65.54 | -95.36 | 1359 | -146.7 |
+| hold, D fall | ps | 219.3 | -36.68 | 434.4 | -61.13 |
 | D capacitance | fF | 29.38 | 2.283 | 27.49 | 2.133 |
 | GATE capacitance | fF | 2.688 | 2.283 | 2.586 | 2.129 |
 | leakage, mean of states | nW | 76.39 | 0.3685 | 218.6 | 1.701 |
 | area | um2 | 72.58 | 30.84 | 72.58 | 30.84 |
 
-- hx_dlxp_1 is 60 to 105 ps slower than sg13g2_dlhq_1 from D and GATE at tt, and its setup
-  with D falling is 118 ps longer.
-- The hold holds for a value written 2 ns or more before GATE falls (project README, "Timing
-  with the library"). A latch written that recently needs more hold than a settled one: 16 to
-  39 ps more at tt and 31 to 63 ps more at ss at these slews, and up to 252 ps (tt), 484 ps (ss)
-  and 126 ps (ff) more with D at 2.507 ns, against the settled figures of the Liberty of commit
-  681ce0c. Every hold point was also tried with the value written 5, 20 and 200 ns before and
-  settled, and kept its value at the table's hold.
+- hx_dlxp_1 is 60 to 105 ps slower than sg13g2_dlhq_1 from D and GATE at tt. Its setup makes
+  the outputs stay within 11% of VDD of their rails once there, so that the value it writes is
+  one that a hold can keep: 180 and 258 ps (D rising, falling) at tt against 103 and 46 ps.
+- Each hold is the worst found over writes of the kept value from the setup limit to settled
+  (project README, "Timing with the library"), so it is far longer than the kit's: at these slews
+  65.5 and 219.3 ps (D rising, falling) at tt, 1359 and 434 ps at ss, 48.4 and 30.0 ps at ff.
+  The longest, at ss, is set by a value written 275 ps before GATE falls, 25 ps beyond the setup
+  (build/char/ss/hx_dlxp_1.json, `hold_checks`); near the setup limit the hold moves by a
+  nanosecond within tens of picoseconds of write time (signoff/pending project:liberty:hold-sampled).
+  With D at 2.507 ns the hold is D's ramp less the setup or more, 2.7 to 3.5 ns.
 - D loads its driver with 28.6 fF (rise) and 30.2 fF (fall) while GATE = 1 and 6.0 fF while
   holding (tt): D drives the pass devices and, through them, writes the storage nodes against the
   cross-coupled devices. The kit's latch buffers D (2.3 fF). The Liberty gives the largest
@@ -114,31 +115,31 @@ row but hold is as on 2026-12-21.
 - A write's energy is taken over its window of nanoseconds with the current at the window's end
   taken off (project README, "Characterisation"): at tt, 18.6 ps and 1 fF, writing 1 through D
   costs 45.7 fJ and writing 0 96.7 fJ, through GATE 54.8 and 85.5 fJ, against 12 to 16 fJ for
-  sg13g2_dlhq_1's arcs. The tail is not in these figures. `signoff run` (2026-12-22) passed
-  every arcs item of the latch at tt, ss and ff, the energies and the new hold included (D rise
-  plus fall into Q_N at tt: 142.3 fJ against signoff's 133.4 fJ on 2026-12-21; the hold at ss
-  with GATE at 0.516 ns and D at 0.0186 ns: 152.6 ps, the latch works at 163.7 ps and is
-  disturbed at 106.8 ps).
+  sg13g2_dlhq_1's arcs. The tail is not in these figures. `signoff run` (2026-12-23) passed
+  every arcs item of the latch at tt, ss and ff but its holds, which signoff takes from a
+  settled latch (signoff/pending, 'tool:').
 - The hold-analysis files (`lib/persistcells_*_min.lib`) give each delay as the least of the
-  settled latch's and the latch's written 2 ns before the edge. At the Verilog point (0.0966 ns,
-  0.0234 pF), in ps:
+  settled latch's, the latch clocked at its least pulse widths in two clock shapes and the latch
+  written 2 ns before the edge (project README, "Time since a write"). At the Verilog point
+  (0.0966 ns, 0.0234 pF), in ps (`make -j8`, 2026-12-23):
 
   | arc | edge | tt | tt `_min` | ss | ss `_min` | ff | ff `_min` |
   |---|---|---|---|---|---|---|---|
-  | D to Q | rise | 310.6 | 278.4 | 477.3 | 419.3 | 217.8 | 200.7 |
-  | D to Q | fall | 351.5 | 306.4 | 530.9 | 459.5 | 239.2 | 216.4 |
-  | D to Q_N | rise | 285.2 | 243.6 | 416.8 | 346.3 | 198.7 | 179.5 |
-  | D to Q_N | fall | 243.5 | 213.4 | 365.7 | 311.6 | 174.2 | 159.6 |
-  | GATE to Q | rise | 340.9 | 312.2 | 527.2 | 465.3 | 233.0 | 220.5 |
-  | GATE to Q | fall | 355.5 | 305.5 | 546.3 | 443.7 | 238.4 | 218.2 |
-  | GATE to Q_N | rise | 325.0 | 295.0 | 500.1 | 436.3 | 220.7 | 206.6 |
-  | GATE to Q_N | fall | 284.0 | 245.5 | 437.0 | 360.8 | 196.4 | 179.0 |
+  | D to Q | rise | 310.6 | 267.9 | 477.3 | 415.7 | 217.8 | 193.0 |
+  | D to Q | fall | 351.5 | 283.9 | 530.9 | 429.6 | 239.2 | 206.8 |
+  | D to Q_N | rise | 285.2 | 219.2 | 416.8 | 311.9 | 198.7 | 170.8 |
+  | D to Q_N | fall | 243.5 | 201.3 | 365.7 | 307.3 | 174.2 | 152.8 |
+  | GATE to Q | rise | 340.9 | 285.0 | 527.2 | 425.7 | 233.0 | 205.3 |
+  | GATE to Q | fall | 355.5 | 275.6 | 546.3 | 395.0 | 238.4 | 196.5 |
+  | GATE to Q_N | rise | 325.0 | 282.4 | 500.1 | 418.5 | 220.7 | 193.3 |
+  | GATE to Q_N | fall | 284.0 | 223.0 | 437.0 | 328.2 | 196.4 | 165.4 |
 
-  Over the whole tables the recently written latch is up to 27% (tt), 30% (ss) and 19% (ff)
-  faster. Its transitions are up to 30% slower than the setup-analysis file's (GATE to Q_N
-  falling at 2.507 ns and 1 fF, tt; signoff/pending project:liberty:timing-after-a-pause). At
-  0.3 pF the write's outputs reach their rails 3.6 ns (tt) and 5.4 ns (ss) after it, so there
-  the early trial edge comes that long after the write.
+  Over the whole tables the clocked latch is up to 60% (tt), 47% (ss) and 50% (ff) faster, most
+  from D to Q_N, whose outputs start as little as 80% of the way to their rails. Its transitions
+  are up to 2.6 times the setup-analysis file's (signoff/pending
+  project:liberty:timing-after-a-pause). The clocked trials widened the high pulse of 97, 66 and
+  96 of the 392 clock shapes at tt, ss and ff, where the latch at its least pulse widths did not
+  work (signoff/pending project:liberty:pulse-width-with-d-moving).
 - Pulse width of GATE high: 169 ps (tt), 270 ps (ss), 108 ps (ff) at 0.0186 ns; at 0.516 and
   2.507 ns the pulse is as narrow as its two edges allow.
 
