@@ -5,13 +5,14 @@ so a cell written shortly before an edge is overwritten faster, and disturbed mo
 it closes, than a settled one. Hold is searched with the kept value written as late as the setup
 allows, and tried again at each later write up to settled; where one of them needs more, that
 point is searched again and the larger value kept. The hold-analysis Liberty takes each delay
-and transition as the least of the table trial's, those of the cell clocked at the shortest
-period its pulse widths allow (the old value written one such period before the edge, or once
-the write's outputs are within OUTPUT_RAIL of their rails where that takes longer) and, for a
-flop, that of the cell whose D was set a PAUSE before the edge: its settled master drives the
-slave faster on some arcs and slower on others, so its delays are reported beside the Liberty's
-too. One point of each arc is also taken after each SWEEP write, and the early figures must
-bound them.
+and transition as the least of the table trial's; those of the cell clocked in two shapes at the
+shortest period its pulse widths allow, the old value written one period before the edge (longer
+where the write's outputs take longer to come within 10% of VDD of their rails, and with a wider
+high pulse where the cell does not work so clocked); those of the cell written RECENT before the
+edge; and, for a flop, that of the cell whose D was set a PAUSE before the edge: its settled
+master drives the slave faster on some arcs and slower on others, so its delays are reported
+beside the Liberty's too. One point of each arc is also taken after each SWEEP write, and the
+early figures must bound them.
 """
 
 from persistcells.characterise import constraints, kinds
